@@ -1,0 +1,40 @@
+# KAUDET: build, main job and tests.
+#   make pixel   the main job: the whole pixel on transistors at the typical corner, its figures
+#                printed and doc/figures/pixel_tt.png drawn from that run
+#   make test    what CI runs after the build: the measurement scripts' tests
+#   make signoff every configuration in signoff/ through `signoff run`, whole
+PYTHON ?= python3
+SIGNOFF ?= signoff
+RTL_VVP := build/rtl/kaudet_sar.vvp
+PIXEL_RUN := build/signoff/kaudet.sim.pixel/spec/pixel/tt
+
+.PHONY: all deps rtl pixel plot test signoff clean
+
+all: rtl
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# the logic's simulation view runs this compiled RTL through d_cosim (Icarus)
+rtl: $(RTL_VVP)
+$(RTL_VVP): rtl/kaudet_sar.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+pixel: deps rtl
+	$(SIGNOFF) sim signoff/kaudet.toml pixel --corner tt
+	$(MAKE) plot
+
+plot:
+	$(PYTHON) scripts/pixel_plot.py $(PIXEL_RUN) doc/figures/pixel_tt.png
+
+test: deps rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps rtl
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+* dac_noise (scratch): .noise of kaudet_dac (with kaudet_bias from an ideal 1 uA IBIAS) at each
+* full-scale code. inn held at 0.371 V by an ideal source; its current noise is read through a
+* noiseless CCVS (1 V per pA). Band 100 Hz .. 5.6 kHz; prints the rms and the average density.
+.option sparse gmin=1e-15
+Vdda vdda 0 {vdd}
+Vdac vddac 0 {vdd}
+Vddd vddd 0 {vddd}
+Ibias vdda ibias dc 1u ac 0
+Vota ota_s 0 {vdd-0.5}
+Rota ota_s ib_ota 10k
+Vrep rep_s 0 {vdd-0.4}
+Rrep rep_s irep 10k
+Vinn inn_s 0 0.371
+Vsense inn_s inn 0
+Hout out 0 Vsense 1e12
+Vdump dump_s 0 0.370
+Rdump dump_s dump 1k
+Vp p 0 {vddd}
+Vn n 0 0
+Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
+Xdac inn dump ib_dac p p p p p p n n n n n n vddac vddd 0 kaudet_dac
+.control
+set num_threads=1
+noise v(out) Ibias dec 20 100 5600 1
+setplot noise2
+let pos_rms_fa = onoise_total*1e3
+let pos_dens = pos_rms_fa/sqrt(5500)
+echo "fs_pos_rms_fa = $&pos_rms_fa"
+echo "fs_pos_fa_rthz = $&pos_dens"
+print all > noise_pos_contrib.txt
+alter vp dc = 0
+alter vn dc = 1.2
+noise v(out) Ibias dec 20 100 5600 1
+setplot noise4
+let neg_rms_fa = onoise_total*1e3
+let neg_dens = neg_rms_fa/sqrt(5500)
+echo "fs_neg_rms_fa = $&neg_rms_fa"
+echo "fs_neg_fa_rthz = $&neg_dens"
+print all > noise_neg_contrib.txt
+.endc
+.end

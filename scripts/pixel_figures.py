@@ -1,0 +1,210 @@
+#!/usr/bin/env python3
+"""Figures of the KAUDET pixel bench (benches/pixel.sp), read from the waveforms it writes.
+
+The deck writes pixel.dat (ngspice wrdata, one time column, vector names in the first line) into
+its run folder ($SIGNOFF_DIR under signoff, or the folder given as the first argument). This
+script finds the events of the bench's sequence and prints each figure as 'name = number':
+
+  t_done_us       DONE rising minus RST_N release, the worst calibration
+  dark_before_mv  OUT step over the frame integrated with the DAC off (the sign frame), worst magnitude
+  dark_step_mv    OUT step over the first dark frame after DONE, worst magnitude over all calibrations
+  signal_step_v   signal-frame step minus the dark-frame step before it, the one farther from 0.45 V
+  power_uw        VDDA power averaged over the first dark frame
+  code_pos, code_neg, code_short   signed DAC code after each calibration (sign * magnitude)
+
+A step runs from OUT just before PHI_R falls (the reset level, pedestal included) to OUT just
+before CLK rises (the comparator's decision instant). Any missing event or input is an error:
+the script prints what it found, names what is missing, and exits 1.
+"""
+import os
+import sys
+
+import numpy as np
+
+# time before an edge at which OUT is read (s): after any slow movement, before the edge itself
+GUARD = 20e-9
+SIGNAL_TARGET_V = 0.45
+
+
+class FigureError(Exception):
+    """A figure cannot be computed: an input or an event is missing."""
+
+
+def read_wrdata(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise FigureError(f"no waveform file {path}")
+    with open(path) as f:
+        header = f.readline().split()
+        if len(header) < 2 or header[0] != "time":
+            raise FigureError(f"{path}: first line is not a vector-name header")
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            raise FigureError(f"{path}: unreadable data: {e}") from e
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise FigureError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
+    return {name.lower(): data[:, i] for i, name in enumerate(header)}
+
+
+def column(w, name):
+    key = name.lower()
+    if key not in w:
+        raise FigureError(f"vector {name} missing from the waveform file")
+    return w[key]
+
+
+def crossings(t, v, thr, rising=True):
+    """Times at which v crosses thr upward (rising) or downward, linearly interpolated."""
+    a, b = v[:-1], v[1:]
+    idx = np.nonzero((a < thr) & (b >= thr))[0] if rising else np.nonzero((a > thr) & (b <= thr))[0]
+    return t[idx] + (thr - a[idx]) * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def value_at(t, v, tq):
+    return float(np.interp(tq, t, v))
+
+
+def first_after(times, t0, t1=np.inf):
+    sel = times[(times > t0) & (times < t1)]
+    if sel.size == 0:
+        return None
+    return float(sel[0])
+
+
+def last_before(times, t0):
+    sel = times[times < t0]
+    if sel.size == 0:
+        return None
+    return float(sel[-1])
+
+
+def mean_over(t, v, t0, t1):
+    """Time-weighted mean of v over [t0, t1] (trapezoids on the simulator's own steps)."""
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 2:
+        raise FigureError(f"fewer than two points between {t0} and {t1}")
+    tt, vv = t[m], v[m]
+    return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
+
+
+def worst_abs(values):
+    """The value of largest magnitude, returned with its sign."""
+    if not values:
+        raise FigureError("no values to pick the worst of")
+    return max(values, key=abs)
+
+
+def farthest_from(values, target):
+    if not values:
+        raise FigureError("no values to pick the farthest of")
+    return max(values, key=lambda x: abs(x - target))
+
+
+def figures(w):
+    """All figures of one pixel run, as an ordered list of (name, value)."""
+    t = column(w, "time")
+    out = column(w, "v(out)")
+    clk, rst, done = column(w, "v(clk)"), column(w, "v(rst_n)"), column(w, "v(done)")
+    phi, sat = column(w, "v(xpix.phi_r)"), column(w, "v(sat)")
+    vdda, idda = column(w, "v(vdda)"), column(w, "i(vdda)")
+    radon = column(w, "v(radon)")
+    bits = [column(w, f"v(code{k})") for k in range(6)]
+    vlogic = float(np.max(vdda))
+    thr = 0.5 * vlogic
+
+    releases = crossings(t, rst, thr, rising=True)
+    resets = crossings(t, rst, thr, rising=False)
+    clk_up = crossings(t, clk, thr, rising=True)
+    phi_dn = crossings(t, phi, thr, rising=False)
+    done_up = crossings(t, done, thr, rising=True)
+    if releases.size == 0:
+        raise FigureError("RST_N is never released")
+
+    def window_after(t0):
+        """The integration window that starts at the first PHI_R fall after t0."""
+        start = first_after(phi_dn, t0)
+        end = None if start is None else first_after(clk_up, start)
+        if end is None:
+            raise FigureError(f"no whole integration window after {t0 * 1e6:.1f} us")
+        return start, end
+
+    def step(win):
+        start, end = win
+        return value_at(t, out, end - GUARD) - value_at(t, out, start - GUARD)
+
+    def code_at(tq):
+        mag = sum((1 << k) for k in range(5) if value_at(t, bits[k], tq) > thr)
+        sign = 1 if value_at(t, bits[5], tq) > thr else -1
+        return sign * mag
+
+    cals = []
+    for k, rel in enumerate(releases):
+        nxt = first_after(resets, rel)
+        limit = np.inf if nxt is None else nxt
+        d = first_after(done_up, rel, limit)
+        if d is None:
+            raise FigureError(f"DONE never rose after release {k + 1} at {rel * 1e6:.1f} us")
+        arm = first_after(clk_up, rel)
+        sign_edge = None if arm is None else first_after(clk_up, arm)
+        if sign_edge is None:
+            raise FigureError(f"no sign decision after release {k + 1}")
+        before = (last_before(phi_dn, sign_edge), sign_edge)
+        if before[0] is None:
+            raise FigureError(f"no reset before the sign decision of release {k + 1}")
+        dark = window_after(d)
+        mid = 0.5 * (dark[0] + dark[1])
+        cal = {
+            "t_done": d - rel,
+            "before": step(before),
+            "dark": step(dark),
+            "code": code_at(mid),
+            "sat": 1 if value_at(t, sat, mid) > thr else 0,
+            "dark_win": dark,
+        }
+        s0 = first_after(phi_dn, dark[1])
+        s1 = None if s0 is None else first_after(clk_up, s0)
+        if s1 is not None and value_at(t, radon, 0.5 * (s0 + s1)) > 0.5:
+            cal["signal"] = step((s0, s1)) - cal["dark"]
+        cals.append(cal)
+
+    signals = [c["signal"] for c in cals if "signal" in c]
+    if not signals:
+        raise FigureError("no signal frame follows a dark frame")
+    w0, w1 = cals[0]["dark_win"]
+    power = -mean_over(t, idda * vdda, w0, w1)
+
+    figs = [
+        ("dark_step_mv", abs(worst_abs([c["dark"] for c in cals])) * 1e3),
+        ("dark_before_mv", abs(worst_abs([c["before"] for c in cals])) * 1e3),
+        ("t_done_us", max(c["t_done"] for c in cals) * 1e6),
+        ("signal_step_v", farthest_from(signals, SIGNAL_TARGET_V)),
+        ("power_uw", power * 1e6),
+    ]
+    names = ["code_pos", "code_neg", "code_short"]
+    for k, c in enumerate(cals):
+        tag = names[k] if k < len(names) else f"code_{k + 1}"
+        figs.append((tag, c["code"]))
+    for k, c in enumerate(cals):
+        figs.append((f"dark{k + 1}_mv", c["dark"] * 1e3))
+        figs.append((f"before{k + 1}_mv", c["before"] * 1e3))
+        figs.append((f"sat{k + 1}", c["sat"]))
+        if "signal" in c:
+            figs.append((f"signal{k + 1}_v", c["signal"]))
+    return figs
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figs = figures(read_wrdata(os.path.join(folder, "pixel.dat")))
+    except FigureError as e:
+        print(f"pixel_figures: error: {e}")
+        return 1
+    for name, value in figs:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Draw doc/figures/pixel_tt.png from a pixel bench run: OUT, RST_N, DONE and the DAC code over time.
+
+Usage: pixel_plot.py RUN_FOLDER OUTPUT.png
+RUN_FOLDER holds the pixel.dat that benches/pixel.sp wrote (a signoff run folder). The figure's
+title names the run folder, the corner and that it comes from the schematic (transistor) run.
+"""
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+import pixel_figures as pf  # noqa: E402
+
+
+def signed_code(w, thr):
+    mag = sum((w[f"v(code{k})"] > thr).astype(int) << k for k in range(5))
+    sign = np.where(w["v(code5)"] > thr, 1, -1)
+    return sign * mag
+
+
+def draw(w, title, path):
+    t = pf.column(w, "time") * 1e6
+    thr = 0.5 * float(np.max(pf.column(w, "v(vdda)")))
+    fig, ax = plt.subplots(3, 1, figsize=(8, 6), sharex=True)
+    ax[0].plot(t, pf.column(w, "v(out)"), lw=0.8, label="OUT")
+    ax[0].plot(t, pf.column(w, "v(vref)"), lw=0.8, ls="--", label="VREF")
+    ax[0].set_ylabel("V")
+    ax[0].legend(loc="upper right", fontsize=8)
+    ax[1].plot(t, pf.column(w, "v(rst_n)"), lw=0.8, label="RST_N")
+    ax[1].plot(t, pf.column(w, "v(done)") + 0.02, lw=0.8, label="DONE")
+    ax[1].plot(t, pf.column(w, "v(sat)") - 0.02, lw=0.8, label="SAT")
+    ax[1].set_ylabel("V")
+    ax[1].legend(loc="upper right", fontsize=8)
+    ax[2].step(t, signed_code(w, thr), where="post", lw=0.8)
+    ax[2].set_ylabel("DAC code (sign x magnitude)")
+    ax[2].set_xlabel("time (us)")
+    fig.suptitle(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: pixel_plot.py RUN_FOLDER OUTPUT.png")
+        return 2
+    folder, out = argv[1], argv[2]
+    try:
+        w = pf.read_wrdata(os.path.join(folder, "pixel.dat"))
+        corner = os.path.basename(os.path.normpath(folder))
+        draw(w, f"KAUDET pixel bench, corner {corner}, schematic (transistors); run {folder}", out)
+    except (pf.FigureError, KeyError) as e:
+        print(f"pixel_plot: error: {e}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

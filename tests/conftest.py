@@ -1,0 +1,5 @@
+"""Tests of the project's measurement scripts: scripts/ is put on the import path."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))

@@ -1,0 +1,147 @@
+"""Known-answer tests of scripts/pixel_figures.py on a made-up pixel run.
+
+The made-up run follows the pixel bench's sequence: CLK rises at 50 us + k * 100 us, PHI_R and
+SCLK follow 0.5 us later, RST_N is released at 52, 1052 and 2049.9 us, DONE rises at the 7th
+SCLK edge after each release, OUT ramps over each integration window by a set step.
+"""
+import os
+
+import numpy as np
+import pytest
+
+import pixel_figures as pf
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.2
+VREF = 0.37
+TD = 0.5e-6
+
+
+def clk_level(t):
+    ph = np.mod(t - 50e-6, 100e-6)
+    return np.where((t >= 50e-6) & (ph < 10e-6), VDD, 0.0)
+
+
+def make_run(path, steps, codes, done_at, power_a=20e-6, rad=True, drop=None):
+    """Write a wrdata-style file. steps maps a window's CLK-rise end time (us) to its OUT step."""
+    t = np.arange(0, 2760e-6, 0.1e-6)
+    clk = clk_level(t)
+    phi = clk_level(t - TD)
+    rst = np.ones_like(t) * VDD
+    for lo, hi in [(0, 52e-6), (955e-6, 1052e-6), (2045e-6, 2049.9e-6)]:
+        rst[(t >= lo) & (t < hi)] = 0.0
+    done = np.zeros_like(t)
+    for d, r in zip(done_at, [955e-6, 2045e-6, 3e-3]):
+        done[(t >= d) & (t < r)] = VDD
+    out = np.ones_like(t) * VREF
+    for end_us, dv in steps.items():
+        end = end_us * 1e-6
+        start = end - 90e-6 + TD
+        m = (t >= start) & (t < end + 0.3e-6)
+        out[m] = VREF + dv * np.clip((t[m] - start) / (end - start), 0, 1)
+    bits = np.zeros((6, t.size))
+    for (t0, t1), code in codes:
+        m = (t >= t0) & (t < t1)
+        mag = abs(code)
+        for k in range(5):
+            bits[k, m] = VDD if (mag >> k) & 1 else 0.0
+        bits[5, m] = VDD if code > 0 else 0.0
+    radon = np.zeros_like(t)
+    if rad:
+        for lo, hi in [(852e-6, 948e-6), (1852e-6, 1948e-6)]:
+            radon[(t >= lo) & (t < hi)] = 1.0
+    cols = {
+        "time": t, "v(OUT)": out, "v(CLK)": clk, "v(RST_N)": rst, "v(DONE)": done,
+        "v(SAT)": np.zeros_like(t),
+        **{f"v(CODE{k})": bits[k] for k in range(6)},
+        "v(xpix.phi_r)": phi, "v(xpix.sclk)": phi, "v(VDDA)": np.ones_like(t) * VDD,
+        "v(VDET)": np.ones_like(t) * VREF, "v(VREF)": np.ones_like(t) * VREF,
+        "v(ANT)": np.ones_like(t) * VREF, "i(Vdda)": -np.ones_like(t) * power_a, "v(radon)": radon,
+    }
+    if drop:
+        cols.pop(drop)
+    names = list(cols)
+    np.savetxt(path, np.column_stack([cols[n] for n in names]), header=" ".join(names), comments=" ")
+    return path
+
+
+STEPS = {250: -0.300, 850: 0.012, 950: 0.472, 1250: 0.310, 1850: -0.020, 1950: 0.410,
+         2250: -0.05, 2750: 0.007}
+CODES = [((750.6e-6, 955e-6), 15), ((1750.6e-6, 2045e-6), -14), ((2650.6e-6, 2760e-6), -10)]
+DONE_AT = [750.5e-6, 1750.5e-6, 2650.5e-6]
+
+
+def run_figs(tmp_path, **kw):
+    args = dict(steps=STEPS, codes=CODES, done_at=DONE_AT)
+    args.update(kw)
+    path = make_run(str(tmp_path / "pixel.dat"), **args)
+    return dict(pf.figures(pf.read_wrdata(path)))
+
+
+def test_known_answer(tmp_path):
+    f = run_figs(tmp_path)
+    assert f["dark_step_mv"] == pytest.approx(20.0, rel=0.01)
+    assert f["dark1_mv"] == pytest.approx(12.0, rel=0.01)
+    assert f["dark2_mv"] == pytest.approx(-20.0, rel=0.01)
+    assert f["dark3_mv"] == pytest.approx(7.0, rel=0.01)
+    assert f["dark_before_mv"] == pytest.approx(310.0, rel=0.01)
+    assert f["before1_mv"] == pytest.approx(-300.0, rel=0.01)
+    assert f["t_done_us"] == pytest.approx(698.5, abs=0.2)
+    # signal frames: 0.472 - 0.012 = 0.460 and 0.410 + 0.020 = 0.430; 0.430 is farther from 0.45
+    assert f["signal1_v"] == pytest.approx(0.460, abs=1e-3)
+    assert f["signal2_v"] == pytest.approx(0.430, abs=1e-3)
+    assert f["signal_step_v"] == pytest.approx(0.430, abs=1e-3)
+    assert f["power_uw"] == pytest.approx(24.0, rel=0.01)
+    assert (f["code_pos"], f["code_neg"], f["code_short"]) == (15, -14, -10)
+
+
+def test_worst_picked_in_both_orders():
+    assert pf.worst_abs([0.012, -0.020]) == -0.020
+    assert pf.worst_abs([-0.020, 0.012]) == -0.020
+    assert pf.farthest_from([0.46, 0.43], 0.45) == 0.43
+    assert pf.farthest_from([0.43, 0.46], 0.45) == 0.43
+    assert pf.farthest_from([0.47, 0.44], 0.45) == 0.47
+    assert pf.farthest_from([0.44, 0.47], 0.45) == 0.47
+
+
+def test_edges_are_told_apart():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert pf.crossings(t, v, 0.5, rising=True) == pytest.approx([0.5])
+    assert pf.crossings(t, v, 0.5, rising=False) == pytest.approx([2.5])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(pf.FigureError):
+        pf.read_wrdata(str(tmp_path / "nothing.dat"))
+    assert pf.main(["pixel_figures", str(tmp_path)]) == 1
+
+
+def test_garbled_file_fails():
+    with pytest.raises(pf.FigureError):
+        pf.read_wrdata(os.path.join(CASES, "pixel_garbled.dat"))
+
+
+def test_missing_vector_fails(tmp_path):
+    with pytest.raises(pf.FigureError):
+        run_figs(tmp_path, drop="v(DONE)")
+
+
+def test_done_never_rising_fails(tmp_path):
+    with pytest.raises(pf.FigureError):
+        run_figs(tmp_path, done_at=[750.5e-6, 1750.5e-6, 3.5e-3])
+
+
+def test_no_signal_frame_fails(tmp_path):
+    with pytest.raises(pf.FigureError):
+        run_figs(tmp_path, rad=False)
+
+
+def test_plot_draws_and_fails_without_input(tmp_path):
+    import pixel_plot
+
+    make_run(str(tmp_path / "pixel.dat"), steps=STEPS, codes=CODES, done_at=DONE_AT)
+    png = tmp_path / "p.png"
+    assert pixel_plot.main(["pixel_plot", str(tmp_path), str(png)]) == 0
+    assert png.stat().st_size > 1000
+    assert pixel_plot.main(["pixel_plot", str(tmp_path / "none"), str(png)]) == 1

@@ -1,0 +1,4 @@
+# Design failures and their fixes
+
+Each entry: what failed, in which run, the cause and the fix. Newest last.
+
