@@ -8,10 +8,8 @@
 * .vvp into each run folder (as cosim0) and points sim_args there. It also supplies the
 * kit's sg13g2_buf_1 subcircuit by itself (no [spice] include: that would define it twice).
 * Icarus runs one instance per ngspice process: one kaudet_logic per deck.
-* delay = 10 ns from an input event to the outputs (XSPICE default 1 ns): with 1 ns, an
-* analog step that had run past input + 1 ns made d_cosim truncate it, and long runs
-* stopped with 'timestep too small' at random SCLK edges; 10 ns is still nothing against
-* the 9 us between SCLK and the next integration.
+* delay = 10 ns from an input event to the outputs (XSPICE default 1 ns). Long runs still
+* stop now and then with 'timestep too small' at an SCLK edge, 1 ns or 10 ns alike: open.
 .model kaudet_sar_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kaudet_sar.vvp"]
 + delay=10n
 
