@@ -1,4 +1,4 @@
-* dac_noise (scratch): .noise of kaudet_dac (with kaudet_bias from an ideal 1 uA IBIAS) at each
+* dac_noise (block characterisation deck): .noise of kaudet_dac (with kaudet_bias from an ideal 1 uA IBIAS) at each
 * full-scale code. inn held at 0.371 V by an ideal source; its current noise is read through a
 * noiseless CCVS (1 V per pA). Band 100 Hz .. 5.6 kHz; prints the rms and the average density.
 .option sparse gmin=1e-15

@@ -1,4 +1,4 @@
-* dac_tran (scratch): start-up and settling of kaudet_dac with kaudet_bias.
+* dac_tran (block characterisation deck): start-up and settling of kaudet_dac with kaudet_bias.
 * Supplies ramp 0 -> vdd in 10 us; IBIAS 1 uA switched on with the ramp. inn held at 0.371 V,
 * dump at 0.370 V (sources through 1 kohm). Code +15.5 LSB (sp3..sp0, sph) until 100 us, then
 * +16.5 LSB (sp4, sph) until 150 us, then -16.5 LSB (sn4, snh). Edges 1 ns through 1 kohm.

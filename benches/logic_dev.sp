@@ -1,5 +1,5 @@
 * logic_dev: the SAR logic's simulation view (ip/kaudet_logic.sp) with kaudet_nov making
-* SCLK from the bench's CLK, and a made-up dark current (scratch bench).
+* SCLK from the bench's CLK, and a made-up dark current (block characterisation deck).
 * The bench stands in for the analog pixel: cmp = 1 while the target current T (in LSB,
 * from the PWL source vt, volts = LSB) exceeds the DAC's current,
 *   dac = sum(sp_i 2^i) + sph/2 - sum(sn_i 2^i) - snh/2,

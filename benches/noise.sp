@@ -66,8 +66,7 @@ Rtk tk 0 1G noisy=0
 set num_threads=1
 * g_ds0 of the detector: AC current through VDET at 100 Hz
 ac lin 1 100 100
-let g = mag(i(vdeta))
-let gv = g[0]
+let gv = mean(mag(i(vdeta)))
 set g_v = $&gv
 let rd = 1 / gv
 set rd_v = $&rd

@@ -1,4 +1,4 @@
-* nov_dev: kaudet_nov delay from CLK to phi and sclk, both edges (scratch bench)
+* nov_dev: kaudet_nov delay from CLK to phi and sclk, both edges (block characterisation deck)
 * CLK from the bench through 50 ohm, 2 ns edges, 100 us period, high 10 us.
 * Loads: phi 40 fF (reset switch gates, kit capacitor stand-in), sclk 10 fF (logic input).
 Vdd vddd 0 {vddd}

@@ -1,4 +1,4 @@
-* ota_op: operating point of every kaudet_ota device (scratch)
+* ota_op: operating point of every kaudet_ota device (block characterisation deck)
 Vdd vdda 0 {vdd}
 Vref vr 0 dc 0.375
 Rref vr inp 1k

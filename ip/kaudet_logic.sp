@@ -11,7 +11,7 @@
 * delay = 10 ns from an input event to the outputs (XSPICE default 1 ns). Long runs still
 * stop now and then with 'timestep too small' at an SCLK edge, 1 ns or 10 ns alike: open.
 .model kaudet_sar_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kaudet_sar.vvp"]
-+ delay=10n
++ delay=200n
 
 .subckt kaudet_logic sclk rst_n cmp sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh done sat
 + code5 code4 code3 code2 code1 code0 VDDD VSS

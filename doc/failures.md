@@ -2,3 +2,78 @@
 
 Each entry: what failed, in which run, the cause and the fix. Newest last.
 
+
+All entries below come from schematic (transistor) simulations of the first circuit, at the
+corner named, in the block's own bench under `benches/`.
+
+## Detector (kaudet_det)
+
+1. **R_det 8.7 Mohm at tt with a plain diode replica** (det bench, tt; limit 3.0 to 6.0).
+   Cause: the replica nFET, a diode at V_DS = V_GS, sat at a V_DS where drain-induced barrier
+   lowering raised its current against the detector's at V_DS = 0, so the gate it set was too
+   low. Fix: a self-cascode replica (two stacked devices, the lower one at small V_DS), which
+   copies the detector's V_DS ≈ 0 condition: 4.12 / 3.71 / 4.25 Mohm at tt / ss_cold / ff_hot.
+
+## OTA, Cf and reset switch (kaudet_ota, kaudet_cfb)
+
+2. **No output headroom with the output near VREF + 0.5 V** (ota_swing bench, ss_cold). Cause:
+   the folded cascode's output common mode drove the second stage's gate too close to its
+   source. Fix: a level-shift source follower (MN8) between the first stage and the common
+   source stage.
+3. **Wide-swing mirror in triode** (ota_op bench, ss_cold). Cause: the fixed cascode bias did
+   not track the mirror's V_GS over corners. Fix: a self-biased cascode mirror.
+4. **Phase margin short from the mirror pole** (pm bench, ff_hot). Cause: large mirror devices
+   MP3/MP4 put a pole near the unity-gain frequency. Fix: smaller MP3/MP4 and Cc from 2.4 to
+   4.7 pF: pm_deg 64.2 / 65.4 / 60.5 at tt / ss_cold / ff_hot (limit 55).
+5. **Gate leakage into INN** (ota_leak bench, ff_hot). Cause: a long, wide input pair with thin
+   gate oxide tunnels tens of pA into INN. Fix: a shorter input pair (150 um / 1.5 um): 18.7 /
+   7.4 / 35 pA at tt / ss_cold / ff_hot, inside the 50 pA budget of static INN currents.
+6. **Reset pedestal spread** (cfb_sw bench). Cause: the T-switch's outer devices opened
+   together, so channel charge split unpredictably. Fix: the inner device MS2 opens first; the
+   pedestal is at most 0.47 mV (limit 1 mV).
+7. **Dummy and switch leakage into INN** (cfb_inn bench, ff_hot). Cause: oversized MS2 and its
+   dummy. Fix: smaller MS2 (0.8 um) and dummy (0.42 um): 9.2 pA at ff_hot.
+
+## DAC (kaudet_dac)
+
+8. **Reference diode unsaturated in weak inversion** (dac bench, ss_cold). Cause: at 25 nA the
+   diode-connected reference ran at a V_DS too small against its unit copies, so the copies
+   and the reference saw different V_DS. Fix: regulated (cascoded) unit sources.
+9. **Gate tunnelling in 2 um-wide unit elements** (dac bench, ff_hot). Cause: the gate current
+   of large-area elements was a visible fraction of a 25 pA unit. Fix: 0.5 um-wide elements,
+   long channels.
+10. **25 nA nMOS copy with a V_DS error** (dac bench, ss_cold). Cause: the plain nMOS copy of
+   the reference current ran at a different V_DS. Fix: a self-cascode copy.
+11. **The bit-0 group has no effect at ff_hot** (dac bench, ff_hot: step_max_pa 106 against a
+   limit of 44, DNL 3.47 LSB). Cause: not yet found; the smallest nMOS group is suspected of
+   leaving saturation at 70 C. Still open: `kaudet:spec:dac_step` in `signoff/pending`.
+
+## Comparator and delay cell (kaudet_cmp, kaudet_nov)
+
+12. **Kickback into OUT and VREF** (cmp bench, tt). Cause: the StrongARM's regeneration coupled
+   straight back into its inputs. Fix: 100 kohm rhigh and 0.6 pF input filters.
+13. **Offset sigma 5.2 mV in the first sizing** (cmp bench, 5 seeds, tt; budget 1.5 mV). Cause:
+   a small input pair. Fix: a larger input pair: 0.95 / 0.79 / 1.2 mV over 5 seeds at tt /
+   ss_cold / ff_hot.
+14. **A stiff clock node stopped the cmp bench** (timestep too small). Cause: an ideal edge
+   straight onto the clock gate. Fix: the bench drives CLK through 50 ohm with 2 ns edges.
+15. **Unequal rise and fall delays in the delay cell** (nov bench, tt: 0.51 / 0.35 us). Cause:
+   the Schmitt trigger's feedback devices set unequal trip points. Fix: P3 0.22 um, N3 0.4 um:
+   0.50 / 0.43 us at tt.
+
+## Whole pixel (benches/pixel.sp)
+
+16. **'Timestep too small' at an SCLK edge** (pixel bench, tt: at 360.4 us in one run and at
+   1850.46 us in CI). Cause under study: the logic's co-simulation truncates the analog step
+   when its output lags the analog time by more than its delay (10 ns) after a step of up to
+   200 ns. Fix tried: the co-simulation's delay raised to 200 ns, at least the bench's largest
+   step, so that the analog step is never cut back behind an output.
+17. **Signal step 24% low** (pixel bench, tt: 0.34 V for 500 pA; window 0.3825 to 0.5175 V).
+   Cause: while OUT ramps, INN is not a virtual ground. For a Miller OTA the input error is
+   V_err = (dV_OUT/dt)/ω_u; the detector's channel, R_det ≈ 4 Mohm from INN to VDET, takes
+   back V_err/R_det, a fraction 1/(1 + ω_u R_det C_f) of the signal. The run shows INN
+   stepping 0.44 mV down while 500 pA flows and staying there while OUT ramps at 3.9 mV/us:
+   ω_u = 8.8e6 rad/s (f_u 1.4 MHz), ω_u R_det C_f = 3.5, loss 22%. The plan's budget counted
+   the OTA's DC gain only (R10). Fix (part 2): ω_u R_det C_f ≥ 50 at R_det = 3 Mohm, i.e.
+   f_u ≥ 27 MHz, with the reset loop's margin kept; the power row (60 uW) leaves room (the
+   pixel draws about 17 uW at tt). Still open: `kaudet:spec:signal_step` in `signoff/pending`.
