@@ -8,9 +8,12 @@ SIGNOFF ?= signoff
 RTL_VVP := build/rtl/kaudet_sar.vvp
 PIXEL_RUN := build/signoff/kaudet.sim.pixel/spec/pixel/tt
 
-.PHONY: all deps rtl pixel plot test signoff clean
+.PHONY: all deps build rtl steps pixel plot test signoff clean
 
-all: rtl
+all: build
+
+# everything the benches need from source: the compiled logic and the pixel bench's step limits
+build: rtl steps
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,17 +24,23 @@ $(RTL_VVP): rtl/kaudet_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-pixel: deps rtl
+# the pixel bench's step-limit sources (generated, see scripts/gen_steps.py)
+STEPS := build/pixel/steps_tt.inc
+steps: $(STEPS)
+$(STEPS): scripts/gen_steps.py
+	$(PYTHON) scripts/gen_steps.py build/pixel
+
+pixel: deps build
 	$(SIGNOFF) sim signoff/kaudet.toml pixel --corner tt
 	$(MAKE) plot
 
 plot:
 	$(PYTHON) scripts/pixel_plot.py $(PIXEL_RUN) doc/figures/pixel_tt.png
 
-test: deps rtl
+test: deps build
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps build
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; $(SIGNOFF) run $$c; done

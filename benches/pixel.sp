@@ -60,6 +60,20 @@ Brad ANT VDET I = v(radk) * v(radon) * pow(exp(v(xrad)) / (1 + exp(v(xrad))), 2)
 Bx xrad 0 V = (v(xpix.xdet.g) - v(VDET) - vth_det) / (2 * eta_det * 8.617e-5 * (temper + 273.15))
 Rx xrad 0 1G
 
+* ---- step limits (numerical, not part of the circuit) ----
+* A PWL source on its own resistor with a corner every 0.5 ns just before and after the delay
+* cell switches (t_d after each CLK edge) and every 1 ns while the comparator regenerates. It
+* keeps ngspice's steps short where a step of tens of ns makes Newton's iteration fail, which
+* the kit's OSDI models do not recover from (doc/failures.md, 16). Generated into build/pixel/
+* by scripts/gen_steps.py (make build); the supply of the run picks the corner's file.
+.if (vdd < 1.14)
+.include $ROOT/build/pixel/steps_ss_cold.inc
+.elseif (vdd > 1.26)
+.include $ROOT/build/pixel/steps_ff_hot.inc
+.else
+.include $ROOT/build/pixel/steps_tt.inc
+.endif
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -63,11 +63,25 @@ corner named, in the block's own bench under `benches/`.
 
 ## Whole pixel (benches/pixel.sp)
 
-16. **'Timestep too small' at an SCLK edge** (pixel bench, tt: at 360.4 us in one run and at
-   1850.46 us in CI). Cause under study: the logic's co-simulation truncates the analog step
-   when its output lags the analog time by more than its delay (10 ns) after a step of up to
-   200 ns. Fix tried: the co-simulation's delay raised to 200 ns, at least the bench's largest
-   step, so that the analog step is never cut back behind an output.
+16. **'Timestep too small' at a clock edge** (pixel bench: tt at 360.4 us in one run and at
+   1850.46 us in CI; in later tries at every corner, at the moment the delay cell or the
+   comparator switches). What the runs showed: the stop comes just as the delay cell's
+   high-gain stage starts to move after a step of 50 to 70 ns; the step is then cut down to
+   ngspice's floor (2.5e-19 s). It is deterministic for one deck, and a small change (another
+   device size, option or corner) moves it to another edge or removes it: ngspice's Newton
+   iteration fails once on the long step, and the retry starts from the failed iterate (the
+   kit's OSDI transistor models read the previous solution vector; ngspice restores it only
+   for its own models), so no shorter step converges. Tried without success, one at a time:
+   the logic's co-simulation replaced by buffers or removed (still stops: not the logic); the
+   d_cosim delay 10 or 200 ns; the input bridges' delay; reltol 1e-3, 1e-4; abstol, vntol,
+   chgtol, itl4 = 100, trtol, xtrtol, pivrel, KLU, cshunt, maxord 1, trap; tmax 100 ns;
+   supply decoupling; the Schmitt trigger's feedback removed (then t_d at ff_hot falls to
+   0.17 us, under the 0.2 us budget); a weaker PHI_R buffer; the reset dummy removed; 5 and
+   10 ns steps near the edges. What holds: steps of 0.25 ns (ss_cold, whole bench, 22 min)
+   near each switching moment, set by a step-limit source in the bench
+   (`scripts/gen_steps.py`, generated into build/pixel/). The bench uses 0.5 ns steps
+   from 120 ns before to 40 ns after the delay cell's t_d at the run's corner, and 1 ns for
+   60 ns after CLK rises.
 17. **Signal step 24% low** (pixel bench, tt: 0.34 V for 500 pA; window 0.3825 to 0.5175 V).
    Cause: while OUT ramps, INN is not a virtual ground. For a Miller OTA the input error is
    V_err = (dV_OUT/dt)/ω_u; the detector's channel, R_det ≈ 4 Mohm from INN to VDET, takes
