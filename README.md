@@ -45,11 +45,11 @@ wire loads, no layout extracted (none is drawn yet). "Run" names the bench of
 
 | figure | limit | value | run, corner | status |
 |---|---|---|---|---|
-| residual dark step after calibration, worse of three calibrations | ≤ 40 mV | @DARK_TT@ mV | pixel, tt | met |
-| calibration time (DONE after RST_N release) | ≤ 1000 us | @TDONE_TT@ us | pixel, tt | met |
-| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | @SIG_TT@ V | pixel, tt | unmet (pending) |
-| VDDA power, dark frame | ≤ 60 uW | @PWR_TT@ uW | pixel, tt | met |
-| dark step before calibration (sign frame) | — | @BEFORE_TT@ mV | pixel, tt | printed |
+| residual dark step after calibration, worse of three calibrations | ≤ 40 mV | 6.14 mV | pixel, tt | met |
+| calibration time (DONE after RST_N release) | ≤ 1000 us | 698.7 us | pixel, tt | met |
+| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.340 V | pixel, tt | unmet (pending) |
+| VDDA power, dark frame | ≤ 60 uW | 16.8 uW | pixel, tt | met |
+| dark step before calibration (sign frame) | — | 284 mV | pixel, tt | printed |
 | integrator phase margin (worse of the two loops) | ≥ 55° | 64.2° | pm, tt | met |
 | readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.483 | noise, tt | met |
 | largest DAC step between adjacent levels | ≤ 44 pA | 32.3 pA (LSB 24.35 pA) | dac, tt | met at tt; 106 pA at ff_hot (pending) |
