@@ -53,35 +53,47 @@ L.append(mos("XMNGB", "gnm", "gn", "VSS", "VSS", "nmos", 1, 40))
 L.append(mos("XMNGT", "gn", "gn", "gnm", "VSS", "nmos", 4, 10))
 L.append(mos("XMNCB", "xpm", "gn", "VSS", "VSS", "nmos", 1, 40))
 L.append(mos("XMNCT", "xp", "gn", "xpm", "VSS", "nmos", 4, 10))
-L.append("* ---- pMOS reference: 171 elements in parallel (1026 um^2), source vsp, gate gp = ib_dac")
-L.append(mos("XMPR", "xp", "ib_dac", "vsp", "VDDA", "pmos", WP, LP, PP))
-L.append("* source servo: pMOS w=0.3u l=60u (weak: V_SG ~ 0.5 V keeps xp far below vsp, MPR saturated)")
-L.append(mos("XMSP", "vsp", "xp", "VDDA", "VDDA", "pmos", 0.3, 60))
-L.append("* dominant pole of the pMOS loop: 2 pF cap_cmim on xp (36.5 um square), to VDDA")
-L.append("XCP VDDA xp cap_cmim w=36.5u l=36.5u")
-L.append("* ---- nMOS reference: 119 elements in parallel (1666 um^2), source vsn, gate gn")
-L.append(mos("XMNR", "xn", "gn", "vsn", "VSS", "nmos", WN, LN, PN))
-L.append("* source servo: nMOS w=0.3u l=60u (weak: V_GS ~ 0.5 V keeps xn far above vsn, MNR saturated)")
-L.append(mos("XMSN", "vsn", "xn", "VSS", "VSS", "nmos", 0.3, 60))
-L.append("* dominant pole of the nMOS loop: 2 pF cap_cmim on xn, to VSS")
-L.append("XCN xn VSS cap_cmim w=36.5u l=36.5u")
+
+
+def reference(kind, drain, gate, src, rail, w, l, m, area, node_cap):
+    """A unit array's reference: m elements in parallel, its source servo and the loop's pole."""
+    up = kind[0].upper()
+    lo = kind[0] + "MOS"
+    pole_to = "VDDA" if kind == "pmos" else "VSS"
+    L.append(f"* ---- {lo} reference: {m} elements in parallel ({area} um^2), source {src}, gate {gate}")
+    L.append(mos(f"XM{up}R", drain, gate, src, rail, kind, w, l, m))
+    far = "below" if kind == "pmos" else "above"
+    vgs = "V_SG" if kind == "pmos" else "V_GS"
+    L.append(f"* source servo: {lo} w=0.3u l=60u (weak: {vgs} ~ 0.5 V keeps {drain} far {far} {src}, M{up}R saturated)")
+    L.append(mos(f"XMS{up}", src, drain, rail, rail, kind, 0.3, 60))
+    L.append(f"* dominant pole of the {lo} loop: 2 pF cap_cmim on {drain}{node_cap}, to {pole_to}")
+    cap = f"XC{up} VDDA {drain}" if kind == "pmos" else f"XC{up} {drain} VSS"
+    L.append(f"{cap} cap_cmim w=36.5u l=36.5u")
+
+
+reference("pmos", "xp", "ib_dac", "vsp", "VDDA", WP, LP, PP, 1026, " (36.5 um square)")
+reference("nmos", "xn", "gn", "vsn", "VSS", WN, LN, PN, 1666, "")
 L.append("XWGP ib_dac VSS cparasitic c=20f")
 L.append("XWGN gn VSS cparasitic c=20f")
 L.append("XWSP vsp VSS cparasitic c=20f")
 L.append("XWSN vsn VSS cparasitic c=20f")
 groups = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1), ("h", 1)]
 L.append("* ---- pMOS source array: one w=0.5u l=72u device a unit (half cell: l=144u), vsp to dp<k>")
+
+
+def group(side, g, n, per_unit):
+    """Write a group's header line; return (series elements a unit, units in the group)."""
+    L.append(f"* group {side}{g}: {n if g != 'h' else 'half'} unit(s)")
+    return (per_unit * 2, 1) if g == 'h' else (per_unit, n)
+
+
 for g, n in groups:
-    L.append(f"* group p{g}: {n if g!='h' else 'half'} unit(s)")
-    ns = SP*2 if g == 'h' else SP
-    units = 1 if g == 'h' else n
+    ns, units = group("p", g, n, SP)
     for u in range(units):
         L.append(mos(f"XMP{g}_{u}", f"dp{g}", "ib_dac", "vsp", "VDDA", "pmos", WP, LP * ns))
 L.append("* ---- nMOS sink array: a unit is 8 elements w=0.5u l=28u in series (half cell 16), dn<k> to vsn")
 for g, n in groups:
-    L.append(f"* group n{g}: {n if g!='h' else 'half'} unit(s)")
-    ns = SN*2 if g == 'h' else SN
-    units = 1 if g == 'h' else n
+    ns, units = group("n", g, n, SN)
     for u in range(units):
         prev = "vsn"
         for e in range(ns):

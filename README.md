@@ -43,24 +43,28 @@ wire loads, no layout extracted (none is drawn yet). "Run" names the bench of
 `signoff/kaudet.toml`, run by `signoff sim signoff/kaudet.toml BENCH --corner C` or by
 `signoff run` in CI; "seeds" means the row's fixed-seed mismatch samples.
 
-| figure | limit | value | run, corner | status |
-|---|---|---|---|---|
-| residual dark step after calibration, worse of three calibrations | ≤ 40 mV | 6.14 mV | pixel, tt | met |
-| calibration time (DONE after RST_N release) | ≤ 1000 us | 698.7 us | pixel, tt | met |
-| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.340 V | pixel, tt | unmet (pending) |
-| VDDA power, dark frame | ≤ 60 uW | 16.8 uW | pixel, tt | met |
-| dark step before calibration (sign frame) | — | 284 mV | pixel, tt | printed |
-| integrator phase margin (worse of the two loops) | ≥ 55° | 64.2° | pm, tt | met |
-| readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.483 | noise, tt | met |
-| largest DAC step between adjacent levels | ≤ 44 pA | 32.3 pA (LSB 24.35 pA) | dac, tt | met at tt; 106 pA at ff_hot (pending) |
-| dark current / DAC full scale, 3σ over 20 seeds | −1 to 1 | 0.24 | span, tt, 20 seeds | met |
-| detector channel resistance | 3.0 to 6.0 Mohm | 4.12 Mohm | det, tt | met |
-| comparator decides 1 mV applied before the edge, both signs | 1 | 1 | cmp, tt | met |
-| comparator offset σ | ≤ 1.5 mV | 0.80 mV | cmp, tt, 20 seeds | met |
+| figure | limit | tt | ss_cold | ff_hot | run | status |
+|---|---|---|---|---|---|---|
+| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 6.1 mV | 7.5 mV | 12.7 mV | pixel | met |
+| calibration time (DONE after RST_N release) | ≤ 1000 us | 698.7 us | 698.9 us | 698.5 us | pixel | met |
+| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.340 V | 0.305 V | 0.370 V | pixel | unmet (pending) |
+| VDDA power, dark frame | ≤ 60 uW | 16.8 uW | | | pixel | met (tt row) |
+| dark step before calibration (the sign frame) | — | 284 mV | | | pixel | printed |
+| integrator phase margin (worse of the two loops) | ≥ 55° | 64.2° | 65.4° | 60.5° | pm | met |
+| readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.483 | | | noise | met (tt row) |
+| largest DAC step between adjacent levels | ≤ 44 pA | 32.3 pA | 24.5 pA | 106 pA | dac | unmet at ff_hot (pending) |
+| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.24 to 0.18 | | | span, 20 seeds | met (tt row) |
+| detector channel resistance | 3.0 to 6.0 Mohm | 4.12 | 3.71 | 4.25 | det | met |
+| comparator decides 1 mV applied before the edge, both signs | 1 | 1 | 1 | 1 | cmp | met |
+| comparator offset σ | ≤ 1.5 mV | 0.80 mV | | | cmp, 20 seeds | met (tt row) |
 
-Corners (ss_cold: ss, 1.08 V, 0 °C; ff_hot: ff, 1.32 V, 70 °C) and the model's, logic's
-and flow's rows are judged in CI by `signoff run`; what fails there stands in
-`signoff/pending`, the one list of what is unmet or not built yet, with each figure and its
+Source of every figure: the `.ci/run` run of `signoff run signoff/kaudet.toml` on a clean
+clone of commit "Pixel at tt: figure of OUT, DONE and the code" (SIGNOFF OPEN, 12 min 52 s
+on 8 cores), schematic netlists; a blank cell is a corner that the row does not name. The
+model's, logic's and flow's rows are not built yet.
+
+Corners: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, resistors and capacitors worst
+case), ff_hot (ff, 1.32 V, 70 °C, best case). What fails stands in `signoff/pending`, the one list of what is unmet or not built yet, with each figure and its
 reason. The review findings and what answers them: `doc/design-review.md` (R1 to R10) and
 `doc/design_review.rst` (second review). Design failures met so far: `doc/failures.md`.
 

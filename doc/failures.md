@@ -44,9 +44,13 @@ corner named, in the block's own bench under `benches/`.
    long channels.
 10. **25 nA nMOS copy with a V_DS error** (dac bench, ss_cold). Cause: the plain nMOS copy of
    the reference current ran at a different V_DS. Fix: a self-cascode copy.
-11. **The bit-0 group has no effect at ff_hot** (dac bench, ff_hot: step_max_pa 106 against a
-   limit of 44, DNL 3.47 LSB). Cause: not yet found; the smallest nMOS group is suspected of
-   leaving saturation at 70 C. Still open: `kaudet:spec:dac_step` in `signoff/pending`.
+11. **The smallest nMOS groups do nothing at ff_hot** (dac bench, ff_hot: step_max_pa 106
+   against a limit of 44, DNL 3.47 LSB; full scale 821 pA sourcing, 674 pA sinking). The
+   operating points at codes -2.5 to +0.5 LSB show the nMOS bit-0 unit adding 0.35 pA and the
+   nMOS half cell about 3 pA, where the bit-1 group adds 27 pA; both signs also carry an
+   offset of about +12 pA. Cause: not found yet (the steering switches' and the stacks'
+   leakage at 70 C are the first suspects). Still open: `kaudet:spec:dac_step` in
+   `signoff/pending`.
 
 ## Comparator and delay cell (kaudet_cmp, kaudet_nov)
 
@@ -81,7 +85,10 @@ corner named, in the block's own bench under `benches/`.
    near each switching moment, set by a step-limit source in the bench
    (`scripts/gen_steps.py`, generated into build/pixel/). The bench uses 0.5 ns steps
    from 120 ns before to 40 ns after the delay cell's t_d at the run's corner, and 1 ns for
-   60 ns after CLK rises.
+   60 ns after CLK rises: the whole bench then completes at tt, ss_cold and ff_hot (CI run,
+   about 13 min a corner, in parallel). The stop is a property of the simulation, not of the
+   circuit, and a later change to any block could bring it back at another edge: the step
+   windows must then follow the delay cell's t_d.
 17. **Signal step 24% low** (pixel bench, tt: 0.34 V for 500 pA; window 0.3825 to 0.5175 V).
    Cause: while OUT ramps, INN is not a virtual ground. For a Miller OTA the input error is
    V_err = (dV_OUT/dt)/ω_u; the detector's channel, R_det ≈ 4 Mohm from INN to VDET, takes
