@@ -36,7 +36,7 @@ L.append("""* kaudet_dac: 6-bit sign-magnitude steered current DAC, LSB 25 pA (r
 * vsn) is servoed by a one-transistor loop (MSP, MSN) until the reference array, whose drain is
 * fed by an exact 25 nA, carries it; the units share gate and source with it. The reference
 * drain (xp, xn) is the loop's dominant pole (cap_cmim), the source node the second.
-* The half cell is two units in series (12 pMOS, 16 nMOS elements): 12.5 pA.
+* The half cell is twice a unit's length: one pMOS device l=144u, 16 nMOS elements in series: 12.5 pA.
 * Supply from VDDA: 4 x 25 nA (gate diodes, two copies) + 2 x 31.5 x 25 pA + inverter leakage.""")
 L.append(".subckt kaudet_dac inn dump ib_dac sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh VDDA VDDD VSS")
 L.append("* ---- gate diodes and 25 nA copies: w=1u l=40u (W/L 1/40, 40 um^2: moderate inversion keeps")
