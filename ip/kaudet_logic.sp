@@ -8,12 +8,11 @@
 * .vvp into each run folder (as cosim0) and points sim_args there. It also supplies the
 * kit's sg13g2_buf_1 subcircuit by itself (no [spice] include: that would define it twice).
 * Icarus runs one instance per ngspice process: one kaudet_logic per deck.
-* delay = 200 ns from an input event to the outputs (XSPICE default 1 ns): the code reaches
-* the DAC switches 200 ns after SCLK, well inside the 10 us reset phase, so the sequence is
-* unchanged; real gates take about a nanosecond. Runs with 10 ns and with 200 ns both saw
-* ngspice stop with 'timestep too small' at clock edges (doc/failures.md, 16).
+* delay = 10 ns from an input event to the outputs (XSPICE default 1 ns): nothing against the
+* 9 us between SCLK and the next integration. (A 200 ns delay was tried against ngspice's
+* 'timestep too small' stops and did not help: doc/failures.md, 16.)
 .model kaudet_sar_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kaudet_sar.vvp"]
-+ delay=200n
++ delay=10n
 
 .subckt kaudet_logic sclk rst_n cmp sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh done sat
 + code5 code4 code3 code2 code1 code0 VDDD VSS

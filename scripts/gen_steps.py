@@ -3,10 +3,10 @@
 
 Why: the delay cell (kaudet_nov) switches through a high-gain stage a time t_d after each CLK
 edge, and the comparator regenerates just after CLK rises. When ngspice reaches such a moment
-with a step of tens of nanoseconds, Newton's iteration fails once; ngspice then retries from
-the failed iterate (the kit's OSDI transistor models read the previous solution vector, which a
-failed iteration leaves behind) and cuts the step down to its floor: 'timestep too small'
-(doc/failures.md, 16). A source with a corner every STEP seconds in a window around each
+with a step of tens of nanoseconds, Newton's iteration fails once; no shorter retry converges
+and the step is cut down to its floor: 'timestep too small' (doc/failures.md, 16). As read in
+ngspice's transient loop, a retry starts from the failed iterate, which the kit's OSDI
+transistor models take as their previous solution. A source with a corner every STEP seconds in a window around each
 switching moment keeps the steps short there, so that the first iteration converges.
 
 The source drives only its own resistor; it changes no node of the pixel.

@@ -72,12 +72,13 @@ corner named, in the block's own bench under `benches/`.
    comparator switches). What the runs showed: the stop comes just as the delay cell's
    high-gain stage starts to move after a step of 50 to 70 ns; the step is then cut down to
    ngspice's floor (2.5e-19 s). It is deterministic for one deck, and a small change (another
-   device size, option or corner) moves it to another edge or removes it: ngspice's Newton
-   iteration fails once on the long step, and the retry starts from the failed iterate (the
-   kit's OSDI transistor models read the previous solution vector; ngspice restores it only
-   for its own models), so no shorter step converges. Tried without success, one at a time:
+   device size, option or corner) moves it to another edge or removes it: Newton's iteration
+   fails once on the long step and no shorter step converges afterwards. Read in ngspice's
+   transient loop (not tested further): a retry starts from the failed iterate, which the
+   kit's OSDI models take as their previous solution, while ngspice's own models predict from
+   their stored states. Tried without success, one at a time:
    the logic's co-simulation replaced by buffers or removed (still stops: not the logic); the
-   d_cosim delay 10 or 200 ns; the input bridges' delay; reltol 1e-3, 1e-4; abstol, vntol,
+   d_cosim delay 10 or 200 ns (back at 10 ns); the input bridges' delay; reltol 1e-3, 1e-4; abstol, vntol,
    chgtol, itl4 = 100, trtol, xtrtol, pivrel, KLU, cshunt, maxord 1, trap; tmax 100 ns;
    supply decoupling; the Schmitt trigger's feedback removed (then t_d at ff_hot falls to
    0.17 us, under the 0.2 us budget); a weaker PHI_R buffer; the reset dummy removed; 5 and
@@ -98,3 +99,9 @@ corner named, in the block's own bench under `benches/`.
    the OTA's DC gain only (R10). Fix (part 2): ω_u R_det C_f ≥ 50 at R_det = 3 Mohm, i.e.
    f_u ≥ 27 MHz, with the reset loop's margin kept; the power row (60 uW) leaves room (the
    pixel draws about 17 uW at tt). Still open: `kaudet:spec:signal_step` in `signoff/pending`.
+
+## Benches
+
+18. **Noise bench stopped with 'indexing a scalar (g)'** (noise bench, tt, in CI). Cause: the
+   one-point AC sweep gave a scalar, and the deck indexed it. Fix: the deck takes the mean of
+   the magnitude; the bench then ran (ratio 0.483 at tt).
