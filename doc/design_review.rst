@@ -23,7 +23,7 @@ VDET drifts from VREF - 1.5 mV to VREF - 1.0 mV and RST_N is low for 4.9 us, ris
 CLK rises; its dark step (``dark3_mv``) counts in ``dark_step_mv``.
 At tt (pixel bench, schematic) the third calibration ends at code +8 with SAT low and a dark
 step of 3.3 mV; the worst of the three calibrations is 6.1 mV (limit 40 mV), and DONE comes
-698.7 us after release.
+698.5 us after release.
 
 2. The model agreement figure compares magnitudes after trim
 ------------------------------------------------------------

@@ -52,7 +52,10 @@ def main(argv):
     try:
         w = pf.read_wrdata(os.path.join(folder, "pixel.dat"))
         corner = os.path.basename(os.path.normpath(folder))
-        draw(w, f"KAUDET pixel bench, corner {corner}, schematic (transistors); run {folder}", out)
+        # the run folder as the project names it (from build/ on), wherever the clone lies
+        name = os.path.normpath(folder)
+        name = name[name.index("build" + os.sep):] if ("build" + os.sep) in name else name
+        draw(w, f"KAUDET pixel bench, corner {corner}, schematic (transistors); run {name}", out)
     except (pf.FigureError, KeyError) as e:
         print(f"pixel_plot: error: {e}")
         return 1

@@ -46,7 +46,7 @@ wire loads, no layout extracted (none is drawn yet). "Run" names the bench of
 | figure | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
 | residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 6.1 mV | 7.5 mV | 12.7 mV | pixel | met |
-| calibration time (DONE after RST_N release) | ≤ 1000 us | 698.7 us | 698.9 us | 698.5 us | pixel | met |
+| calibration time (DONE after RST_N release) | ≤ 1000 us | 698.5 us | 698.7 us | 698.3 us | pixel | met |
 | signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.340 V | 0.305 V | 0.370 V | pixel | unmet (pending) |
 | VDDA power, dark frame | ≤ 60 uW | 16.8 uW | | | pixel | met (tt row) |
 | dark step before calibration (the sign frame) | — | 284 mV | | | pixel | printed |
@@ -59,8 +59,8 @@ wire loads, no layout extracted (none is drawn yet). "Run" names the bench of
 | comparator offset σ | ≤ 1.5 mV | 0.80 mV | | | cmp, 20 seeds | met (tt row) |
 
 Source of every figure: the `.ci/run` run of `signoff run signoff/kaudet.toml` on a clean
-clone of commit "Pixel at tt: figure of OUT, DONE and the code" (SIGNOFF OPEN, 12 min 52 s
-on 8 cores), schematic netlists; a blank cell is a corner that the row does not name. The
+clone of commit 36e43ef ("Logic view: d_cosim delay back to 10 ns ...", SIGNOFF OPEN,
+12 min 14 s on 8 cores), schematic netlists; a blank cell is a corner that the row does not name. The
 model's, logic's and flow's rows are not built yet.
 
 Corners: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, resistors and capacitors worst
@@ -70,8 +70,8 @@ reason. The review findings and what answers them: `doc/design-review.md` (R1 to
 
 ![OUT, RST_N, DONE and the DAC code over the pixel bench](doc/figures/pixel_tt.png)
 
-`doc/figures/pixel_tt.png` is drawn by `scripts/pixel_plot.py` from the pixel bench at tt
-(`make pixel`, run folder `build/signoff/kaudet.sim.pixel/spec/pixel/tt`), schematic.
+`doc/figures/pixel_tt.png` is drawn by `scripts/pixel_plot.py` from the pixel bench at tt of
+that CI run (the same deck that `make pixel` runs), schematic.
 
 ## Set-up and the two commands
 
