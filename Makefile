@@ -30,9 +30,15 @@ steps: $(STEPS)
 $(STEPS): scripts/gen_steps.py
 	$(PYTHON) scripts/gen_steps.py build/pixel
 
+# signoff sim exits non-zero when a row misses; the run and its figure still finish, and the
+# rows that miss are named before make stops with that status
 pixel: deps build
-	$(SIGNOFF) sim signoff/kaudet.toml pixel --corner tt
-	$(MAKE) plot
+	@status=0; $(SIGNOFF) sim signoff/kaudet.toml pixel --corner tt || status=$$?; \
+	$(MAKE) --no-print-directory plot || exit 1; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make pixel: run and figure done; signoff sim exited $$status, rows missed:"; \
+	  grep '^| ' $(PIXEL_RUN)/../../table.md | grep -v '^| Row \|| met' || echo "  (see the table above)"; \
+	fi; exit $$status
 
 plot:
 	$(PYTHON) scripts/pixel_plot.py $(PIXEL_RUN) doc/figures/pixel_tt.png
