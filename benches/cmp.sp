@@ -33,6 +33,34 @@ Rota vdb inp 10k
 Cout inp 0 0.5p
 Xc inp inm clk q vdda 0 kaudet_cmp
 Cq q 0 20f
+* step limits: corners 1 ns apart from 5 ns before to 60 ns after each rising edge, on
+* their own resistor; the kit's OSDI models fail Newton on a long step into the latch's
+* regeneration at some seeds and crossings (doc/failures.md, 19)
+Vstep stp 0 PWL(0 0 9.995u 0 9.996u 1 9.997u 0 9.998u 1 9.999u 0 10.000u 1 10.001u 0 10.002u 1
++ 10.003u 0 10.004u 1 10.005u 0 10.006u 1 10.007u 0 10.008u 1 10.009u 0 10.010u 1 10.011u 0
++ 10.012u 1 10.013u 0 10.014u 1 10.015u 0 10.016u 1 10.017u 0 10.018u 1 10.019u 0 10.020u 1
++ 10.021u 0 10.022u 1 10.023u 0 10.024u 1 10.025u 0 10.026u 1 10.027u 0 10.028u 1 10.029u 0
++ 10.030u 1 10.031u 0 10.032u 1 10.033u 0 10.034u 1 10.035u 0 10.036u 1 10.037u 0 10.038u 1
++ 10.039u 0 10.040u 1 10.041u 0 10.042u 1 10.043u 0 10.044u 1 10.045u 0 10.046u 1 10.047u 0
++ 10.048u 1 10.049u 0 10.050u 1 10.051u 0 10.052u 1 10.053u 0 10.054u 1 10.055u 0 10.056u 1
++ 10.057u 0 10.058u 1 10.059u 0 10.060u 1 109.995u 0 109.996u 1 109.997u 0 109.998u 1
++ 109.999u 0 110.000u 1 110.001u 0 110.002u 1 110.003u 0 110.004u 1 110.005u 0 110.006u 1
++ 110.007u 0 110.008u 1 110.009u 0 110.010u 1 110.011u 0 110.012u 1 110.013u 0 110.014u 1
++ 110.015u 0 110.016u 1 110.017u 0 110.018u 1 110.019u 0 110.020u 1 110.021u 0 110.022u 1
++ 110.023u 0 110.024u 1 110.025u 0 110.026u 1 110.027u 0 110.028u 1 110.029u 0 110.030u 1
++ 110.031u 0 110.032u 1 110.033u 0 110.034u 1 110.035u 0 110.036u 1 110.037u 0 110.038u 1
++ 110.039u 0 110.040u 1 110.041u 0 110.042u 1 110.043u 0 110.044u 1 110.045u 0 110.046u 1
++ 110.047u 0 110.048u 1 110.049u 0 110.050u 1 110.051u 0 110.052u 1 110.053u 0 110.054u 1
++ 110.055u 0 110.056u 1 110.057u 0 110.058u 1 110.059u 0 110.060u 1 209.995u 0 209.996u 1
++ 209.997u 0 209.998u 1 209.999u 0 210.000u 1 210.001u 0 210.002u 1 210.003u 0 210.004u 1
++ 210.005u 0 210.006u 1 210.007u 0 210.008u 1 210.009u 0 210.010u 1 210.011u 0 210.012u 1
++ 210.013u 0 210.014u 1 210.015u 0 210.016u 1 210.017u 0 210.018u 1 210.019u 0 210.020u 1
++ 210.021u 0 210.022u 1 210.023u 0 210.024u 1 210.025u 0 210.026u 1 210.027u 0 210.028u 1
++ 210.029u 0 210.030u 1 210.031u 0 210.032u 1 210.033u 0 210.034u 1 210.035u 0 210.036u 1
++ 210.037u 0 210.038u 1 210.039u 0 210.040u 1 210.041u 0 210.042u 1 210.043u 0 210.044u 1
++ 210.045u 0 210.046u 1 210.047u 0 210.048u 1 210.049u 0 210.050u 1 210.051u 0 210.052u 1
++ 210.053u 0 210.054u 1 210.055u 0 210.056u 1 210.057u 0 210.058u 1 210.059u 0 210.060u 1)
+Rstep stp 0 1k
 
 .control
 set num_threads=1

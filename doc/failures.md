@@ -65,6 +65,13 @@ corner named, in the block's own bench under `benches/`.
    the Schmitt trigger's feedback devices set unequal trip points. Fix: P3 0.22 um, N3 0.4 um:
    0.50 / 0.43 us at tt.
 
+19. **The cmp bench stopped at three crossings** (cmp bench with 20 seeds: 2 seeds at ss 1.08 V
+   70 C, one at ff 1.32 V 0 C, one at ff with wcs passives 70 C; 'timestep too small' 32 ns
+   after a rising edge, in the latch's regeneration). Cause: the same as note 16, Newton
+   failing once on a long step into a regenerative moment with the kit's OSDI models. Fix: a
+   step-limit source in the bench with corners 1 ns apart from 5 ns before to 60 ns after each
+   rising edge. All 20 seeds then run at the seven crossings and at tt, ss_cold and ff_hot.
+
 ## Whole pixel (benches/pixel.sp)
 
 16. **'Timestep too small' at a clock edge** (pixel bench: tt at 360.4 us in one run and at
