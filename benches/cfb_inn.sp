@@ -8,7 +8,7 @@ Vref vr0 0 0.375
 Rref vr0 vref 1k
 Vdet vdet 0 0.375
 Ib ibias 0 1u
-Xota vref inn_o out ibias vdda 0 kaudet_ota
+Xota vref inn_o out 0 ibias vdda vddd 0 kaudet_ota
 Vao inn inn_o 0
 Xcfb inn_c out 0 vref vddd 0 kaudet_cfb
 Vac inn inn_c 0

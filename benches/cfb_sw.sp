@@ -24,7 +24,7 @@ Vdet vdet 0 0.375
 Ib ibias 0 1u
 Vphi phi0 0 PULSE(0 {vddd} 0 2n 2n 10u 100u)
 Rphi phi0 phi 50
-Xota vref inn out ibias vdda 0 kaudet_ota
+Xota vref inn out phi ibias vdda vddd 0 kaudet_ota
 Xcfb inn out phi vref vddd 0 kaudet_cfb
 XRdet inn vdet 0 rhigh w=0.5u l=135u b=9
 XCdac inn 0 cparasitic c=0.3p

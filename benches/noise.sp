@@ -1,16 +1,12 @@
-* KAUDET noise bench: current noise added by the readout, 100 Hz to 5.6 kHz, at each DAC full scale
-*
-* An estimate from .noise (ngspice has no periodic noise analysis and its devices are silent in
-* transient): the integrator is held at DC by a noiseless bench path, a 1 GH inductor from OUT to
-* INN (an open at the band's frequencies: 0.6 Tohm at 100 Hz against Cf's 16 Gohm), and the noise is
-* referred to a current source at INN.
-* Two copies of the readout side by side (separate instances):
-*   A: bias, real detector, OTA, Cf with the switch open, DAC, comparator at OUT: measures the
-*      detector's g_ds0 (AC current through VDET at 100 Hz with INN a virtual ground).
-*   B: the same readout with the detector replaced by a noiseless resistor of 1/g_ds0: the
-*      readout's own noise, referred to INN (inoise_total).
-* detector_fa = sqrt(4 k T g_ds0 (5600 - 100 Hz)) (reference/detector-model.md, detector noise).
-* ratio = readout_fa / detector_fa, the worse of the two full-scale codes (+31.5 and -31.5 LSB).
+* noise: current noise the readout adds at INN, 100 Hz to 5.6 kHz, at each DAC full scale
+* An estimate from .noise: ngspice has no periodic noise and its devices are silent in a
+* transient. Each copy is held at DC by a 1 GH inductor from OUT to INN, an open in the band
+* (0.6 Tohm at 100 Hz against Cf's 16 Gohm).
+* Copy A, with the real detector, gives g_ds0 (AC current through VDET at 100 Hz). Copy B has
+* the detector replaced by a noiseless 1/g_ds0 and gives the readout's own noise at INN.
+* detector_fa = sqrt(4 k T g_ds0 (5600 - 100 Hz)), the channel's thermal noise at V_DS = 0
+* (the thesis "Design and realisation of a terahertz sensor", section 2.1.3, the EKV model).
+* ratio = readout_fa / detector_fa, the worse of codes +31.5 and -31.5 LSB.
 
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s VDDA 1
@@ -35,7 +31,7 @@ Vdeta vdeta_s 0 0.37 ac 1
 Rdeta vdeta_s VDETA 1k
 Xbiasa IBIAS iba_ota iba_dac irepa VDDA 0 kaudet_bias
 Xdeta INNA VDETA irepa VDDA 0 kaudet_det
-Xotaa VREF INNA OUTA iba_ota VDDA 0 kaudet_ota
+Xotaa VREF INNA OUTA phi iba_ota VDDA VDDD 0 kaudet_ota
 Xcfba INNA OUTA phi VREF VDDD 0 kaudet_cfb
 Xdaca INNA VREF iba_dac spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
 Xcmpa OUTA VREF clk qa VDDA 0 kaudet_cmp
@@ -50,7 +46,7 @@ Vdetb VDETB 0 0.37
 Rdetb INNB VDETB 4Meg noisy=0
 Xbiasb IBIASB ibb_ota ibb_dac irepb VDDA 0 kaudet_bias
 Rrepb irepb 0 1Meg noisy=0
-Xotab VREF INNB OUTB ibb_ota VDDA 0 kaudet_ota
+Xotab VREF INNB OUTB phi ibb_ota VDDA VDDD 0 kaudet_ota
 Xcfbb INNB OUTB phi VREF VDDD 0 kaudet_cfb
 Xdacb INNB VREF ibb_dac spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
 Xcmpb OUTB VREF clk qb VDDA 0 kaudet_cmp

@@ -4,10 +4,11 @@
 * Load at OUT: 100 fF (Cf stand-in) + 20 fF (comparator) + 0.5 pF, all cap_cmim.
 * IBIAS: the bench's 1 uA sink stands in for kaudet_bias.
 Vdd vdda 0 {vdd}
+Vddd vddd 0 {vddd}
 Vref vr 0 dc 0.375 ac 1
 Rref vr inp 1k
 Ib ibias 0 dc 1u
-Xota inp inn out ibias vdda 0 kaudet_ota
+Xota inp inn out 0 ibias vdda vddd 0 kaudet_ota
 Lfb out inn 1e9
 Cac inn 0 1
 XCL out 0 cap_cmim w=18.2u l=18.2u

@@ -3,10 +3,11 @@
 * gmin 1e-15 so that picoamperes are not hidden. IBIAS: 1 uA bench sink.
 .option gmin=1e-15
 Vdd vdda 0 {vdd}
+Vddd vddd 0 {vddd}
 Vref vr 0 0.375
 Rref vr inp 1k
 Ib ibias 0 1u
-Xota inp inn out ibias vdda 0 kaudet_ota
+Xota inp inn out 0 ibias vdda vddd 0 kaudet_ota
 Vam out inn 0
 XCL out 0 cap_cmim w=18.2u l=18.2u
 .control

@@ -4,10 +4,11 @@
 * VREF 0.375 V through 1 kohm (its 4 nV/rtHz is included), IBIAS 1 uA bench sink.
 .option sparse
 Vdd vdda 0 {vdd}
+Vddd vddd 0 {vddd}
 Vref vr 0 dc 0.375 ac 1
 Rref vr inp 1k
 Ib ibias 0 dc 1u
-Xota inp inn out ibias vdda 0 kaudet_ota
+Xota inp inn out 0 ibias vdda vddd 0 kaudet_ota
 Vfb out inn 0
 XCL out 0 cap_cmim w=18.2u l=18.2u
 .control

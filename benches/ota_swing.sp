@@ -1,10 +1,11 @@
 * ota_swing: kaudet_ota output range, open loop: inn held at VREF, inp swept +-5 mV;
 * vout_hi / vout_lo = the output where the small-signal gain has fallen to 80 dB (1e4).
 Vdd vdda 0 {vdd}
+Vddd vddd 0 {vddd}
 Vn inn 0 0.375
 Vp inp 0 0.375
 Ib ibias 0 1u
-Xota inp inn out ibias vdda 0 kaudet_ota
+Xota inp inn out 0 ibias vdda vddd 0 kaudet_ota
 XCL out 0 cap_cmim w=18.2u l=18.2u
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ Rsn sn_s sna 1k
 
 Xbias IBIAS ib_ota ib_dac irep VDDA 0 kaudet_bias
 Xdet INN VDET irep VDDA 0 kaudet_det
-Xota VREF INN OUT ib_ota VDDA 0 kaudet_ota
+Xota VREF INN OUT phi ib_ota VDDA VDDD 0 kaudet_ota
 Xcfb INN OUT phi VREF VDDD 0 kaudet_cfb
 Xdac INN dump ib_dac spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
 * the dump returns to VREF through an ammeter

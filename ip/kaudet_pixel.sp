@@ -11,7 +11,7 @@ Xbias IBIAS ib_ota ib_dac irep VDDA VSS kaudet_bias
 * detector nFET, drain = ANT, source = VDET, gate from the replica divider
 Xdet ANT VDET irep VDDA VSS kaudet_det
 * integrator: OTA with Cf and its reset switch between ANT (INN) and OUT
-Xota VREF ANT OUT ib_ota VDDA VSS kaudet_ota
+Xota VREF ANT OUT phi_r ib_ota VDDA VDDD VSS kaudet_ota
 Xcfb ANT OUT phi_r VREF VDDD VSS kaudet_cfb
 * cancelling DAC: steered units to ANT or to the VREF dump
 Xdac ANT VREF ib_dac sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh VDDA VDDD VSS kaudet_dac
