@@ -25,12 +25,12 @@ XMP2 fb inp tail tail sg13_lv_pmos w=150u l=1.5u ng=8 as=34.1p ad=28.5p ps=191.1
 * sinks 2.1 uA: 1.5 from the pair, 0.64 for the cascode legs
 XMN1 fa nb VSS VSS sg13_lv_nmos w=17.2u l=20u ng=4 as=4.39p ad=2.92p ps=27.84u pd=18.56u
 XMN2 fb nb VSS VSS sg13_lv_nmos w=17.2u l=20u ng=4 as=4.39p ad=2.92p ps=27.84u pd=18.56u
-* weak inversion, fold pole near 20 MHz
+* weak inversion, 0.64 uA
 XMN3 pm ncas fa VSS sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 XMN4 o1 ncas fb VSS sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 
 * ---- pMOS self-biased cascode mirror ----
-* The mirror pole is put low on purpose, near 100 kHz, so that its pole-zero pair lies a
+* The mirror pole is put low on purpose, 100 to 130 kHz, so that its pole-zero pair lies a
 * decade below both loops' crossovers. The mirror then carries its half of the signal only
 * at the frame's frequencies, where f_u = gm1/(2 pi Cc) counts, and the loops cross with
 * gm1/2. A fast mirror would need small devices whose flicker breaks the noise row.
@@ -40,7 +40,7 @@ XMP4 sb pm VDDA VDDA sg13_lv_pmos w=12u l=18u ng=2 as=4.08p ad=2.04p ps=25.36u p
 * wide, weak inversion; own wells (bulk on source) keep MP3/MP4 out of triode
 XMP9 pm pm sa sa sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
 XMP10 o1 pm sb sb sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
-* mirror pole cap, pMOS in inversion (~4 pF)
+* mirror pole cap, pMOS in inversion, 5 pF; its 1 nA gate current at ff_hot is 0.15% of the leg
 XMCM VDDA pm VDDA VDDA sg13_lv_pmos w=80u l=6u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 
 * ---- second stage ----
@@ -52,8 +52,8 @@ XMN6 out o1s VSS VSS sg13_lv_nmos w=10u l=1u ng=4 as=2.55p ad=1.7p ps=17.04u pd=
 XMP7 out ibias VDDA VDDA sg13_lv_pmos w=56u l=2u ng=8 as=11.9p ad=9.52p ps=73.4u pd=58.72u
 
 * ---- Miller compensation while integrating ----
-* Cc ~0.2 pF: gm1/(2 pi Cc) ~ 31 MHz at tt
-XCC out cz cap_cmim w=11.5u l=11.5u
+* Cc ~0.18 pF: gm1/(2 pi Cc) 34 MHz at tt, 27 MHz at ss_hot (wcs cap)
+XCC out cz cap_cmim w=11u l=11u
 * Rz ~9.5 kohm > 1/gm2 at every corner
 XRZ cz o1 VSS rsil w=0.5u l=70u b=9
 
