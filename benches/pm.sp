@@ -65,6 +65,7 @@ meas ac ugf_int when m1=0 cross=last
 meas ac ugf_rst when m2=0 cross=last
 meas ac ph_int find p1 when m1=0 cross=last
 meas ac ph_rst find p2 when m2=0 cross=last
+* meas prints ugf_int, ugf_rst, a0_db and fu_hz itself
 meas ac a0_db find ac1.a1db at=1
 * 5 kHz: inside the frame's band and a decade under the mirror's pole (R11 needs f_u there)
 meas ac fu_hz find ac1.gbw at=5e3
@@ -81,9 +82,5 @@ echo "pm_deg = $&pm_deg"
 echo "pm_int_deg = $&pm_int_deg"
 echo "pm_rst_deg = $&pm_rst_deg"
 echo "ugf_hz = $&ugf_hz"
-echo "ugf_int = $&ugf_int"
-echo "ugf_rst = $&ugf_rst"
-echo "fu_hz = $&fu_hz"
-echo "a0_db = $&a0_db"
 .endc
 .end
