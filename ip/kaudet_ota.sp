@@ -66,7 +66,7 @@ XMIN phib phi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XMI2P phid phib VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMI2N phid phib VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Cx switch on cz. Its gates come through the inverters, so it opens after the cfb switch
-* at the end of the reset: the reset loop never runs without Cx (12 deg at tt).
+* at the end of the reset: without Cx the reset loop has 4 to 12 deg.
 XMSXN cx phid cz VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSXP cx phib cz VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * While released, cx tracks a replica of cz through a few hundred kohm, so Cx holds the
