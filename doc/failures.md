@@ -34,6 +34,22 @@ corner named, in the block's own bench under `benches/`.
 7. **Dummy and switch leakage into INN** (cfb_inn bench, ff_hot). Cause: oversized MS2 and its
    dummy. Fix: smaller MS2 (0.8 um) and dummy (0.42 um): 9.2 pA at ff_hot.
 
+20. **Phase margin 52.6° in the integrating loop at tt** (pm bench, first sizing of the
+   25 MHz OTA). Cause: with 0.64 uA cascode legs the mirror's pole-zero pair sat near 0.6 MHz,
+   inside the 1.7 MHz crossovers; a fast mirror needs small devices whose flicker breaks the
+   noise row. Fix: a slow mirror, MP3 and MP4 12/18 um with a 5 pF pMOS capacitor on its gate
+   (pole 100 to 126 kHz, a decade below both crossovers): 63.8 to 65.7° integrating.
+21. **A0 82.6 dB at ff_hot** (pm bench). Cause: o1 = Vgs8 + Vgs6 fell to 0.34 V and left the
+   output cascode MN4 and the follower's sink MN9 in triode. Fix: a narrower MN6 (10/1 um) and
+   MN8 (2/1 um) lift o1 to 0.45 V: 93.2 dB.
+22. **MP3 and MP4 in triode after their overdrive was cut to 0.15 V** (ota_op deck, every
+   corner). Cause: the self-biased cascode leaves MP3 only Vsg3 - Vsg9 of drain-source
+   voltage. Fix: MP9 and MP10 40 um wide with bulk on source; the margin is 5 to 20 mV, equal
+   in both halves.
+23. **f_u 24.9 MHz at ss 1.08 V 70 C with wcs capacitors** (pm deck at the crossing ss_hot;
+   25.2 MHz at ff_wcs_hot). Fix: Cc from 11.5 to 11 um square: f_u at least 27.1 MHz at every
+   crossing.
+
 ## DAC (kaudet_dac)
 
 8. **Reference diode unsaturated in weak inversion** (dac bench, ss_cold). Cause: at 25 nA the
@@ -51,22 +67,6 @@ corner named, in the block's own bench under `benches/`.
    offset of about +12 pA. Cause: not found yet (the steering switches' and the stacks'
    leakage at 70 C are the first suspects). Still open: `kaudet:spec:dac_step` in
    `signoff/pending`.
-
-20. **Phase margin 52.6° in the integrating loop at tt** (pm bench, first sizing of the
-   25 MHz OTA). Cause: with 0.64 uA cascode legs the mirror's pole-zero pair sat near 0.6 MHz,
-   inside the 1.7 MHz crossovers; a fast mirror needs small devices whose flicker breaks the
-   noise row. Fix: a slow mirror, MP3 and MP4 12/18 um with a 5 pF pMOS capacitor on its gate
-   (pole 100 to 126 kHz, a decade below both crossovers): 63.8 to 65.7° integrating.
-21. **A0 82.6 dB at ff_hot** (pm bench). Cause: o1 = Vgs8 + Vgs6 fell to 0.34 V and left the
-   output cascode MN4 and the follower's sink MN9 in triode. Fix: a narrower MN6 (10/1 um) and
-   MN8 (2/1 um) lift o1 to 0.45 V: 93.2 dB.
-22. **MP3 and MP4 in triode after their overdrive was cut to 0.15 V** (ota_op deck, every
-   corner). Cause: the self-biased cascode leaves MP3 only Vsg3 - Vsg9 of drain-source
-   voltage. Fix: MP9 and MP10 40 um wide with bulk on source; the margin is 5 to 20 mV, equal
-   in both halves.
-23. **f_u 24.9 MHz at ss 1.08 V 70 C with wcs capacitors** (pm deck at the crossing ss_hot;
-   25.2 MHz at ff_wcs_hot). Fix: Cc from 11.5 to 11 um square: f_u at least 27.1 MHz at every
-   crossing.
 
 ## Comparator and delay cell (kaudet_cmp, kaudet_nov)
 
