@@ -25,9 +25,9 @@ $(RTL_VVP): rtl/kaudet_sar.sv
 	iverilog -g2012 -o $@ $<
 
 # the pixel bench's step-limit sources (generated, see scripts/gen_steps.py)
-STEPS := build/pixel/steps_tt.inc
+STEPS := build/pixel/steps.inc build/pixel/steps_pick.inc
 steps: $(STEPS)
-$(STEPS): scripts/gen_steps.py
+$(STEPS) &: scripts/gen_steps.py
 	$(PYTHON) scripts/gen_steps.py build/pixel
 
 pixel: deps build

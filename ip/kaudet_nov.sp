@@ -4,7 +4,7 @@
 *   CLK -> inverter -> rhigh R (about 470 kohm) into cap_cmim C (about 0.9 pF) -> Schmitt
 *   trigger (hysteresis: one clean edge from a slow ramp) -> one two-inverter buffer each
 *   for phi and sclk. t_d ~ RC ln 2 to RC ln 3 ~ 0.45 us at tt; R +-25%, C +-10% and the
-*   trip points move it 0.26 to 0.72 us over the corners (limits 0.2 to 1 us).
+*   trip points move it 0.25 to 0.72 us over the corners and crossings (limits 0.2 to 1 us).
 * Junction areas: one finger of width W, diffusion 0.34 um: as=ad=W*0.34u, ps=pd=2*(W+0.34u).
 .subckt kaudet_nov clk phi sclk VDDD VSS
 

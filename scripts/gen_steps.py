@@ -1,64 +1,84 @@
 #!/usr/bin/env python3
-"""Write the pixel bench's step-limit sources: build/pixel/steps_CORNER.inc (generated files).
+"""Write the pixel bench's step-limit sources into OUTDIR (make build).
 
-Why: the delay cell (kaudet_nov) switches through a high-gain stage a time t_d after each CLK
-edge, and the comparator regenerates just after CLK rises. When ngspice reaches such a moment
-with a step of tens of nanoseconds, Newton's iteration fails once; no shorter retry converges
-and the step is cut down to its floor: 'timestep too small' (doc/failures.md, 16). As read in
-ngspice's transient loop, a retry starts from the failed iterate, which the kit's OSDI
-transistor models take as their previous solution. A source with a corner every STEP seconds in a window around each
-switching moment keeps the steps short there, so that the first iteration converges.
+The delay cell (kaudet_nov) switches through a high-gain stage a time t_d after each CLK edge,
+and the comparator regenerates just after CLK rises. When ngspice reaches such a moment with a
+step of tens of nanoseconds, Newton's iteration fails once and no shorter retry converges
+(doc/failures.md, 16). A PWL source with a corner every STEP seconds around each moment keeps
+the steps short there. It drives only its own resistor and changes no node of the pixel.
 
-The source drives only its own resistor; it changes no node of the pixel.
-
-Windows, per 100 us frame (CLK rises at 50 us + k * 100 us, falls 10 us later):
-  comparator:  CLK rising edge to 60 ns after it, 1 ns steps
-  delay cell:  from t_d - BEFORE to t_d + AFTER after each CLK edge (rise and fall), STEP
-               apart; t_d per corner from the delay cell's own bench (nov_dev). The high-gain
-               stage starts to move some tens of ns before its output crosses mid-supply,
-               so the window opens well before t_d.
-
-Usage: gen_steps.py OUTDIR        (writes steps_tt.inc, steps_ss_cold.inc, steps_ff_hot.inc)
+We write two files. steps.inc holds one source for the comparator, one source for each table of
+the delay cell's t_d, and the sources that carry the run's condition into .control. The bench
+includes steps_pick.inc inside .control: it keeps the table whose condition matches the run,
+flattens the others (a flat PWL has no breakpoints), and counts the matches in steps_found.
 """
 import os
 import sys
 
-FRAMES = 28            # the pixel bench runs 2.8 ms: 28 frames
+FRAMES = 28            # 2.8 ms bench
 PERIOD = 100e-6
 FIRST_RISE = 50e-6
 HIGH = 10e-6
 STEP = 0.5e-9
-BEFORE = 0.12e-6
+BEFORE = 0.12e-6       # the high-gain stage moves well before t_d
 AFTER = 0.04e-6
 CMP_WINDOW = 60e-9
 CMP_STEP = 1e-9
 
-# t_d of kaudet_nov (rise, fall), seconds, from benches/nov_dev.sp at each corner, rounded
-TD = {
-    "tt": (0.50e-6, 0.43e-6),
-    "ss_cold": (0.72e-6, 0.65e-6),
-    "ff_hot": (0.31e-6, 0.27e-6),
+# the kit's corner parameters, read by the deck to tell the corner
+MOS_CTL = {"tt": 1.2080, "ss": 0.4939, "ff": 1.4310}      # sg13g2_lv_nmos_ctl
+RHIGH = {"typ": 1360.0, "bcs": 1020.0, "wcs": 1700.0}     # rsh_rhigh, ohm/sq
+CAP = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}                # cap_cpara
+
+# t_d of kaudet_nov (rise, fall) at each condition, from benches/nov_dev.sp, rounded to 10 ns.
+# Supply and temperature alone do not tell ss 70 C from ff 70 C at 1.08 V (0.61 against
+# 0.31 us), so each table also names its process and passive corners.
+TABLES = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", td=(0.50e-6, 0.43e-6)),
+    "ss_cold": dict(process="ss", vdd=1.08, temp=0, res="wcs", cap="wcs", td=(0.72e-6, 0.65e-6)),
+    "ff_hot": dict(process="ff", vdd=1.32, temp=70, res="bcs", cap="bcs", td=(0.31e-6, 0.27e-6)),
+    "ff_low_hot": dict(process="ff", vdd=1.08, temp=70, res="bcs", cap="bcs",
+                       td=(0.31e-6, 0.25e-6)),
 }
 
 
-def corner_times(td_rise, td_fall):
-    """Sorted, distinct times (s) at which the step source has a corner."""
+def clock_edges():
+    """(rising, falling) CLK edge times of every frame, seconds."""
+    rises = [FIRST_RISE + k * PERIOD for k in range(FRAMES)]
+    return [(r, r + HIGH) for r in rises]
+
+
+def delay_windows(td_rise, td_fall):
+    """The delay cell's windows, (start, end) in seconds, in time order."""
+    wins = []
+    for rise, fall in clock_edges():
+        for edge, td in ((rise, td_rise), (fall, td_fall)):
+            wins.append((edge + td - BEFORE, edge + td + AFTER))
+    return wins
+
+
+def window_points(start, length, step):
+    n = int(round(length / step))
+    return [round(start + i * step, 13) for i in range(n)]
+
+
+def delay_times(td_rise, td_fall):
+    """Sorted, distinct corner times (s) of one delay-cell table."""
     pts = set()
-    for k in range(FRAMES):
-        rise = FIRST_RISE + k * PERIOD
-        n = int(round(CMP_WINDOW / CMP_STEP))
-        pts.update(round(rise + i * CMP_STEP, 13) for i in range(n))
-        for edge, td in ((rise, td_rise), (rise + HIGH, td_fall)):
-            start = edge + td - BEFORE
-            n = int(round((BEFORE + AFTER) / STEP))
-            pts.update(round(start + i * STEP, 13) for i in range(n))
+    for start, end in delay_windows(td_rise, td_fall):
+        pts.update(window_points(start, end - start, STEP))
     return sorted(pts)
 
 
-def deck_text(corner, times):
-    lines = [f"* steps_{corner}.inc: generated by scripts/gen_steps.py; do not edit.",
-             f"* {len(times)} corners of a PWL source (see the script's header for why)",
-             "Vsteps steps 0 PWL("]
+def comparator_times():
+    pts = set()
+    for rise, _ in clock_edges():
+        pts.update(window_points(rise, CMP_WINDOW, CMP_STEP))
+    return sorted(pts)
+
+
+def pwl_lines(name, times):
+    lines = [f"V{name} {name} 0 PWL("]
     cur, v = "", 0
     for t in times:
         cur += f" {t:.10e} {v}"
@@ -69,20 +89,64 @@ def deck_text(corner, times):
     if cur:
         lines.append("+" + cur)
     lines.append("+ )")
-    lines.append("Rsteps steps 0 1k")
+    lines.append(f"R{name} {name} 0 1k")
+    return lines
+
+
+def sources_text():
+    lines = ["* steps.inc: generated by scripts/gen_steps.py; do not edit",
+             "* tables: " + ", ".join(
+                 f"{n} ({c['process']}, {c['vdd']} V, {c['temp']} C, res {c['res']}, cap {c['cap']})"
+                 for n, c in TABLES.items()),
+             "* run condition, read in .control",
+             "Vkey_vdd key_vdd 0 {vddd}",
+             "Rkey_vdd key_vdd 0 1G",
+             "Vkey_mos key_mos 0 {sg13g2_lv_nmos_ctl}",
+             "Rkey_mos key_mos 0 1G",
+             "Vkey_rhigh key_rhigh 0 {rsh_rhigh}",
+             "Rkey_rhigh key_rhigh 0 1G",
+             "Vkey_cap key_cap 0 {cap_cpara}",
+             "Rkey_cap key_cap 0 1G",
+             "* comparator, every condition"]
+    lines += pwl_lines("steps_cmp", comparator_times())
+    for name, c in TABLES.items():
+        lines.append(f"* delay cell, {name}: t_d {c['td'][0] * 1e6:.2f} / {c['td'][1] * 1e6:.2f} us")
+        lines += pwl_lines(f"steps_{name}", delay_times(*c["td"]))
+    return "\n".join(lines) + "\n"
+
+
+def pick_text():
+    lines = ["* steps_pick.inc: generated by scripts/gen_steps.py; do not edit",
+             "let run_vdd = @vkey_vdd[dc]",
+             "let run_temp = $temp",
+             "let run_mos = @vkey_mos[dc]",
+             "let run_rhigh = @vkey_rhigh[dc]",
+             "let run_cap = @vkey_cap[dc]",
+             "let steps_found = 0",
+             "set steps_table = none"]
+    for name, c in TABLES.items():
+        cond = (f"abs(run_vdd - {c['vdd']}) < 0.005 & abs(run_temp - {c['temp']}) < 0.5"
+                f" & abs(run_mos - {MOS_CTL[c['process']]}) < 0.001"
+                f" & abs(run_rhigh - {RHIGH[c['res']]}) < 1 & abs(run_cap - {CAP[c['cap']]}) < 0.001")
+        lines += [f"if {cond}",
+                  "  let steps_found = steps_found + 1",
+                  f"  set steps_table = {name}",
+                  "else",
+                  f"  alter @vsteps_{name}[pwl] = [ 0 0 3e-3 0 ]",
+                  "end"]
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
     if len(argv) != 2:
-        print(__doc__)
+        print("usage: gen_steps.py OUTDIR")
         return 2
     out = argv[1]
     os.makedirs(out, exist_ok=True)
-    for corner, (tr, tf) in TD.items():
-        times = corner_times(tr, tf)
-        with open(os.path.join(out, f"steps_{corner}.inc"), "w") as f:
-            f.write(deck_text(corner, times))
+    with open(os.path.join(out, "steps.inc"), "w") as f:
+        f.write(sources_text())
+    with open(os.path.join(out, "steps_pick.inc"), "w") as f:
+        f.write(pick_text())
     return 0
 
 

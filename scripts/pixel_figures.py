@@ -1,29 +1,26 @@
 #!/usr/bin/env python3
 """Figures of the KAUDET pixel bench (benches/pixel.sp), read from the waveforms it writes.
 
-The deck writes pixel.dat (ngspice wrdata, one time column, vector names in the first line) into
-its run folder ($SIGNOFF_DIR under signoff, or the folder given as the first argument). This
-script finds the events of the bench's sequence and prints each figure as 'name = number':
-
-  t_done_us       DONE rising minus RST_N release, the worst calibration
-  dark_before_mv  OUT step over the frame integrated with the DAC off (the sign frame), worst magnitude
-  dark_step_mv    OUT step over the first dark frame after DONE, worst magnitude over all calibrations
-  signal_step_v   signal-frame step minus the dark-frame step before it, the one farther from 0.45 V
-  power_uw        VDDA power averaged over the first dark frame
-  code_pos, code_neg, code_short   signed DAC code after each calibration (sign * magnitude)
-
-A step runs from OUT just before PHI_R falls (the reset level, pedestal included) to OUT just
-before CLK rises (the comparator's decision instant). Any missing event or input is an error:
-the script prints what it found, names what is missing, and exits 1.
+The deck writes pixel.dat and steps_table.txt into its run folder ($SIGNOFF_DIR under signoff,
+or the folder given as the first argument). We find the events of the bench's sequence, check
+that the radiation and the step limits sit where the figures need them, and print each figure
+as 'name = number'. A missing input or event, or a failed check, exits 1 with a message.
 """
 import os
 import sys
 
 import numpy as np
 
+import gen_steps
+
 # time before an edge at which OUT is read (s): after any slow movement, before the edge itself
 GUARD = 20e-9
 SIGNAL_TARGET_V = 0.45
+# the deck's transient stop time; ngspice writes what it has when it stops early
+BENCH_END = 2760e-6
+# radiation gate levels: fully on over a signal window, off over every other window read
+RAD_ON = 0.99
+RAD_OFF = 0.01
 
 
 class FigureError(Exception):
@@ -45,6 +42,17 @@ def read_wrdata(path):
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise FigureError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
     return {name.lower(): data[:, i] for i, name in enumerate(header)}
+
+
+def read_table(path):
+    """The name of the step table that the deck kept (steps_table.txt)."""
+    if not os.path.isfile(path):
+        raise FigureError(f"no step-table file {path}")
+    with open(path) as f:
+        name = f.read().strip()
+    if name not in gen_steps.TABLES:
+        raise FigureError(f"{path}: unknown step table '{name}'")
+    return name
 
 
 def column(w, name):
@@ -101,8 +109,46 @@ def farthest_from(values, target):
     return max(values, key=lambda x: abs(x - target))
 
 
-def figures(w):
-    """All figures of one pixel run, as an ordered list of (name, value)."""
+def levels_over(t, v, win):
+    """Lowest and highest value of v over the closed window (t0, t1)."""
+    m = (t > win[0]) & (t < win[1])
+    x = np.concatenate([v[m], [value_at(t, v, win[0]), value_at(t, v, win[1])]])
+    return float(np.min(x)), float(np.max(x))
+
+
+def check_radiation(t, radon, phi, thr, signal_wins, other_wins):
+    """The radiation covers every signal window whole, touches no other window read, and
+    switches only inside a reset."""
+    for s0, s1 in signal_wins:
+        low, _ = levels_over(t, radon, (s0, s1))
+        if low < RAD_ON:
+            raise FigureError(f"radiation falls to {low:.3g} inside the signal window "
+                              f"{s0 * 1e6:.2f} to {s1 * 1e6:.2f} us")
+    for w0, w1 in other_wins:
+        _, high = levels_over(t, radon, (w0, w1))
+        if high > RAD_OFF:
+            raise FigureError(f"radiation reaches {high:.3g} inside the window "
+                              f"{w0 * 1e6:.2f} to {w1 * 1e6:.2f} us, which carries no signal")
+    for rising in (True, False):
+        for e in crossings(t, radon, 0.5, rising):
+            if value_at(t, phi, e) < thr:
+                raise FigureError(f"radiation switches at {e * 1e6:.2f} us, outside a reset")
+
+
+def check_phi_in_windows(edges, table):
+    """Each PHI_R edge lies inside one of the step table's delay-cell windows."""
+    wins = np.array(gen_steps.delay_windows(*gen_steps.TABLES[table]["td"]))
+    for e in edges:
+        k = np.searchsorted(wins[:, 0], e) - 1
+        if k < 0 or e > wins[k, 1]:
+            raise FigureError(f"PHI_R switches at {e * 1e6:.4f} us, outside the step windows "
+                              f"of table {table}")
+
+
+def figures(w, table=None):
+    """All figures of one pixel run, as an ordered list of (name, value).
+
+    With a step table named, PHI_R's edges are checked against its windows first."""
     t = column(w, "time")
     out = column(w, "v(out)")
     clk, rst, done = column(w, "v(clk)"), column(w, "v(rst_n)"), column(w, "v(done)")
@@ -112,14 +158,20 @@ def figures(w):
     bits = [column(w, f"v(code{k})") for k in range(6)]
     vlogic = float(np.max(vdda))
     thr = 0.5 * vlogic
+    if t[-1] < BENCH_END * (1 - 1e-6):
+        raise FigureError(f"the waveforms end at {t[-1] * 1e6:.3f} us, before the bench's "
+                          f"{BENCH_END * 1e6:.0f} us: the simulation stopped")
 
     releases = crossings(t, rst, thr, rising=True)
     resets = crossings(t, rst, thr, rising=False)
     clk_up = crossings(t, clk, thr, rising=True)
     phi_dn = crossings(t, phi, thr, rising=False)
+    phi_up = crossings(t, phi, thr, rising=True)
     done_up = crossings(t, done, thr, rising=True)
     if releases.size == 0:
         raise FigureError("RST_N is never released")
+    if table is not None:
+        check_phi_in_windows(np.sort(np.concatenate([phi_up, phi_dn])), table)
 
     def window_after(t0):
         """The integration window that starts at the first PHI_R fall after t0."""
@@ -130,6 +182,7 @@ def figures(w):
         return start, end
 
     def step(win):
+        # OUT before PHI_R falls (pedestal included) to OUT before CLK rises (the decision)
         start, end = win
         return value_at(t, out, end - GUARD) - value_at(t, out, start - GUARD)
 
@@ -161,24 +214,33 @@ def figures(w):
             "code": code_at(mid),
             "sat": 1 if value_at(t, sat, mid) > thr else 0,
             "dark_win": dark,
+            "before_win": before,
         }
         s0 = first_after(phi_dn, dark[1])
         s1 = None if s0 is None else first_after(clk_up, s0)
-        if s1 is not None and value_at(t, radon, 0.5 * (s0 + s1)) > 0.5:
+        if s1 is not None and levels_over(t, radon, (s0, s1))[1] > RAD_OFF:
             cal["signal"] = step((s0, s1)) - cal["dark"]
+            cal["signal_win"] = (s0, s1)
         cals.append(cal)
 
     signals = [c["signal"] for c in cals if "signal" in c]
     if not signals:
         raise FigureError("no signal frame follows a dark frame")
+    check_radiation(t, radon, phi, thr, [c["signal_win"] for c in cals if "signal" in c],
+                    [c["dark_win"] for c in cals] + [c["before_win"] for c in cals])
     w0, w1 = cals[0]["dark_win"]
     power = -mean_over(t, idda * vdda, w0, w1)
 
     figs = [
+        # first dark frame after DONE, worst calibration
         ("dark_step_mv", abs(worst_abs([c["dark"] for c in cals])) * 1e3),
+        # sign frame, integrated with the DAC off
         ("dark_before_mv", abs(worst_abs([c["before"] for c in cals])) * 1e3),
+        # DONE rising after RST_N release
         ("t_done_us", max(c["t_done"] for c in cals) * 1e6),
+        # signal minus dark step, the one farther from 0.45 V
         ("signal_step_v", farthest_from(signals, SIGNAL_TARGET_V)),
+        # VDDA over the first dark frame
         ("power_uw", power * 1e6),
     ]
     names = ["code_pos", "code_neg", "code_short"]
@@ -197,7 +259,8 @@ def figures(w):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figs = figures(read_wrdata(os.path.join(folder, "pixel.dat")))
+        table = read_table(os.path.join(folder, "steps_table.txt"))
+        figs = figures(read_wrdata(os.path.join(folder, "pixel.dat")), table)
     except FigureError as e:
         print(f"pixel_figures: error: {e}")
         return 1

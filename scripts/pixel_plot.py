@@ -34,6 +34,8 @@ def draw(w, title, path):
     ax[1].plot(t, pf.column(w, "v(rst_n)"), lw=0.8, label="RST_N")
     ax[1].plot(t, pf.column(w, "v(done)") + 0.02, lw=0.8, label="DONE")
     ax[1].plot(t, pf.column(w, "v(sat)") - 0.02, lw=0.8, label="SAT")
+    # radiation gate at half the logic level, to tell it from the logic traces
+    ax[1].plot(t, pf.column(w, "v(radon)") * thr, lw=0.8, label="radiation on")
     ax[1].set_ylabel("V")
     ax[1].legend(loc="upper right", fontsize=8)
     ax[2].step(t, signed_code(w, thr), where="post", lw=0.8)

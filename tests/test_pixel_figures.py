@@ -1,32 +1,42 @@
 """Known-answer tests of scripts/pixel_figures.py on a made-up pixel run.
 
 The made-up run follows the pixel bench's sequence: CLK rises at 50 us + k * 100 us, PHI_R and
-SCLK follow 0.5 us later, RST_N is released at 52, 1052 and 2049.9 us, DONE rises at the 7th
-SCLK edge after each release, OUT ramps over each integration window by a set step.
+SCLK follow it by the tt table's t_d, RST_N is released at 52, 1052 and 2049.9 us, DONE rises at
+the 7th SCLK edge after each release, OUT ramps over each integration window by a set step.
 """
 import os
 
 import numpy as np
 import pytest
 
+import gen_steps as gs
 import pixel_figures as pf
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.2
 VREF = 0.37
-TD = 0.5e-6
+TD_RISE, TD_FALL = 0.50e-6, 0.43e-6
+RAD = [(852e-6, 952e-6), (1852e-6, 1952e-6)]
 
 
-def clk_level(t):
+def clk_level(t, td_rise=0.0, td_fall=0.0):
     ph = np.mod(t - 50e-6, 100e-6)
-    return np.where((t >= 50e-6) & (ph < 10e-6), VDD, 0.0)
+    tol = 1e-12
+    high = (t >= 50e-6 + td_rise - tol) & (ph >= td_rise - tol) & (ph < 10e-6 + td_fall - tol)
+    return np.where(high, VDD, 0.0)
 
 
-def make_run(path, steps, codes, done_at, power_a=20e-6, rad=True, drop=None):
-    """Write a wrdata-style file. steps maps a window's CLK-rise end time (us) to its OUT step."""
-    t = np.arange(0, 2760e-6, 0.1e-6)
+def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None, table="tt",
+             td=(TD_RISE, TD_FALL), end=2760e-6):
+    """Write a wrdata-style file and the step-table name beside it. steps maps a window's
+    CLK-rise end time (us) to its OUT step."""
+    # a 0.1 us grid, and points 1 ns either side of each PHI_R edge
+    edges = [50e-6 + k * 100e-6 + d for k in range(28) for d in (td[0], 10e-6 + td[1])]
+    t = np.unique(np.concatenate([np.arange(0, end + 0.05e-6, 0.1e-6)] +
+                                 [np.array(edges) + d for d in (-1e-9, 1e-9)]))
+    t = t[t <= end]
     clk = clk_level(t)
-    phi = clk_level(t - TD)
+    phi = clk_level(t, *td)
     rst = np.ones_like(t) * VDD
     for lo, hi in [(0, 52e-6), (955e-6, 1052e-6), (2045e-6, 2049.9e-6)]:
         rst[(t >= lo) & (t < hi)] = 0.0
@@ -36,7 +46,7 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=True, drop=None):
     out = np.ones_like(t) * VREF
     for end_us, dv in steps.items():
         end = end_us * 1e-6
-        start = end - 90e-6 + TD
+        start = end - 90e-6 + td[1]
         m = (t >= start) & (t < end + 0.3e-6)
         out[m] = VREF + dv * np.clip((t[m] - start) / (end - start), 0, 1)
     bits = np.zeros((6, t.size))
@@ -47,9 +57,8 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=True, drop=None):
             bits[k, m] = VDD if (mag >> k) & 1 else 0.0
         bits[5, m] = VDD if code > 0 else 0.0
     radon = np.zeros_like(t)
-    if rad:
-        for lo, hi in [(852e-6, 948e-6), (1852e-6, 1948e-6)]:
-            radon[(t >= lo) & (t < hi)] = 1.0
+    for lo, hi in rad:
+        radon[(t >= lo) & (t < hi)] = 1.0
     cols = {
         "time": t, "v(OUT)": out, "v(CLK)": clk, "v(RST_N)": rst, "v(DONE)": done,
         "v(SAT)": np.zeros_like(t),
@@ -62,6 +71,9 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=True, drop=None):
         cols.pop(drop)
     names = list(cols)
     np.savetxt(path, np.column_stack([cols[n] for n in names]), header=" ".join(names), comments=" ")
+    if table is not None:
+        with open(os.path.join(os.path.dirname(path), "steps_table.txt"), "w") as f:
+            f.write(table + "\n")
     return path
 
 
@@ -75,7 +87,8 @@ def run_figs(tmp_path, **kw):
     args = dict(steps=STEPS, codes=CODES, done_at=DONE_AT)
     args.update(kw)
     path = make_run(str(tmp_path / "pixel.dat"), **args)
-    return dict(pf.figures(pf.read_wrdata(path)))
+    table = pf.read_table(str(tmp_path / "steps_table.txt"))
+    return dict(pf.figures(pf.read_wrdata(path), table))
 
 
 def test_known_answer(tmp_path):
@@ -133,8 +146,68 @@ def test_done_never_rising_fails(tmp_path):
 
 
 def test_no_signal_frame_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="no signal frame"):
+        run_figs(tmp_path, rad=[])
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    make_run(str(tmp_path / "pixel.dat"), steps=STEPS, codes=CODES, done_at=DONE_AT)
+    assert pf.main(["pixel_figures", str(tmp_path)]) == 0
+    assert "signal_step_v = 0.43" in capsys.readouterr().out
+
+
+def test_radiation_off_before_the_window_ends_fails(tmp_path):
+    # the first bench: off at 948 us, 2 us before CLK rises
+    with pytest.raises(pf.FigureError, match="inside the signal window"):
+        run_figs(tmp_path, rad=[(852e-6, 948e-6), (1852e-6, 1948e-6)])
+
+
+def test_radiation_on_after_the_window_starts_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="inside the signal window"):
+        run_figs(tmp_path, rad=[(852e-6, 952e-6), (1861e-6, 1952e-6)])
+
+
+def test_radiation_in_a_dark_frame_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="carries no signal"):
+        run_figs(tmp_path, rad=[(845e-6, 952e-6), (1852e-6, 1952e-6)])
+
+
+def test_radiation_switching_outside_a_reset_fails(tmp_path):
+    # off at 961 us: after PHI_R falls, in a frame that no figure reads
+    with pytest.raises(pf.FigureError, match="outside a reset"):
+        run_figs(tmp_path, rad=[(852e-6, 961e-6), (1852e-6, 1952e-6)])
+
+
+def test_phi_outside_the_step_windows_fails(tmp_path):
+    # a tt run read against the ff_hot table (t_d 0.31 / 0.27 us)
+    with pytest.raises(pf.FigureError, match="outside the step windows"):
+        run_figs(tmp_path, table="ff_hot")
+
+
+def test_phi_inside_each_table_passes(tmp_path):
+    for name, cond in gs.TABLES.items():
+        folder = tmp_path / name
+        folder.mkdir()
+        f = run_figs(folder, table=name, td=cond["td"])
+        assert f["dark1_mv"] == pytest.approx(12.0, rel=0.01)
+
+
+def test_step_table_missing_or_unknown_fails(tmp_path):
+    make_run(str(tmp_path / "pixel.dat"), steps=STEPS, codes=CODES, done_at=DONE_AT, table=None)
+    assert pf.main(["pixel_figures", str(tmp_path)]) == 1
+    with pytest.raises(pf.FigureError, match="unknown step table"):
+        pf.read_table(os.path.join(CASES, "steps_table_unknown.txt"))
+
+
+def test_stopped_run_fails(tmp_path):
+    # a 'timestep too small' stop: ngspice writes the waveforms up to the stop
+    with pytest.raises(pf.FigureError, match="the simulation stopped"):
+        run_figs(tmp_path, end=250.4e-6)
+
+
+def test_short_row_fails():
     with pytest.raises(pf.FigureError):
-        run_figs(tmp_path, rad=False)
+        pf.read_wrdata(os.path.join(CASES, "pixel_short_row.dat"))
 
 
 def test_plot_draws_and_fails_without_input(tmp_path):
