@@ -24,10 +24,10 @@ $(RTL_VVP): rtl/kaudet_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# the pixel bench's step-limit sources (generated, see scripts/gen_steps.py)
-STEPS := build/pixel/steps.inc build/pixel/steps_pick.inc
+# the pixel bench's step-limit source (generated, see scripts/gen_steps.py)
+STEPS := build/pixel/steps.inc
 steps: $(STEPS)
-$(STEPS) &: scripts/gen_steps.py
+$(STEPS): scripts/gen_steps.py
 	$(PYTHON) scripts/gen_steps.py build/pixel
 
 pixel: deps build

@@ -1,13 +1,25 @@
 * nov_dev: kaudet_nov delay from CLK to phi and sclk, both edges (block characterisation deck)
-* CLK from the bench through 50 ohm, 2 ns edges, 100 us period, high 10 us.
-* Loads: phi 40 fF (reset switch gates, kit capacitor stand-in), sclk 10 fF (logic input).
-Vdd vddd 0 {vddd}
+* t_d with the real loads of PHI_R and SCLK; the pixel bench checks the same delay per frame.
+
+* supply and clock, as in the pixel bench
+Vdd vddd_s 0 {vddd}
+Rdd vddd_s vddd 1
 Vclk clks 0 PULSE(0 {vddd} 20u 2n 2n 10u 100u)
 Rclk clks clk 50
-Cclk clk 0 20f
+XWclk clk 0 cparasitic c=20f
 Xn clk phi sclk vddd 0 kaudet_nov
-Cphi phi 0 40f
-Csclk sclk 0 10f
+
+* phi drives the reset switch and its dummy (kaudet_cfb) with Cf across it, INN and OUT
+* held near VREF through 1 kohm
+Vref vref_s 0 0.37
+Rref vref_s vref 1k
+Rinn vref inn 1k
+Rout vref out 1k
+Xcfb inn out phi vref vddd 0 kaudet_cfb
+* sclk drives the logic's input buffer (kaudet_logic); 2 fF of bridge input and wire after it
+Xsclk sclk_b sclk vddd 0 sg13g2_buf_1
+XWsclk sclk_b 0 cparasitic c=2f
+
 .control
 set num_threads=1
 option method=gear
@@ -24,6 +36,7 @@ let td_rise_us = (tpr - tcr)*1e6
 let td_fall_us = (tpf - tcf)*1e6
 let tds_rise_us = (tsr - tcr)*1e6
 let tds_fall_us = (tsf - tcf)*1e6
+* supply current of the cell and its loads' inverters
 meas tran iavg avg i(Vdd) from=100u to=200u
 let idd_ua = -iavg*1e6
 echo "td_rise_us = $&td_rise_us"

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Figures of the KAUDET pixel bench (benches/pixel.sp), read from the waveforms it writes.
 
-The deck writes pixel.dat and steps_table.txt into its run folder ($SIGNOFF_DIR under signoff,
-or the folder given as the first argument). We find the events of the bench's sequence, check
-that the radiation and the step limits sit where the figures need them, and print each figure
+The deck writes pixel.dat into its run folder ($SIGNOFF_DIR under signoff, or the folder given
+as the first argument). We find the events of the bench's sequence, check that PHI_R follows
+CLK once per edge and that the radiation covers the signal frames alone, and print each figure
 as 'name = number'. A missing input or event, or a failed check, exits 1 with a message.
 """
 import os
@@ -11,13 +11,14 @@ import sys
 
 import numpy as np
 
-import gen_steps
-
 # time before an edge at which OUT is read (s): after any slow movement, before the edge itself
 GUARD = 20e-9
 SIGNAL_TARGET_V = 0.45
 # the deck's transient stop time; ngspice writes what it has when it stops early
 BENCH_END = 2760e-6
+# the delay cell's budget for t_d (architecture section 3)
+TD_MIN = 0.2e-6
+TD_MAX = 1e-6
 # radiation gate levels: fully on over a signal window, off over every other window read
 RAD_ON = 0.99
 RAD_OFF = 0.01
@@ -42,17 +43,6 @@ def read_wrdata(path):
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise FigureError(f"{path}: {data.shape[1] if data.size else 0} columns for {len(header)} names")
     return {name.lower(): data[:, i] for i, name in enumerate(header)}
-
-
-def read_table(path):
-    """The name of the step table that the deck kept (steps_table.txt)."""
-    if not os.path.isfile(path):
-        raise FigureError(f"no step-table file {path}")
-    with open(path) as f:
-        name = f.read().strip()
-    if name not in gen_steps.TABLES:
-        raise FigureError(f"{path}: unknown step table '{name}'")
-    return name
 
 
 def column(w, name):
@@ -135,20 +125,36 @@ def check_radiation(t, radon, phi, thr, signal_wins, other_wins):
                 raise FigureError(f"radiation switches at {e * 1e6:.2f} us, outside a reset")
 
 
-def check_phi_in_windows(edges, table):
-    """Each PHI_R edge lies inside one of the step table's delay-cell windows."""
-    wins = np.array(gen_steps.delay_windows(*gen_steps.TABLES[table]["td"]))
-    for e in edges:
-        k = np.searchsorted(wins[:, 0], e) - 1
-        if k < 0 or e > wins[k, 1]:
-            raise FigureError(f"PHI_R switches at {e * 1e6:.4f} us, outside the step windows "
-                              f"of table {table}")
+def phi_delays(clk_edges, phi_edges, kind, first_clk, t_end):
+    """PHI_R's delay after each CLK edge of one kind: exactly one PHI_R edge between a CLK edge
+    and the next, within the t_d budget. A CLK edge too close to the end may have none.
+
+    Edges before first_clk (CLK's first edge) are left out: while the supply ramps, PHI_R
+    follows it up to about 0.65 V at ss_cold and falls back, which crosses half the final
+    supply. The reset is closed then and RST_N holds the logic, so no figure depends on it."""
+    if len(clk_edges) == 0:
+        raise FigureError(f"CLK has no {kind} edge")
+    if np.any((phi_edges > first_clk) & (phi_edges < clk_edges[0])):
+        raise FigureError(f"PHI_R has a {kind} edge before CLK's first")
+    delays = []
+    for k, c in enumerate(clk_edges):
+        nxt = clk_edges[k + 1] if k + 1 < len(clk_edges) else t_end
+        ps = phi_edges[(phi_edges > c) & (phi_edges <= nxt)]
+        if ps.size == 0 and c + TD_MAX > t_end:
+            continue
+        if ps.size != 1:
+            raise FigureError(f"PHI_R has {ps.size} {kind} edges after the CLK edge at "
+                              f"{c * 1e6:.2f} us")
+        d = ps[0] - c
+        if not TD_MIN <= d <= TD_MAX:
+            raise FigureError(f"PHI_R {kind} {d * 1e6:.3f} us after CLK at {c * 1e6:.2f} us "
+                              f"(t_d budget {TD_MIN * 1e6:.1f} to {TD_MAX * 1e6:.1f} us)")
+        delays.append(d)
+    return np.array(delays)
 
 
-def figures(w, table=None):
-    """All figures of one pixel run, as an ordered list of (name, value).
-
-    With a step table named, PHI_R's edges are checked against its windows first."""
+def figures(w):
+    """All figures of one pixel run, as an ordered list of (name, value)."""
     t = column(w, "time")
     out = column(w, "v(out)")
     clk, rst, done = column(w, "v(clk)"), column(w, "v(rst_n)"), column(w, "v(done)")
@@ -165,13 +171,16 @@ def figures(w, table=None):
     releases = crossings(t, rst, thr, rising=True)
     resets = crossings(t, rst, thr, rising=False)
     clk_up = crossings(t, clk, thr, rising=True)
+    clk_dn = crossings(t, clk, thr, rising=False)
     phi_dn = crossings(t, phi, thr, rising=False)
     phi_up = crossings(t, phi, thr, rising=True)
     done_up = crossings(t, done, thr, rising=True)
     if releases.size == 0:
         raise FigureError("RST_N is never released")
-    if table is not None:
-        check_phi_in_windows(np.sort(np.concatenate([phi_up, phi_dn])), table)
+    if clk_up.size == 0:
+        raise FigureError("CLK never rises")
+    delays = np.concatenate([phi_delays(clk_up, phi_up, "rising", clk_up[0], t[-1]),
+                             phi_delays(clk_dn, phi_dn, "falling", clk_up[0], t[-1])])
 
     def window_after(t0):
         """The integration window that starts at the first PHI_R fall after t0."""
@@ -242,6 +251,9 @@ def figures(w, table=None):
         ("signal_step_v", farthest_from(signals, SIGNAL_TARGET_V)),
         # VDDA over the first dark frame
         ("power_uw", power * 1e6),
+        # PHI_R after CLK, both edges, every frame
+        ("td_min_us", float(np.min(delays)) * 1e6),
+        ("td_max_us", float(np.max(delays)) * 1e6),
     ]
     names = ["code_pos", "code_neg", "code_short"]
     for k, c in enumerate(cals):
@@ -259,8 +271,7 @@ def figures(w, table=None):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        table = read_table(os.path.join(folder, "steps_table.txt"))
-        figs = figures(read_wrdata(os.path.join(folder, "pixel.dat")), table)
+        figs = figures(read_wrdata(os.path.join(folder, "pixel.dat")))
     except FigureError as e:
         print(f"pixel_figures: error: {e}")
         return 1

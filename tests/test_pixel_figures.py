@@ -1,7 +1,7 @@
 """Known-answer tests of scripts/pixel_figures.py on a made-up pixel run.
 
 The made-up run follows the pixel bench's sequence: CLK rises at 50 us + k * 100 us, PHI_R and
-SCLK follow it by the tt table's t_d, RST_N is released at 52, 1052 and 2049.9 us, DONE rises at
+SCLK follow it by t_d (0.50 us after CLK rises, 0.43 us after it falls), RST_N is released at 52, 1052 and 2049.9 us, DONE rises at
 the 7th SCLK edge after each release, OUT ramps over each integration window by a set step.
 """
 import os
@@ -9,7 +9,6 @@ import os
 import numpy as np
 import pytest
 
-import gen_steps as gs
 import pixel_figures as pf
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -26,17 +25,19 @@ def clk_level(t, td_rise=0.0, td_fall=0.0):
     return np.where(high, VDD, 0.0)
 
 
-def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None, table="tt",
-             td=(TD_RISE, TD_FALL), end=2760e-6):
-    """Write a wrdata-style file and the step-table name beside it. steps maps a window's
-    CLK-rise end time (us) to its OUT step."""
-    # a 0.1 us grid, and points 1 ns either side of each PHI_R edge
-    edges = [50e-6 + k * 100e-6 + d for k in range(28) for d in (td[0], 10e-6 + td[1])]
+def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
+             td=(TD_RISE, TD_FALL), end=2760e-6, glitch=None):
+    """Write a wrdata-style file. steps maps a window's CLK-rise end time (us) to its OUT step;
+    glitch (t0, t1) inverts PHI_R over that interval."""
+    # a 0.1 us grid, and points 1 ns either side of each CLK and PHI_R edge
+    edges = [50e-6 + k * 100e-6 + d for k in range(28) for d in (0, td[0], 10e-6, 10e-6 + td[1])]
     t = np.unique(np.concatenate([np.arange(0, end + 0.05e-6, 0.1e-6)] +
                                  [np.array(edges) + d for d in (-1e-9, 1e-9)]))
     t = t[t <= end]
     clk = clk_level(t)
     phi = clk_level(t, *td)
+    if glitch:
+        phi[(t >= glitch[0]) & (t < glitch[1])] = VDD - phi[(t >= glitch[0]) & (t < glitch[1])]
     rst = np.ones_like(t) * VDD
     for lo, hi in [(0, 52e-6), (955e-6, 1052e-6), (2045e-6, 2049.9e-6)]:
         rst[(t >= lo) & (t < hi)] = 0.0
@@ -71,9 +72,6 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None, tab
         cols.pop(drop)
     names = list(cols)
     np.savetxt(path, np.column_stack([cols[n] for n in names]), header=" ".join(names), comments=" ")
-    if table is not None:
-        with open(os.path.join(os.path.dirname(path), "steps_table.txt"), "w") as f:
-            f.write(table + "\n")
     return path
 
 
@@ -87,8 +85,7 @@ def run_figs(tmp_path, **kw):
     args = dict(steps=STEPS, codes=CODES, done_at=DONE_AT)
     args.update(kw)
     path = make_run(str(tmp_path / "pixel.dat"), **args)
-    table = pf.read_table(str(tmp_path / "steps_table.txt"))
-    return dict(pf.figures(pf.read_wrdata(path), table))
+    return dict(pf.figures(pf.read_wrdata(path)))
 
 
 def test_known_answer(tmp_path):
@@ -153,7 +150,8 @@ def test_no_signal_frame_fails(tmp_path):
 def test_main_prints_figures(tmp_path, capsys):
     make_run(str(tmp_path / "pixel.dat"), steps=STEPS, codes=CODES, done_at=DONE_AT)
     assert pf.main(["pixel_figures", str(tmp_path)]) == 0
-    assert "signal_step_v = 0.43" in capsys.readouterr().out
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["signal_step_v"]) == pytest.approx(0.430, abs=1e-3)
 
 
 def test_radiation_off_before_the_window_ends_fails(tmp_path):
@@ -178,25 +176,27 @@ def test_radiation_switching_outside_a_reset_fails(tmp_path):
         run_figs(tmp_path, rad=[(852e-6, 961e-6), (1852e-6, 1952e-6)])
 
 
-def test_phi_outside_the_step_windows_fails(tmp_path):
-    # a tt run read against the ff_hot table (t_d 0.31 / 0.27 us)
-    with pytest.raises(pf.FigureError, match="outside the step windows"):
-        run_figs(tmp_path, table="ff_hot")
+def test_phi_delays_are_figures(tmp_path):
+    f = run_figs(tmp_path)
+    assert f["td_min_us"] == pytest.approx(0.43, abs=2e-3)
+    assert f["td_max_us"] == pytest.approx(0.50, abs=2e-3)
 
 
-def test_phi_inside_each_table_passes(tmp_path):
-    for name, cond in gs.TABLES.items():
-        folder = tmp_path / name
-        folder.mkdir()
-        f = run_figs(folder, table=name, td=cond["td"])
-        assert f["dark1_mv"] == pytest.approx(12.0, rel=0.01)
+def test_double_phi_edge_fails(tmp_path):
+    # PHI_R drops for 50 ns inside the reset at 350 us: one CLK edge, two PHI_R edges
+    with pytest.raises(pf.FigureError, match="2 rising edges after the CLK edge"):
+        run_figs(tmp_path, glitch=(355e-6, 355.05e-6))
 
 
-def test_step_table_missing_or_unknown_fails(tmp_path):
-    make_run(str(tmp_path / "pixel.dat"), steps=STEPS, codes=CODES, done_at=DONE_AT, table=None)
-    assert pf.main(["pixel_figures", str(tmp_path)]) == 1
-    with pytest.raises(pf.FigureError, match="unknown step table"):
-        pf.read_table(os.path.join(CASES, "steps_table_unknown.txt"))
+def test_phi_pulse_while_the_supply_ramps_is_left_out(tmp_path):
+    # seen at ss_cold: PHI_R follows the supply up and falls back before CLK first rises
+    f = run_figs(tmp_path, glitch=(5.0e-6, 5.7e-6))
+    assert f["td_min_us"] == pytest.approx(0.43, abs=2e-3)
+
+
+def test_phi_delay_out_of_budget_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="t_d budget"):
+        run_figs(tmp_path, td=(1.2e-6, 0.43e-6))
 
 
 def test_stopped_run_fails(tmp_path):
