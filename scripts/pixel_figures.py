@@ -1,20 +1,10 @@
 #!/usr/bin/env python3
 """Figures of the KAUDET pixel bench (benches/pixel.sp), read from the waveforms it writes.
 
-The deck writes pixel.dat (ngspice wrdata, one time column, vector names in the first line) into
-its run folder ($SIGNOFF_DIR under signoff, or the folder given as the first argument). This
-script finds the events of the bench's sequence and prints each figure as 'name = number':
-
-  t_done_us       DONE rising minus RST_N release, the worst calibration
-  dark_before_mv  OUT step over the frame integrated with the DAC off (the sign frame), worst magnitude
-  dark_step_mv    OUT step over the first dark frame after DONE, worst magnitude over all calibrations
-  signal_step_v   signal-frame step minus the dark-frame step before it, the one farther from 0.45 V
-  power_uw        VDDA power averaged over the first dark frame
-  code_pos, code_neg, code_short   signed DAC code after each calibration (sign * magnitude)
-
-A step runs from OUT just before PHI_R falls (the reset level, pedestal included) to OUT just
-before CLK rises (the comparator's decision instant). Any missing event or input is an error:
-the script prints what it found, names what is missing, and exits 1.
+The deck writes pixel.dat into its run folder ($SIGNOFF_DIR under signoff, or the folder given
+as the first argument). We find the events of the bench's sequence, check that PHI_R follows
+CLK once per edge and that the radiation covers the signal frames alone, and print each figure
+as 'name = number'. A missing input or event, or a failed check, exits 1 with a message.
 """
 import os
 import sys
@@ -24,6 +14,14 @@ import numpy as np
 # time before an edge at which OUT is read (s): after any slow movement, before the edge itself
 GUARD = 20e-9
 SIGNAL_TARGET_V = 0.45
+# the deck's transient stop time; ngspice writes what it has when it stops early
+BENCH_END = 2760e-6
+# the delay cell's budget for t_d (architecture section 3)
+TD_MIN = 0.2e-6
+TD_MAX = 1e-6
+# radiation gate levels: fully on over a signal window, off over every other window read
+RAD_ON = 0.99
+RAD_OFF = 0.01
 
 
 class FigureError(Exception):
@@ -101,6 +99,60 @@ def farthest_from(values, target):
     return max(values, key=lambda x: abs(x - target))
 
 
+def levels_over(t, v, win):
+    """Lowest and highest value of v over the closed window (t0, t1)."""
+    m = (t > win[0]) & (t < win[1])
+    x = np.concatenate([v[m], [value_at(t, v, win[0]), value_at(t, v, win[1])]])
+    return float(np.min(x)), float(np.max(x))
+
+
+def check_radiation(t, radon, phi, thr, signal_wins, other_wins):
+    """The radiation covers every signal window whole, touches no other window read, and
+    switches only inside a reset."""
+    for s0, s1 in signal_wins:
+        low, _ = levels_over(t, radon, (s0, s1))
+        if low < RAD_ON:
+            raise FigureError(f"radiation falls to {low:.3g} inside the signal window "
+                              f"{s0 * 1e6:.2f} to {s1 * 1e6:.2f} us")
+    for w0, w1 in other_wins:
+        _, high = levels_over(t, radon, (w0, w1))
+        if high > RAD_OFF:
+            raise FigureError(f"radiation reaches {high:.3g} inside the window "
+                              f"{w0 * 1e6:.2f} to {w1 * 1e6:.2f} us, which carries no signal")
+    for rising in (True, False):
+        for e in crossings(t, radon, 0.5, rising):
+            if value_at(t, phi, e) < thr:
+                raise FigureError(f"radiation switches at {e * 1e6:.2f} us, outside a reset")
+
+
+def phi_delays(clk_edges, phi_edges, kind, first_clk, t_end):
+    """PHI_R's delay after each CLK edge of one kind: exactly one PHI_R edge between a CLK edge
+    and the next, within the t_d budget. A CLK edge too close to the end may have none.
+
+    Edges before first_clk (CLK's first edge) are left out: while the supply ramps, PHI_R
+    follows it up to about 0.65 V at ss_cold and falls back, which crosses half the final
+    supply. The reset is closed then and RST_N holds the logic, so no figure depends on it."""
+    if len(clk_edges) == 0:
+        raise FigureError(f"CLK has no {kind} edge")
+    if np.any((phi_edges > first_clk) & (phi_edges < clk_edges[0])):
+        raise FigureError(f"PHI_R has a {kind} edge before CLK's first")
+    delays = []
+    for k, c in enumerate(clk_edges):
+        nxt = clk_edges[k + 1] if k + 1 < len(clk_edges) else t_end
+        ps = phi_edges[(phi_edges > c) & (phi_edges <= nxt)]
+        if ps.size == 0 and c + TD_MAX > t_end:
+            continue
+        if ps.size != 1:
+            raise FigureError(f"PHI_R has {ps.size} {kind} edges after the CLK edge at "
+                              f"{c * 1e6:.2f} us")
+        d = ps[0] - c
+        if not TD_MIN <= d <= TD_MAX:
+            raise FigureError(f"PHI_R {kind} {d * 1e6:.3f} us after CLK at {c * 1e6:.2f} us "
+                              f"(t_d budget {TD_MIN * 1e6:.1f} to {TD_MAX * 1e6:.1f} us)")
+        delays.append(d)
+    return np.array(delays)
+
+
 def figures(w):
     """All figures of one pixel run, as an ordered list of (name, value)."""
     t = column(w, "time")
@@ -112,14 +164,23 @@ def figures(w):
     bits = [column(w, f"v(code{k})") for k in range(6)]
     vlogic = float(np.max(vdda))
     thr = 0.5 * vlogic
+    if t[-1] < BENCH_END * (1 - 1e-6):
+        raise FigureError(f"the waveforms end at {t[-1] * 1e6:.3f} us, before the bench's "
+                          f"{BENCH_END * 1e6:.0f} us: the simulation stopped")
 
     releases = crossings(t, rst, thr, rising=True)
     resets = crossings(t, rst, thr, rising=False)
     clk_up = crossings(t, clk, thr, rising=True)
+    clk_dn = crossings(t, clk, thr, rising=False)
     phi_dn = crossings(t, phi, thr, rising=False)
+    phi_up = crossings(t, phi, thr, rising=True)
     done_up = crossings(t, done, thr, rising=True)
     if releases.size == 0:
         raise FigureError("RST_N is never released")
+    if clk_up.size == 0:
+        raise FigureError("CLK never rises")
+    delays = np.concatenate([phi_delays(clk_up, phi_up, "rising", clk_up[0], t[-1]),
+                             phi_delays(clk_dn, phi_dn, "falling", clk_up[0], t[-1])])
 
     def window_after(t0):
         """The integration window that starts at the first PHI_R fall after t0."""
@@ -130,6 +191,7 @@ def figures(w):
         return start, end
 
     def step(win):
+        # OUT before PHI_R falls (pedestal included) to OUT before CLK rises (the decision)
         start, end = win
         return value_at(t, out, end - GUARD) - value_at(t, out, start - GUARD)
 
@@ -161,25 +223,37 @@ def figures(w):
             "code": code_at(mid),
             "sat": 1 if value_at(t, sat, mid) > thr else 0,
             "dark_win": dark,
+            "before_win": before,
         }
         s0 = first_after(phi_dn, dark[1])
         s1 = None if s0 is None else first_after(clk_up, s0)
-        if s1 is not None and value_at(t, radon, 0.5 * (s0 + s1)) > 0.5:
+        if s1 is not None and levels_over(t, radon, (s0, s1))[1] > RAD_OFF:
             cal["signal"] = step((s0, s1)) - cal["dark"]
+            cal["signal_win"] = (s0, s1)
         cals.append(cal)
 
     signals = [c["signal"] for c in cals if "signal" in c]
     if not signals:
         raise FigureError("no signal frame follows a dark frame")
+    check_radiation(t, radon, phi, thr, [c["signal_win"] for c in cals if "signal" in c],
+                    [c["dark_win"] for c in cals] + [c["before_win"] for c in cals])
     w0, w1 = cals[0]["dark_win"]
     power = -mean_over(t, idda * vdda, w0, w1)
 
     figs = [
+        # first dark frame after DONE, worst calibration
         ("dark_step_mv", abs(worst_abs([c["dark"] for c in cals])) * 1e3),
+        # sign frame, integrated with the DAC off
         ("dark_before_mv", abs(worst_abs([c["before"] for c in cals])) * 1e3),
+        # DONE rising after RST_N release
         ("t_done_us", max(c["t_done"] for c in cals) * 1e6),
+        # signal minus dark step, the one farther from 0.45 V
         ("signal_step_v", farthest_from(signals, SIGNAL_TARGET_V)),
+        # VDDA over the first dark frame
         ("power_uw", power * 1e6),
+        # PHI_R after CLK, both edges, every frame
+        ("td_min_us", float(np.min(delays)) * 1e6),
+        ("td_max_us", float(np.max(delays)) * 1e6),
     ]
     names = ["code_pos", "code_neg", "code_short"]
     for k, c in enumerate(cals):

@@ -1,8 +1,8 @@
 """Known-answer tests of scripts/pixel_figures.py on a made-up pixel run.
 
 The made-up run follows the pixel bench's sequence: CLK rises at 50 us + k * 100 us, PHI_R and
-SCLK follow 0.5 us later, RST_N is released at 52, 1052 and 2049.9 us, DONE rises at the 7th
-SCLK edge after each release, OUT ramps over each integration window by a set step.
+SCLK follow it by t_d (0.50 us after CLK rises, 0.43 us after it falls), RST_N is released at 52, 1052 and 2049.9 us, DONE rises at
+the 7th SCLK edge after each release, OUT ramps over each integration window by a set step.
 """
 import os
 
@@ -14,19 +14,30 @@ import pixel_figures as pf
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.2
 VREF = 0.37
-TD = 0.5e-6
+TD_RISE, TD_FALL = 0.50e-6, 0.43e-6
+RAD = [(852e-6, 952e-6), (1852e-6, 1952e-6)]
 
 
-def clk_level(t):
+def clk_level(t, td_rise=0.0, td_fall=0.0):
     ph = np.mod(t - 50e-6, 100e-6)
-    return np.where((t >= 50e-6) & (ph < 10e-6), VDD, 0.0)
+    tol = 1e-12
+    high = (t >= 50e-6 + td_rise - tol) & (ph >= td_rise - tol) & (ph < 10e-6 + td_fall - tol)
+    return np.where(high, VDD, 0.0)
 
 
-def make_run(path, steps, codes, done_at, power_a=20e-6, rad=True, drop=None):
-    """Write a wrdata-style file. steps maps a window's CLK-rise end time (us) to its OUT step."""
-    t = np.arange(0, 2760e-6, 0.1e-6)
+def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
+             td=(TD_RISE, TD_FALL), end=2760e-6, glitch=None):
+    """Write a wrdata-style file. steps maps a window's CLK-rise end time (us) to its OUT step;
+    glitch (t0, t1) inverts PHI_R over that interval."""
+    # a 0.1 us grid, and points 1 ns either side of each CLK and PHI_R edge
+    edges = [50e-6 + k * 100e-6 + d for k in range(28) for d in (0, td[0], 10e-6, 10e-6 + td[1])]
+    t = np.unique(np.concatenate([np.arange(0, end + 0.05e-6, 0.1e-6)] +
+                                 [np.array(edges) + d for d in (-1e-9, 1e-9)]))
+    t = t[t <= end]
     clk = clk_level(t)
-    phi = clk_level(t - TD)
+    phi = clk_level(t, *td)
+    if glitch:
+        phi[(t >= glitch[0]) & (t < glitch[1])] = VDD - phi[(t >= glitch[0]) & (t < glitch[1])]
     rst = np.ones_like(t) * VDD
     for lo, hi in [(0, 52e-6), (955e-6, 1052e-6), (2045e-6, 2049.9e-6)]:
         rst[(t >= lo) & (t < hi)] = 0.0
@@ -36,7 +47,7 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=True, drop=None):
     out = np.ones_like(t) * VREF
     for end_us, dv in steps.items():
         end = end_us * 1e-6
-        start = end - 90e-6 + TD
+        start = end - 90e-6 + td[1]
         m = (t >= start) & (t < end + 0.3e-6)
         out[m] = VREF + dv * np.clip((t[m] - start) / (end - start), 0, 1)
     bits = np.zeros((6, t.size))
@@ -47,9 +58,8 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=True, drop=None):
             bits[k, m] = VDD if (mag >> k) & 1 else 0.0
         bits[5, m] = VDD if code > 0 else 0.0
     radon = np.zeros_like(t)
-    if rad:
-        for lo, hi in [(852e-6, 948e-6), (1852e-6, 1948e-6)]:
-            radon[(t >= lo) & (t < hi)] = 1.0
+    for lo, hi in rad:
+        radon[(t >= lo) & (t < hi)] = 1.0
     cols = {
         "time": t, "v(OUT)": out, "v(CLK)": clk, "v(RST_N)": rst, "v(DONE)": done,
         "v(SAT)": np.zeros_like(t),
@@ -133,8 +143,71 @@ def test_done_never_rising_fails(tmp_path):
 
 
 def test_no_signal_frame_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="no signal frame"):
+        run_figs(tmp_path, rad=[])
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    make_run(str(tmp_path / "pixel.dat"), steps=STEPS, codes=CODES, done_at=DONE_AT)
+    assert pf.main(["pixel_figures", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["signal_step_v"]) == pytest.approx(0.430, abs=1e-3)
+
+
+def test_radiation_off_before_the_window_ends_fails(tmp_path):
+    # the first bench: off at 948 us, 2 us before CLK rises
+    with pytest.raises(pf.FigureError, match="inside the signal window"):
+        run_figs(tmp_path, rad=[(852e-6, 948e-6), (1852e-6, 1948e-6)])
+
+
+def test_radiation_on_after_the_window_starts_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="inside the signal window"):
+        run_figs(tmp_path, rad=[(852e-6, 952e-6), (1861e-6, 1952e-6)])
+
+
+def test_radiation_in_a_dark_frame_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="carries no signal"):
+        run_figs(tmp_path, rad=[(845e-6, 952e-6), (1852e-6, 1952e-6)])
+
+
+def test_radiation_switching_outside_a_reset_fails(tmp_path):
+    # off at 961 us: after PHI_R falls, in a frame that no figure reads
+    with pytest.raises(pf.FigureError, match="outside a reset"):
+        run_figs(tmp_path, rad=[(852e-6, 961e-6), (1852e-6, 1952e-6)])
+
+
+def test_phi_delays_are_figures(tmp_path):
+    f = run_figs(tmp_path)
+    assert f["td_min_us"] == pytest.approx(0.43, abs=2e-3)
+    assert f["td_max_us"] == pytest.approx(0.50, abs=2e-3)
+
+
+def test_double_phi_edge_fails(tmp_path):
+    # PHI_R drops for 50 ns inside the reset at 350 us: one CLK edge, two PHI_R edges
+    with pytest.raises(pf.FigureError, match="2 rising edges after the CLK edge"):
+        run_figs(tmp_path, glitch=(355e-6, 355.05e-6))
+
+
+def test_phi_pulse_while_the_supply_ramps_is_left_out(tmp_path):
+    # seen at ss_cold: PHI_R follows the supply up and falls back before CLK first rises
+    f = run_figs(tmp_path, glitch=(5.0e-6, 5.7e-6))
+    assert f["td_min_us"] == pytest.approx(0.43, abs=2e-3)
+
+
+def test_phi_delay_out_of_budget_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="t_d budget"):
+        run_figs(tmp_path, td=(1.2e-6, 0.43e-6))
+
+
+def test_stopped_run_fails(tmp_path):
+    # a 'timestep too small' stop: ngspice writes the waveforms up to the stop
+    with pytest.raises(pf.FigureError, match="the simulation stopped"):
+        run_figs(tmp_path, end=250.4e-6)
+
+
+def test_short_row_fails():
     with pytest.raises(pf.FigureError):
-        run_figs(tmp_path, rad=False)
+        pf.read_wrdata(os.path.join(CASES, "pixel_short_row.dat"))
 
 
 def test_plot_draws_and_fails_without_input(tmp_path):
