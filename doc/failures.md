@@ -88,6 +88,24 @@ corner named, in the block's own bench under `benches/`.
    step-limit source in the bench with corners 1 ns apart from 5 ns before to 60 ns after each
    rising edge. All 20 seeds then run at the seven crossings and at tt, ss_cold and ff_hot.
 
+24. **The pixel bench stopped without delay-cell windows** (pixel bench, tt, with the Schmitt
+   delay cell: 'timestep too small' at 250.481 us, 19 ns before the cell switched). Cause: the
+   Schmitt trigger flips within a few ns at the end of a slow RC ramp; ngspice takes one long
+   step across the flip, Newton fails, and ngspice's OSDI loader retries from the failed
+   iterate (it reads the previous right-hand side and makes no prediction). Fix: note 26.
+25. **nov_dev stopped once it drove its real loads** (kaudet_cfb on PHI_R, the logic's input
+   buffer on SCLK, the supply through 1 ohm: ss_cold at 220.72 us and tt 1.32 V
+   at 30.444 us, even with a 10 ns maximum step). Cause and fix: as note 24; the two-second
+   deck reproduces the stop.
+26. **Delay cell without hysteresis** (the recorded attempt at note 16's cause). The Schmitt
+   trigger's feedback pair is removed, the stage is a long-channel inverter, the RC capacitor
+   grows to 1.22 pF and 4.5 um of cap_cmim on the inverter's output gives it an edge of about
+   100 ns at ff_hot. t_d is 0.23 to 0.79 us over the three corners and seven crossings
+   (budget 0.2 to 1 us), and the pixel bench runs to its end everywhere with no delay-cell
+   windows, in about 5.5 min a corner instead of 11.5. The price: no hysteresis, so a
+   disturbance on the ramp near the trip point could give a double edge; the figure script
+   fails a run with other than one PHI_R edge after each CLK edge (review table, F3).
+
 ## Whole pixel (benches/pixel.sp)
 
 16. **'Timestep too small' at a clock edge** (pixel bench: tt at 360.4 us in one run and at
@@ -112,7 +130,11 @@ corner named, in the block's own bench under `benches/`.
    60 ns after CLK rises: the whole bench then completes at tt, ss_cold and ff_hot (CI run,
    about 13 min a corner, in parallel). The stop is a property of the simulation, not of the
    circuit, and a later change to any block could bring it back at another edge: the step
-   windows must then follow the delay cell's t_d.
+   windows must then follow the delay cell's t_d. Later: per-condition tables picked by supply
+   and temperature gave the crossing ff 1.08 V 70 C the slow corner's windows, and it stopped
+   (R17); keyed on the run's process and passives too, the tables held, and a condition with
+   no table stopped the run on purpose (ss 1.08 V 70 C, a failed run). The recorded attempt at
+   the cause (note 26) then removed the delay-cell windows; the comparator's remain.
 17. **Signal step 24% low** (pixel bench, tt: 0.34 V for 500 pA; window 0.3825 to 0.5175 V).
    Cause: while OUT ramps, INN is not a virtual ground. For a Miller OTA the input error is
    V_err = (dV_OUT/dt)/ω_u; the detector's channel, R_det ≈ 4 Mohm from INN to VDET, takes
@@ -122,6 +144,16 @@ corner named, in the block's own bench under `benches/`.
    the OTA's DC gain only (R10). Fix (part 2): ω_u R_det C_f ≥ 50 at R_det = 3 Mohm, i.e.
    f_u ≥ 27 MHz, with the reset loop's margin kept; the power row (60 uW) leaves room (the
    pixel draws about 17 uW at tt). Still open: `kaudet:spec:signal_step` in `signoff/pending`.
+
+27. **Signal frame 2 us short** (pixel bench, every corner). The radiation went off at 948 us
+   but the frame is read until CLK rises at 950 us; even an ideal integrator read 0.438 V.
+   Fix: the radiation turns on and off inside the resets (852 and 952 us, 1852 and 1952 us),
+   and the figure script fails a run whose radiation misses any part of a signal frame's
+   window or touches a dark or sign frame (tests in tests/test_pixel_figures.py).
+28. **The figure script's PHI_R check tripped at start-up** (pixel bench, ss_cold). While the
+   supplies ramp, PHI_R follows them to 0.65 V and falls back. The check was too strict; the
+   reset is closed and RST_N holds the logic then. Fix: PHI_R edges before CLK's first rising
+   edge are left out, with a test.
 
 ## Benches
 
