@@ -29,8 +29,4 @@ XMS3 mid phib vref VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1
 * plus its gate feedthrough), source and drain on inn, driven by phib. Its gate sits at VDDD
 * while integrating: gate tunnelling into inn ~ 9 pA at ff_hot, which is why MS2 is small.
 XMD inn phib inn VSS sg13_lv_nmos w=0.42u l=0.13u ng=1 as=0.143p ad=0.143p ps=1.52u pd=1.52u
-* wire loads
-XW1 mid VSS cparasitic c=1f
-XW2 phib VSS cparasitic c=1f
-XW3 phid VSS cparasitic c=1f
 .ends kaudet_cfb

@@ -1,0 +1,192 @@
+# KAUDET drawn core: kaudet_cfb, kaudet_ota and kaudet_dac from the kit's PCells.
+# Run: klayout -zz -r layout/kaudet_core.py -rd out=build/layout (make layout)
+import os
+import pya
+
+OUT = globals().get("out", "build/layout")
+LIB = "SG13_dev"
+
+L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+     "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+     "pSD": (14, 0), "NWell": (31, 0), "Via1": (19, 0), "Via2": (29, 0),
+     "TopMetal1": (126, 0), "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
+     "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
+
+# tracks: Metal3 horizontal, Metal2 vertical stubs
+M2W, M3W = 0.20, 0.20
+TRACK = 0.60           # Metal3 track pitch
+
+
+class Block:
+    """One drawn cell: devices placed from PCells, nets on Metal3 tracks."""
+
+    def __init__(self, layout, name):
+        self.ly = layout
+        self.cell = layout.create_cell(name)
+        self.tracks = {}          # net -> y of its Metal3 track
+        self.span = {}            # net -> [xmin, xmax] touched on its track
+
+    def layer(self, name):
+        return self.ly.layer(*L[name])
+
+    def box(self, name, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(name)).insert(
+            pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def pcell(self, kind, x, y, rot=0, **params):
+        params = {k: (str(v) if not isinstance(v, int) else v) for k, v in params.items()}
+        sub = self.ly.create_cell(kind, LIB, params)
+        t = pya.DCplxTrans(1.0, rot, False, x, y)
+        self.cell.insert(pya.DCellInstArray(sub.cell_index(), t))
+        return sub, t
+
+    def via(self, bottom, top, x, y):
+        self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1)
+        # pads for the metals' minimum area
+        stack = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        lo = stack.index(bottom) if bottom in stack else 0
+        hi = stack.index(top) if top in stack else len(stack) - 1
+        for m in stack[lo:hi + 1]:
+            self.box(m, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def track(self, net, y):
+        self.tracks[net] = y
+
+    def drop(self, net, x, y, bottom="Metal1"):
+        """Vertical Metal2 stub from a pin at (x, y) to the net's Metal3 track."""
+        yt = self.tracks[net]
+        if bottom != "Metal2":
+            self.via(bottom, "Metal2", x, y)
+        self.box("Metal2", x - M2W / 2, min(y, yt) - 0.1, x + M2W / 2, max(y, yt) + 0.1)
+        self.via("Metal2", "Metal3", x, yt)
+        s = self.span.setdefault(net, [x, x])
+        s[0], s[1] = min(s[0], x), max(s[1], x)
+
+    def finish_tracks(self):
+        for net, (x1, x2) in self.span.items():
+            y = self.tracks[net]
+            self.box("Metal3", min(x1, x2 - 0.4) - 0.145, y - M3W / 2, x2 + 0.145, y + M3W / 2)
+
+    def port(self, net, x=None):
+        """Pin and label on the net's Metal3 track."""
+        y = self.tracks[net]
+        if x is None:
+            x = self.span[net][0]
+        self.box("Metal3.pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.cell.shapes(self.layer("Metal3.pin")).insert(pya.DText(net, x, y))
+
+
+def shapes(layout, sub, t, layer):
+    """Boxes of one layer of a placed PCell, in block coordinates, left to right."""
+    li = layout.layer(*layer)
+    boxes = {(round(x.left, 3), round(x.bottom, 3), round(x.right, 3), round(x.top, 3))
+             for x in (t * sh.dbbox() for sh in sub.shapes(li).each())}
+    return sorted(boxes)
+
+
+def mos(b, kind, x, y, w, l, ng, nets):
+    """A MOS PCell at (x, y) with nets (d, g, s). Source and drain columns drop Metal2
+    stubs down to their tracks; the outer columns jog out on Metal1 first so that the
+    stubs keep Metal2 spacing. The gate gets a poly strap and one contact above."""
+    d, g, s = nets
+    sub, t = b.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=f"{ng}")
+    finger = w / ng
+    cols = [c for c in shapes(b.ly, sub, t, L["Metal1"]) if abs(c[3] - c[1] - finger) < 1e-3]
+    gates = [p for p in shapes(b.ly, sub, t, L["GatPoly"]) if p[3] - p[1] > finger]
+    bbox = t * sub.dbbox()
+    assert len(cols) == ng + 1 and len(gates) == ng, (kind, w, l, ng, cols, gates)
+    yc = y + min(finger, 0.5) / 2
+    for i, c in enumerate(cols):
+        net = s if i % 2 == 0 else d
+        xc = (c[0] + c[2]) / 2
+        if i == 0 or i == len(cols) - 1:
+            xj = xc - 0.5 if i == 0 else xc + 0.5
+            b.box("Metal1", min(xc, xj) - 0.08, yc - 0.105, max(xc, xj) + 0.08, yc + 0.105)
+            xc = xj
+        b.drop(net, xc, yc)
+    top = gates[0][3]
+    b.box("GatPoly", gates[0][0], top - 0.02, gates[-1][2], top + 0.45)
+    xg = (gates[0][0] + gates[-1][2]) / 2
+    yg = top + 0.3
+    b.via("GatPoly", "Metal1", xg, yg)
+    b.drop(g, xg, yg)
+    return bbox
+
+
+def link(b, net_a, net_b, x):
+    """Vertical Metal2 between two tracks of one net."""
+    ya, yb = b.tracks[net_a], b.tracks[net_b]
+    b.box("Metal2", x - M2W / 2, min(ya, yb) - 0.1, x + M2W / 2, max(ya, yb) + 0.1)
+    for n, yy in ((net_a, ya), (net_b, yb)):
+        b.via("Metal2", "Metal3", x, yy)
+        sp = b.span.setdefault(n, [x, x])
+        sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
+
+
+def tap(b, kind, x, y, net):
+    """Substrate or well tie, 1 um wide, dropped to its track."""
+    sub, t = b.pcell(kind, x, y, w="1u", l="0.78u")
+    b.drop(net, x + 0.5, y + 0.39)
+
+
+def capacitor(b, x, y, side, top_net, bottom_net):
+    """cap_cmim, side x side um. Bottom plate (Metal5) through a stack in its margin below;
+    top plate (TopMetal1) through a bar up to a stack above, clear of the bottom plate."""
+    b.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
+    xb, yb = x + side / 2 - 1.0, y - 0.35
+    b.via("Metal2", "Metal5", xb, yb)
+    b.drop(bottom_net, xb, yb, bottom="Metal2")
+    xt, yt = x + side / 2 + 1.0, y + side + 2.0
+    b.box("TopMetal1", xt - 0.82, y + side - 1.0, xt + 0.82, yt)
+    b.via("Metal2", "TopMetal1", xt, yt)
+    b.drop(top_net, xt, yt, bottom="Metal2")
+
+
+def cfb(ly):
+    b = Block(ly, "kaudet_cfb")
+    sd = ["VSS", "vref", "inn", "mid", "out", "phib_sd", "phid_sd", "VDDD"]
+    for i, net in enumerate(sd):
+        b.track(net, -1.0 - i * TRACK)
+    for i, net in enumerate(["phi", "phib", "phid"]):
+        b.track(net, 5.0 + i * TRACK)
+    x = 0.0
+    # nMOS row: device, (d, g, s), w, l, ng
+    for name, nets, w, l, ng in [
+            ("MS1", ("out", "phid", "mid"), 6, 0.13, 2),     # outer switch, wide
+            ("MS2", ("mid", "phi", "inn"), 0.8, 0.13, 1),    # inner switch, small charge
+            ("MS3", ("mid", "phib", "vref"), 0.3, 0.13, 1),  # mid clamp
+            ("MD", ("inn", "phib", "inn"), 0.42, 0.13, 1),   # injection dummy
+            ("MINN", ("phib_sd", "phi", "VSS"), 0.3, 0.13, 1),
+            ("MI2N", ("phid_sd", "phib", "VSS"), 0.3, 0.13, 1)]:
+        x = mos(b, "nmos", x, 0.0, w, l, ng, nets).right + 1.6
+    tap(b, "ptap1", x, 0.0, "VSS")
+    x += 3.0
+    xw = x
+    for name, nets, w, l, ng in [
+            ("MINP", ("phib_sd", "phi", "VDDD"), 0.6, 0.13, 1),
+            ("MI2P", ("phid_sd", "phib", "VDDD"), 0.6, 0.13, 1)]:
+        x = mos(b, "pmos", x, 0.0, w, l, ng, nets).right + 1.6
+    tap(b, "ntap1", x, 0.0, "VDDD")
+    b.box("NWell", xw - 0.4, -0.4, x + 1.4, 1.4)
+    x += 3.0
+    link(b, "phib_sd", "phib", x)
+    link(b, "phid_sd", "phid", x + 0.6)
+    # Cf: top plate on inn (first terminal), bottom plate on out
+    capacitor(b, x + 2.0, 0.8, 8.1, "inn", "out")
+    b.finish_tracks()
+    for net in ["inn", "out", "phi", "vref", "VDDD", "VSS"]:
+        b.port(net)
+    return b
+
+
+def main():
+    ly = pya.Layout()
+    ly.dbu = 0.001
+    os.makedirs(OUT, exist_ok=True)
+    for make in (cfb,):
+        b = make(ly)
+        b.cell.write(os.path.join(OUT, b.cell.name + ".gds"))
+        print(b.cell.name, b.cell.dbbox())
+
+
+main()
