@@ -179,11 +179,143 @@ def cfb(ly):
     return b
 
 
+class Column:
+    """A column of device rows between vertical Metal2 buses: two on the left (gate,
+    source), several on the right (drains). Rows are series chains of one device size,
+    or one parallel device of several fingers; each row jogs to its buses on Metal1."""
+    PITCH_BUS = 0.8
+
+    def __init__(self, b, kind, x0, y0, gate, source, right, bulk):
+        self.b, self.kind, self.x0, self.y = b, kind, x0, y0
+        self.gate, self.source, self.bulk = gate, source, bulk
+        self.xg, self.xs, self.xb = x0 - 2.0, x0 - 1.2, x0 - 2.8
+        self.right = right
+        self.xr = None
+        self.rows = []
+        self.bus = {}             # net -> [ymin, ymax]
+
+    def _touch(self, net, x, y):
+        self.b.via("Metal1", "Metal2", x, y)
+        r = self.bus.setdefault((net, x), [y, y])
+        r[0], r[1] = min(r[0], y), max(r[1], y)
+
+    def bus_x(self, net):
+        if net == self.gate:
+            return self.xg
+        if net == self.source:
+            return self.xs
+        if net == self.bulk:
+            return self.xb
+        return self.xr + self.PITCH_BUS * self.right.index(net)
+
+    def chain(self, n, w, l, drain, gap=0.6):
+        """n devices in series: drain to the next one's source on Metal1; drain None is a
+        dummy row with every terminal on the source bus."""
+        b, y = self.b, self.y
+        x = self.x0
+        cols, gates = [], []
+        for k in range(n):
+            sub, t = b.pcell(self.kind, x, y, w=f"{w}u", l=f"{l}u", ng="1")
+            cs = [c for c in shapes(b.ly, sub, t, L["Metal1"]) if abs(c[3] - c[1] - w) < 1e-3]
+            gs = [p for p in shapes(b.ly, sub, t, L["GatPoly"]) if p[3] - p[1] > w]
+            cols += cs
+            gates += gs
+            x = (t * sub.dbbox()).right + gap
+        self._finish(cols, gates, w, drain, series=True)
+        self.rows.append(("chain", n, l, drain))
+
+    def fingers(self, ng, w, l, drain):
+        """One device of ng fingers (parallel elements): sources on a Metal1 bar below the
+        row, drains on a bar above it."""
+        b, y = self.b, self.y
+        sub, t = b.pcell(self.kind, self.x0, y, w=f"{w}u", l=f"{l}u", ng=f"{ng}")
+        finger = w / ng
+        cols = [c for c in shapes(b.ly, sub, t, L["Metal1"]) if abs(c[3] - c[1] - finger) < 1e-3]
+        gates = [p for p in shapes(b.ly, sub, t, L["GatPoly"]) if p[3] - p[1] > finger]
+        self._finish(cols, gates, finger, drain, series=False)
+        self.rows.append(("fingers", ng, l, drain))
+
+    def _finish(self, cols, gates, h, drain, series):
+        b, y = self.b, self.y
+        yc = y + min(h, 0.5) / 2
+        top = gates[0][3]
+        # gate strap and its contact at the left end
+        b.box("GatPoly", gates[0][0], top - 0.02, gates[-1][2], top + 0.45)
+        yg = top + 0.28
+        xg = gates[0][0] + 0.2
+        b.via("GatPoly", "Metal1", xg, yg)
+        gnet = self.gate if drain is not None else self.source
+        b.box("Metal1", self.bus_x(gnet) - 0.2, yg - 0.1, xg, yg + 0.1)
+        self._touch(gnet, self.bus_x(gnet), yg)
+        xs0 = (cols[0][0] + cols[0][2]) / 2
+        xd1 = (cols[-1][0] + cols[-1][2]) / 2
+        if series:
+            for a, c in zip(cols[1::2], cols[2::2]):
+                b.box("Metal1", a[0], yc - 0.1, c[2], yc + 0.1)
+            b.box("Metal1", self.xs - 0.2, yc - 0.1, xs0, yc + 0.1)
+            self._touch(self.source, self.xs, yc)
+            if drain is None:
+                b.box("Metal1", xs0, yc - 0.1, xd1, yc + 0.1)
+            else:
+                b.box("Metal1", xd1, yc - 0.1, self.bus_x(drain) + 0.2, yc + 0.1)
+                self._touch(drain, self.bus_x(drain), yc)
+        else:
+            ys, yd = y - 0.45, y + h + 1.0
+            for i, c in enumerate(cols):
+                if i % 2 == 0:
+                    b.box("Metal1", c[0], ys - 0.1, c[2], c[1])
+                else:
+                    b.box("Metal1", c[0], c[3], c[2], yd + 0.1)
+            b.box("Metal1", self.xs - 0.2, ys - 0.1, cols[-1][2], ys + 0.1)
+            self._touch(self.source, self.xs, ys)
+            b.box("Metal1", cols[1][0], yd - 0.1, self.bus_x(drain) + 0.2, yd + 0.1)
+            self._touch(drain, self.bus_x(drain), yd)
+
+    def tie(self, length):
+        """Well or substrate tie strip across the column, on the bulk bus."""
+        b, y = self.b, self.y
+        kind = "ntap1" if self.kind == "pmos" else "ptap1"
+        b.pcell(kind, self.x0, y, w=f"{length}u", l="0.78u")
+        b.box("Metal1", self.xb - 0.2, y + 0.29, self.x0 + 0.5, y + 0.49)
+        self._touch(self.bulk, self.xb, y + 0.39)
+
+    def step(self, dy):
+        self.y += dy
+
+    def buses(self, ytop):
+        """Draw each bus from its lowest row up to ytop, where the block's tracks are."""
+        for (net, x), (y1, y2) in self.bus.items():
+            self.b.box("Metal2", x - M2W / 2, y1 - 0.2, x + M2W / 2, max(y2, ytop) + 0.2)
+
+
+def arrays_test(ly):
+    b = Block(ly, "kaudet_test")
+    p = Column(b, "pmos", 0.0, 0.0, "ib_dac", "vsp", ["dp4", "dp3", "xp"], "VDDA")
+    p.tie(72); p.step(1.6)
+    p.xr = 74.0
+    p.chain(1, 0.5, 72, None); p.step(1.6)
+    for net in ["dp4", "dp3", "dp4", "dp3"]:
+        p.chain(1, 0.5, 72, net); p.step(1.6)
+    p.chain(1, 0.5, 72, None); p.step(1.6)
+    p.tie(72); p.step(2.0)
+    p.fingers(6, 3, 12, "xp"); p.step(2.2)
+    p.buses(p.y)
+    b.box("NWell", -3.0, -1.0, 78.0, p.y)
+    n = Column(b, "nmos", 0.0, p.y + 5.0, "gn", "vsn", ["dn4", "xn"], "VSS")
+    n.tie(232); n.step(1.6)
+    n.xr = 236.0
+    n.chain(8, 0.5, 28, None); n.step(1.6)
+    n.chain(8, 0.5, 28, "dn4"); n.step(2.2)
+    n.fingers(8, 4, 28, "xn"); n.step(2.2)
+    n.buses(n.y)
+    return b
+
+
 def main():
     ly = pya.Layout()
     ly.dbu = 0.001
     os.makedirs(OUT, exist_ok=True)
-    for make in (cfb,):
+    for make in (cfb, arrays_test):
         b = make(ly)
         b.cell.write(os.path.join(OUT, b.cell.name + ".gds"))
         print(b.cell.name, b.cell.dbbox())
