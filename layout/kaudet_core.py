@@ -62,16 +62,30 @@ class Block:
         s = self.span.setdefault(net, [x, x])
         s[0], s[1] = min(s[0], x), max(s[1], x)
 
-    def finish_tracks(self):
-        for net, (x1, x2) in self.span.items():
-            y = self.tracks[net]
+    def finish_tracks(self, xlink):
+        """Join the tracks of one net with Metal2 links left of xlink, then draw them."""
+        nets = {}
+        for key in self.span:
+            nets.setdefault(key.split("/")[0], []).append(key)
+        k = 0
+        for net, keys in sorted(nets.items()):
+            if len(keys) < 2:
+                continue
+            x = xlink - 0.8 * k
+            k += 1
+            ys = [self.tracks[key] for key in keys]
+            self.box("Metal2", x - M2W / 2, min(ys) - 0.1, x + M2W / 2, max(ys) + 0.1)
+            for key in keys:
+                self.via("Metal2", "Metal3", x, self.tracks[key])
+                self.span[key][0] = min(self.span[key][0], x)
+        for key, (x1, x2) in self.span.items():
+            y = self.tracks[key]
             self.box("Metal3", min(x1, x2 - 0.4) - 0.145, y - M3W / 2, x2 + 0.145, y + M3W / 2)
 
-    def port(self, net, x=None):
-        """Pin and label on the net's Metal3 track."""
-        y = self.tracks[net]
-        if x is None:
-            x = self.span[net][0]
+    def port(self, net):
+        """Pin and label on the net's first Metal3 track, at its left end."""
+        key = sorted(k for k in self.span if k.split("/")[0] == net)[0]
+        y, x = self.tracks[key], self.span[key][0]
         self.box("Metal3.pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.cell.shapes(self.layer("Metal3.pin")).insert(pya.DText(net, x, y))
 
@@ -84,7 +98,7 @@ def shapes(layout, sub, t, layer):
     return sorted(boxes)
 
 
-def mos(b, kind, x, y, w, l, ng, nets):
+def mos(b, kind, x, y, w, l, ng, nets, row="r"):
     """A MOS PCell at (x, y) with nets (d, g, s). Source and drain columns drop Metal2
     stubs down to their tracks; the outer columns jog out on Metal1 first so that the
     stubs keep Metal2 spacing. The gate gets a poly strap and one contact above."""
@@ -103,30 +117,20 @@ def mos(b, kind, x, y, w, l, ng, nets):
             xj = xc - 0.5 if i == 0 else xc + 0.5
             b.box("Metal1", min(xc, xj) - 0.08, yc - 0.105, max(xc, xj) + 0.08, yc + 0.105)
             xc = xj
-        b.drop(net, xc, yc)
+        b.drop(f"{net}/{row}", xc, yc)
     top = gates[0][3]
     b.box("GatPoly", gates[0][0], top - 0.02, gates[-1][2], top + 0.45)
     xg = (gates[0][0] + gates[-1][2]) / 2
     yg = top + 0.3
     b.via("GatPoly", "Metal1", xg, yg)
-    b.drop(g, xg, yg)
+    b.drop(f"{g}/{row}g", xg, yg)
     return bbox
 
 
-def link(b, net_a, net_b, x):
-    """Vertical Metal2 between two tracks of one net."""
-    ya, yb = b.tracks[net_a], b.tracks[net_b]
-    b.box("Metal2", x - M2W / 2, min(ya, yb) - 0.1, x + M2W / 2, max(ya, yb) + 0.1)
-    for n, yy in ((net_a, ya), (net_b, yb)):
-        b.via("Metal2", "Metal3", x, yy)
-        sp = b.span.setdefault(n, [x, x])
-        sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
-
-
-def tap(b, kind, x, y, net):
+def tap(b, kind, x, y, key):
     """Substrate or well tie, 1 um wide, dropped to its track."""
-    sub, t = b.pcell(kind, x, y, w="1u", l="0.78u")
-    b.drop(net, x + 0.5, y + 0.39)
+    b.pcell(kind, x, y, w="1u", l="0.78u")
+    b.drop(key, x + 0.5, y + 0.39)
 
 
 def capacitor(b, x, y, side, top_net, bottom_net):
@@ -144,36 +148,31 @@ def capacitor(b, x, y, side, top_net, bottom_net):
 
 def cfb(ly):
     b = Block(ly, "kaudet_cfb")
-    sd = ["VSS", "vref", "inn", "mid", "out", "phib_sd", "phid_sd", "VDDD"]
-    for i, net in enumerate(sd):
-        b.track(net, -1.0 - i * TRACK)
+    for i, net in enumerate(["VSS", "vref", "inn", "mid", "out", "phib", "phid", "VDDD"]):
+        b.track(f"{net}/r", -1.0 - i * TRACK)
     for i, net in enumerate(["phi", "phib", "phid"]):
-        b.track(net, 5.0 + i * TRACK)
+        b.track(f"{net}/rg", 5.0 + i * TRACK)
     x = 0.0
-    # nMOS row: device, (d, g, s), w, l, ng
-    for name, nets, w, l, ng in [
-            ("MS1", ("out", "phid", "mid"), 6, 0.13, 2),     # outer switch, wide
-            ("MS2", ("mid", "phi", "inn"), 0.8, 0.13, 1),    # inner switch, small charge
-            ("MS3", ("mid", "phib", "vref"), 0.3, 0.13, 1),  # mid clamp
-            ("MD", ("inn", "phib", "inn"), 0.42, 0.13, 1),   # injection dummy
-            ("MINN", ("phib_sd", "phi", "VSS"), 0.3, 0.13, 1),
-            ("MI2N", ("phid_sd", "phib", "VSS"), 0.3, 0.13, 1)]:
+    for nets, w, l, ng in [
+            (("out", "phid", "mid"), 6, 0.13, 2),      # MS1 outer switch, wide
+            (("mid", "phi", "inn"), 0.8, 0.13, 1),     # MS2 inner switch, small charge
+            (("mid", "phib", "vref"), 0.3, 0.13, 1),   # MS3 mid clamp
+            (("inn", "phib", "inn"), 0.42, 0.13, 1),   # MD injection dummy
+            (("phib", "phi", "VSS"), 0.3, 0.13, 1),    # MINN
+            (("phid", "phib", "VSS"), 0.3, 0.13, 1)]:  # MI2N
         x = mos(b, "nmos", x, 0.0, w, l, ng, nets).right + 1.6
-    tap(b, "ptap1", x, 0.0, "VSS")
+    tap(b, "ptap1", x, 0.0, "VSS/r")
     x += 3.0
     xw = x
-    for name, nets, w, l, ng in [
-            ("MINP", ("phib_sd", "phi", "VDDD"), 0.6, 0.13, 1),
-            ("MI2P", ("phid_sd", "phib", "VDDD"), 0.6, 0.13, 1)]:
+    for nets, w, l, ng in [
+            (("phib", "phi", "VDDD"), 0.6, 0.13, 1),   # MINP
+            (("phid", "phib", "VDDD"), 0.6, 0.13, 1)]:  # MI2P
         x = mos(b, "pmos", x, 0.0, w, l, ng, nets).right + 1.6
-    tap(b, "ntap1", x, 0.0, "VDDD")
+    tap(b, "ntap1", x, 0.0, "VDDD/r")
     b.box("NWell", xw - 0.4, -0.4, x + 1.4, 1.4)
     x += 3.0
-    link(b, "phib_sd", "phib", x)
-    link(b, "phid_sd", "phid", x + 0.6)
-    # Cf: top plate on inn (first terminal), bottom plate on out
-    capacitor(b, x + 2.0, 0.8, 8.1, "inn", "out")
-    b.finish_tracks()
+    capacitor(b, x, 0.8, 8.1, "inn/r", "out/r")    # Cf, top plate on inn
+    b.finish_tracks(-1.5)
     for net in ["inn", "out", "phi", "vref", "VDDD", "VSS"]:
         b.port(net)
     return b
