@@ -1,75 +1,83 @@
-* kaudet_ota: pMOS-input folded-cascode OTA + nMOS common-source second stage,
-* Miller compensated by cap_cmim in series with an rsil nulling resistor.
-* Ports: inp (VREF) inn (integrator input, INN) out (OUT) ibias VDDA VSS
-* ibias: kaudet_bias pulls 1.0 uA out of this pin to VSS; MPB is the pMOS diode that
-* receives it, and every bias of the OTA is mirrored from its gate pb.
-* Currents at tt: diode 1, tail 3, cascode legs 2x0.5, follower 1, second stage 7, bias legs 0.75.
-.subckt kaudet_ota inp inn out ibias VDDA VSS
+* kaudet_ota: pMOS-input folded cascode, nMOS common source, Miller Cc with an rsil Rz
+.subckt kaudet_ota inp inn out phi ibias VDDA VDDD VSS
 
-* ---- bias from ibias (1 uA) ----
-* pMOS diode for the 1 uA reference; W/L=4 keeps it near weak inversion so the mirrors
-* need only ~0.15 V of drop (output swing to VREF+0.5 at 1.08 V)
-XMPB ibias ibias VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 0.5 uA leg into the sink-bias diode MNB1
+* ---- bias from the 1 uA that kaudet_bias pulls out of ibias ----
+* reference diode, near weak inversion
+XMPB ibias ibias VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
+* 0.5 uA sink-bias leg
 XMPB1 nb ibias VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* sink-bias diode: same L and current density as the sinks MN1/MN2 (2 uA at w=6u)
 XMNB1 nb nb VSS VSS sg13_lv_nmos w=4.2u l=20u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
-* 0.25 uA leg into the nMOS cascode-bias diodes MNB2A/B
+* 0.25 uA cascode-bias leg
 XMPB2 ncas ibias VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* stacked diodes: MNB2A at the cascodes' current density, MNB2B at the sinks' density, so the
-* fold nodes sit one sink Vgs above VSS (> the sinks' Vdsat at every corner)
-XMNB2A ncas ncas nx VSS sg13_lv_nmos w=12u l=4u ng=2 as=2.04p ad=2.04p ps=13.36u pd=13.36u
-XMNB2B nx nx VSS VSS sg13_lv_nmos w=2.1u l=20u ng=1 as=0.71p ad=0.71p ps=4.88u pd=4.88u
+* cascodes' density over the sinks' density: fold nodes one sink Vgs above VSS
+XMNB2A ncas ncas nx VSS sg13_lv_nmos w=5u l=3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMNB2B nx nx VSS VSS sg13_lv_nmos w=2.1u l=20u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+
 * ---- input pair and tail ----
-* tail: 3 uA (3x the diode's W)
-XMP5 tail ibias VDDA VDDA sg13_lv_pmos w=24u l=2u ng=4 as=2.04p ad=2.04p ps=13.36u pd=13.36u
-* input pair: WL = 225 um^2 each: sigma(Vth) = 2.2 mV.um / sqrt(WL) = 0.15 mV and flicker
-* (e_n <= 80 nV/rtHz over 100 Hz..5.6 kHz); W/L = 100, deep weak inversion: the smallest |Vgs|
-* for this area keeps gate tunnelling into inn near 35 pA at ff_hot (longer L leaked more:
-* 20u/5u gave 77 pA, 10u/10u 220 pA at ff_hot).
-* bulk tied to the common source (own n-well): no body effect, more tail headroom.
-* inn drives the mirror (diode) side, inp the output side.
+* tail 3 uA
+XMP5 tail ibias VDDA VDDA sg13_lv_pmos w=24u l=2u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+* input pair kept from the first circuit: its 225 um2 each sets the noise and the offset,
+* and this length holds gate tunnelling into inn near 35 pA at ff_hot
 XMP1 fa inn tail tail sg13_lv_pmos w=150u l=1.5u ng=8 as=34.1p ad=28.5p ps=191.1u pd=153u
 XMP2 fb inp tail tail sg13_lv_pmos w=150u l=1.5u ng=8 as=34.1p ad=28.5p ps=191.1u pd=153u
 
-* ---- folded sinks and nMOS cascodes ----
-* sinks: 2 uA = 1.5 (input half) + 0.5 (cascode leg); long L for low gm (offset, noise);
-* WL = 288 um^2 each (3.9 mV.um nMOS, referred to the input by gm_n/gm1 ~ 0.7); L = 20 um
-* for output resistance (A0 at ff_hot, where the fold nodes leave them ~60 mV above Vdsat)
-XMN1 fa nb VSS VSS sg13_lv_nmos w=14.4u l=20u ng=4 as=1.22p ad=1.22p ps=9.88u pd=9.88u
-XMN2 fb nb VSS VSS sg13_lv_nmos w=14.4u l=20u ng=4 as=1.22p ad=1.22p ps=9.88u pd=9.88u
-* cascodes: 0.5 uA, weak inversion; their gm against the fold-node capacitance sets a pole far above GBW
-XMN3 pm ncas fa VSS sg13_lv_nmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN4 o1 ncas fb VSS sg13_lv_nmos w=8u l=4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* ---- folded sinks and cascodes ----
+* sinks 2.1 uA: 1.5 from the pair, 0.64 for the cascode legs
+XMN1 fa nb VSS VSS sg13_lv_nmos w=17.2u l=20u ng=4 as=4.39p ad=2.92p ps=27.84u pd=18.56u
+XMN2 fb nb VSS VSS sg13_lv_nmos w=17.2u l=20u ng=4 as=4.39p ad=2.92p ps=27.84u pd=18.56u
+* weak inversion, fold pole near 20 MHz
+XMN3 pm ncas fa VSS sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMN4 o1 ncas fb VSS sg13_lv_nmos w=12u l=3u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
 
 * ---- pMOS self-biased cascode mirror ----
-* MP3/MP4 (narrow, long: strong inversion, Vov ~0.25 V) and the wide weak-inversion cascodes
-* MP9/MP10 share the gate pm, so MP3's Vsd = Vsg3 - Vsg9 ~ Vov3 + 0.05 V at every corner
-* (Vth cancels) and no cascode bias leg is needed. Small WL: gm3/gm1 ~ 0.1 divides their
-* mismatch. 1.7u/5.1u: 12 um^2 put the mirror pole near 3 MHz (PM 58.5 deg at ff_hot);
-* 8.7 um^2 gives PM 60 deg at ff_hot, and 3 um^2 added too much flicker (e_n 86 nV at ff_hot).
-XMP3 sa pm VDDA VDDA sg13_lv_pmos w=1.7u l=5.1u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
-XMP4 sb pm VDDA VDDA sg13_lv_pmos w=1.7u l=5.1u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u
-XMP9 pm pm sa VDDA sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP10 o1 pm sb VDDA sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The mirror pole is put low on purpose, near 100 kHz, so that its pole-zero pair lies a
+* decade below both loops' crossovers. The mirror then carries its half of the signal only
+* at the frame's frequencies, where f_u = gm1/(2 pi Cc) counts, and the loops cross with
+* gm1/2. A fast mirror would need small devices whose flicker breaks the noise row.
+* 216 um2 each, Vov ~0.15 V for headroom at ss_cold
+XMP3 sa pm VDDA VDDA sg13_lv_pmos w=12u l=18u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMP4 sb pm VDDA VDDA sg13_lv_pmos w=12u l=18u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+* wide, weak inversion; own wells (bulk on source) keep MP3/MP4 out of triode
+XMP9 pm pm sa sa sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+XMP10 o1 pm sb sb sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u
+* mirror pole cap, pMOS in inversion (~4 pF)
+XMCM VDDA pm VDDA VDDA sg13_lv_pmos w=80u l=6u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 
 * ---- second stage ----
-* nMOS source follower: shifts o1 down by one Vgs, so o1 ~ Vgs6 + Vgs8 leaves the folded
-* branch its headroom (Vgs6 alone is 0.13 to 0.3 V in weak inversion); 1 uA from MN9
-XMN8 VDDA o1 o1s VSS sg13_lv_nmos w=0.6u l=1u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMN9 o1s nb VSS VSS sg13_lv_nmos w=8.4u l=20u ng=2 as=1.43p ad=1.43p ps=9.08u pd=9.08u
-* nMOS common source, 7 uA, wide for gm2 >= 1/Rz at every corner (weak inversion)
-XMN6 out o1s VSS VSS sg13_lv_nmos w=20u l=0.5u ng=4 as=3.4p ad=3.4p ps=14.68u pd=14.68u
-* pMOS load: 7 uA from pb
-XMP7 out ibias VDDA VDDA sg13_lv_pmos w=56u l=2u ng=8 as=4.76p ad=4.76p ps=31.36u pd=31.36u
+* level-shift follower, 2.5 uA: its pole far above the loops
+XMN8 VDDA o1 o1s VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMN9 o1s nb VSS VSS sg13_lv_nmos w=16.8u l=20u ng=2 as=5.71p ad=2.86p ps=34.96u pd=17.48u
+* common source, 7 uA; narrow enough to lift o1 above fb + Vdsat at ff_hot
+XMN6 out o1s VSS VSS sg13_lv_nmos w=10u l=1u ng=4 as=2.55p ad=1.7p ps=17.04u pd=11.36u
+XMP7 out ibias VDDA VDDA sg13_lv_pmos w=56u l=2u ng=8 as=11.9p ad=9.52p ps=73.4u pd=58.72u
 
-* ---- Miller compensation ----
-* Cc ~ 4.7 pF: GBW = gm1/(2 pi Cc) ~ 1.2 MHz, low enough for PM >= 55 deg in the reset loop
-XCC out cz cap_cmim w=56u l=56u
-* Rz: rsil strip 0.5 um wide, 10 x 55 um with 9 bends ~ 1090 squares ~ 7.6 kohm >= 1/gm2
-XRZ cz o1 VSS rsil w=0.5u l=55u b=9
+* ---- Miller compensation while integrating ----
+* Cc ~0.2 pF: gm1/(2 pi Cc) ~ 31 MHz at tt
+XCC out cz cap_cmim w=11.5u l=11.5u
+* Rz ~9.5 kohm > 1/gm2 at every corner
+XRZ cz o1 VSS rsil w=0.5u l=70u b=9
+
+* ---- extra compensation while phi is high ----
+* Cx ~1.5 pF joins Cc through the switch, so the reset loop crosses near 2 MHz
+XCX out cx cap_cmim w=31.6u l=31.6u
+* phi inverters on VDDD
+XMIP phib phi VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMIN phib phi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMI2P phid phib VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMI2N phid phib VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Cx switch on cz. Its gates come through the inverters, so it opens after the cfb switch
+* at the end of the reset: the reset loop never runs without Cx (12 deg at tt).
+XMSXN cx phid cz VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSXP cx phib cz VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* While released, cx tracks a replica of cz through a few hundred kohm, so Cx holds the
+* charge it had at release and the next reset start takes no jump. At the crossovers the
+* path loads out as a resistor.
+XMSTN cx phib trk VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSTP cx phid trk VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* replica of o1, Vgs6 + Vgs8 at their densities, 0.27 uA
+XMPR trk ibias VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNR8 trk trk trs VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNR6 trs trs VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
 * wire loads
-XW1 o1 VSS cparasitic c=5f
-XW2 inn VSS cparasitic c=3f
-XW3 out VSS cparasitic c=5f
 .ends kaudet_ota

@@ -129,7 +129,7 @@ def mos(b, kind, x, y, w, l, ng, nets, row="r"):
 
 def tap(b, kind, x, y, key):
     """Substrate or well tie, 1 um wide, dropped to its track."""
-    b.pcell(kind, x, y, w="1u", l="0.78u")
+    b.pcell(kind, x, y, w="1u", l="1u")
     b.drop(key, x + 0.5, y + 0.39)
 
 
@@ -174,6 +174,145 @@ def cfb(ly):
     capacitor(b, x, 0.8, 8.1, "inn/r", "out/r")    # Cf, top plate on inn
     b.finish_tracks(-1.5)
     for net in ["inn", "out", "phi", "vref", "VDDD", "VSS"]:
+        b.port(net)
+    return b
+
+
+def rows(b, row, y, sd, g, height):
+    """Tracks of one device row: source/drain nets below, gate nets above."""
+    for i, net in enumerate(sd):
+        b.track(f"{net}/{row}", y - 1.0 - i * TRACK)
+    for i, net in enumerate(g):
+        b.track(f"{net}/{row}g", y + height + 1.5 + i * TRACK)
+    return y + height + 1.5 + len(g) * TRACK
+
+
+def place(b, kind, x, y, row, devices, tie=None):
+    """Devices (w, l, ng, (d, g, s)) left to right; a well or substrate tie after each."""
+    for w, l, ng, nets in devices:
+        x = mos(b, kind, x, y, w, l, ng, nets, row).right + 1.6
+        if tie:
+            tap(b, "ntap1" if kind == "pmos" else "ptap1", x, y, f"{tie}/{row}")
+            x += 2.6
+    return x
+
+
+def interdigit(b, kind, x, y, row, w, l, pattern, nets, tie=None):
+    """Single fingers in the given order (A, B, ... and D for a dummy); T is a tie."""
+    for c in pattern:
+        if c == "T":
+            tap(b, "ntap1" if kind == "pmos" else "ptap1", x, y, f"{tie}/{row}")
+            x += 2.6
+        else:
+            x = mos(b, kind, x, y, w, l, 1, nets[c], row).right + 1.6
+    return x
+
+
+def resistor(b, x, y, l, segments, bottom_key, top_key):
+    """rsil, 0.5 um wide, segments of length l in series, upright."""
+    sub, t = b.pcell("rsil", x, y, w="0.5u", l=f"{l}u", NumberOfSegments=segments,
+                     SegmentConnection="Serial")
+    pads = [e for e in shapes(b.ly, sub, t, L["Metal1"]) if e[2] - e[0] < 0.5]
+    ends = [e for e in pads if sum(1 for f in shapes(b.ly, sub, t, L["Metal1"])
+                                  if f[0] <= e[0] and f[2] >= e[2] and f[1] == e[1]) == 1]
+    ends.sort()
+    for (x1, y1, x2, y2), key in zip((ends[0], ends[-1]), (bottom_key, top_key)):
+        b.drop(key, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
+def well(b, x1, y1, x2, y2):
+    b.box("NWell", x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
+
+
+def ota(ly):
+    b = Block(ly, "kaudet_ota")
+    top = -1.6
+
+    def row(name, sd, g, height):
+        nonlocal top
+        y = top + 1.6 + len(sd) * TRACK
+        top = rows(b, name, y, sd, g, height)
+        return y
+
+    # sinks paired ABBA, long-L bias devices
+    y = row("n1", ["fa", "fb", "VSS", "o1s", "nb", "nx"], ["nb", "nx"], 8.4)
+    x = interdigit(b, "nmos", 0.0, y, "n1", 4.3, 20, "ATBTBTATABTBTA",
+                   {"A": ("fa", "nb", "VSS"), "B": ("fb", "nb", "VSS")}, "VSS")  # MN1, MN2
+    tap(b, "ptap1", x, y, "VSS/n1")
+    place(b, "nmos", x + 2.6, y, "n1", [
+        (16.8, 20, 2, ("o1s", "nb", "VSS")),     # MN9 follower sink
+        (4.2, 20, 1, ("nb", "nb", "VSS")),       # MNB1
+        (2.1, 20, 1, ("nx", "nx", "VSS"))],      # MNB2B
+        tie="VSS")
+    # cascodes paired ABBA, second stage, switch drivers
+    y = row("n2", ["pm", "fa", "o1", "fb", "ncas", "nx", "VDDA", "o1s", "out", "VSS", "phib",
+                   "phid", "cx", "cz", "trk", "trs"],
+            ["ncas", "o1", "o1s", "phi", "phib", "phid", "trk", "trs"], 6.0)
+    x = interdigit(b, "nmos", 0.0, y, "n2", 6, 3, "ABBA",
+                   {"A": ("pm", "ncas", "fa"), "B": ("o1", "ncas", "fb")})  # MN3, MN4
+    tap(b, "ptap1", x, y, "VSS/n2")
+    place(b, "nmos", x + 2.6, y, "n2", [
+        (5, 3, 1, ("ncas", "ncas", "nx")),       # MNB2A
+        (2, 1, 1, ("VDDA", "o1", "o1s")),        # MN8 level shift
+        (10, 1, 4, ("out", "o1s", "VSS")),       # MN6 second stage
+        (0.3, 0.13, 1, ("phib", "phi", "VSS")),  # MIN
+        (0.3, 0.13, 1, ("phid", "phib", "VSS")),  # MI2N
+        (1, 0.13, 1, ("cx", "phid", "cz")),      # MSXN
+        (0.3, 0.13, 1, ("cx", "phib", "trk")),   # MSTN
+        (0.3, 1, 1, ("trk", "trk", "trs")),      # MNR8
+        (0.4, 1, 1, ("trs", "trs", "VSS"))],     # MNR6
+        tie="VSS")
+    # pMOS on VDDA: bias, tail, load, mirror pair ABBA, mirror node cap
+    y = row("p", ["ibias", "nb", "ncas", "tail", "out", "trk", "sa", "sb", "VDDA", "cx", "cz"],
+            ["ibias", "pm", "phib", "phid"], 10.0)
+    x = place(b, "pmos", 0.0, y, "p", [
+        (8, 2, 2, ("ibias", "ibias", "VDDA")),   # MPB
+        (4, 2, 1, ("nb", "ibias", "VDDA")),      # MPB1
+        (2, 2, 1, ("ncas", "ibias", "VDDA")),    # MPB2
+        (24, 2, 4, ("tail", "ibias", "VDDA")),   # MP5
+        (56, 2, 8, ("out", "ibias", "VDDA")),    # MP7
+        (2, 2, 1, ("trk", "ibias", "VDDA"))],    # MPR
+        tie="VDDA")
+    x = interdigit(b, "pmos", x, y, "p", 6, 18, "ATBTBTA",
+                   {"A": ("sa", "pm", "VDDA"), "B": ("sb", "pm", "VDDA")}, "VDDA")  # MP3, MP4
+    tap(b, "ntap1", x, y, "VDDA/p")
+    x = place(b, "pmos", x + 2.6, y, "p", [
+        (40, 6, 4, ("VDDA", "pm", "VDDA")),      # MCM, two halves
+        (40, 6, 4, ("VDDA", "pm", "VDDA")),
+        (1, 0.13, 1, ("cx", "phib", "cz")),      # MSXP
+        (0.3, 0.13, 1, ("cx", "phid", "trk"))],  # MSTP
+        tie="VDDA")
+    well(b, -0.5, y, x, y + 10.0)
+    # input pair, ABBA with a dummy at each end, in its own well on tail
+    y = row("t", ["fa", "fb", "tail"], ["inn", "inp", "tail"], 18.75)
+    x = 0.0
+    for part in ["DABBAABBA", "ABBAABBAD"]:
+        tap(b, "ntap1", x, y, "tail/t")
+        x = interdigit(b, "pmos", x + 2.6, y, "t", 18.75, 1.5, part,
+                       {"A": ("fa", "inn", "tail"), "B": ("fb", "inp", "tail"),
+                        "D": ("tail", "tail", "tail")})                      # MP1, MP2
+    tap(b, "ntap1", x, y, "tail/t")
+    well(b, -0.5, y, x + 1.0, y + 18.75)
+    # mirror cascodes, each in a well on its own source; phase inverters on VDDD
+    y = row("s", ["pm", "sa", "o1", "sb", "phib", "phid", "VDDD"], ["pm", "phi", "phib"], 10.0)
+    x0 = 0.0
+    for nets, tie in [(("pm", "pm", "sa"), "sa"), (("o1", "pm", "sb"), "sb")]:
+        x = place(b, "pmos", x0, y, "s", [(40, 1, 4, nets)])              # MP9, MP10
+        tap(b, "ntap1", x, y, f"{tie}/s")
+        well(b, x0 - 0.5, y, x + 1.0, y + 10.0)
+        x0 = x + 5.0
+    x = place(b, "pmos", x0, y, "s", [
+        (0.6, 0.13, 1, ("phib", "phi", "VDDD")),   # MIP
+        (0.6, 0.13, 1, ("phid", "phib", "VDDD"))])  # MI2P
+    tap(b, "ntap1", x, y, "VDDD/s")
+    well(b, x0 - 0.5, y, x + 1.0, y + 1.0)
+    # Cc, the switched Cx and Rz
+    y = row("c", ["cz", "cx", "o1"], ["out"], 72.0)
+    capacitor(b, 0.0, y, 11.5, "out/cg", "cz/c")      # Cc, top plate on out
+    capacitor(b, 16.0, y, 31.6, "out/cg", "cx/c")     # Cx, top plate on out
+    resistor(b, 52.0, y, 70, 10, "cz/c", "o1/c")      # Rz, 10 x 70 um
+    b.finish_tracks(-2.0)
+    for net in ["inp", "inn", "out", "phi", "ibias", "VDDA", "VDDD", "VSS"]:
         b.port(net)
     return b
 
@@ -314,7 +453,7 @@ def main():
     ly = pya.Layout()
     ly.dbu = 0.001
     os.makedirs(OUT, exist_ok=True)
-    for make in (cfb, arrays_test):
+    for make in (cfb, ota, arrays_test):
         b = make(ly)
         b.cell.write(os.path.join(OUT, b.cell.name + ".gds"))
         print(b.cell.name, b.cell.dbbox())
