@@ -105,7 +105,9 @@ def mos(b, kind, x, y, w, l, ng, nets, row="r"):
     d, g, s = nets
     sub, t = b.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=f"{ng}")
     finger = w / ng
-    cols = [c for c in shapes(b.ly, sub, t, L["Metal1"]) if abs(c[3] - c[1] - finger) < 1e-3]
+    # narrow fingers get 0.26 um dogbone contacts
+    colh = max(finger, 0.26)
+    cols = [c for c in shapes(b.ly, sub, t, L["Metal1"]) if abs(c[3] - c[1] - colh) < 1e-3]
     gates = [p for p in shapes(b.ly, sub, t, L["GatPoly"]) if p[3] - p[1] > finger]
     bbox = t * sub.dbbox()
     assert len(cols) == ng + 1 and len(gates) == ng, (kind, w, l, ng, cols, gates)
@@ -323,10 +325,11 @@ class Column:
     or one parallel device of several fingers; each row jogs to its buses on Metal1."""
     PITCH_BUS = 0.8
 
-    def __init__(self, b, kind, x0, y0, gate, source, right, bulk):
+    def __init__(self, b, kind, x0, y0, gate, source, right, bulk, left=()):
         self.b, self.kind, self.x0, self.y = b, kind, x0, y0
         self.gate, self.source, self.bulk = gate, source, bulk
         self.xg, self.xs, self.xb = x0 - 2.0, x0 - 1.2, x0 - 2.8
+        self.left = list(left)
         self.right = right
         self.xr = None
         self.rows = []
@@ -344,22 +347,32 @@ class Column:
             return self.xs
         if net == self.bulk:
             return self.xb
+        if net in self.left:
+            return self.x0 - 3.6 - self.PITCH_BUS * self.left.index(net)
         return self.xr + self.PITCH_BUS * self.right.index(net)
 
-    def chain(self, n, w, l, drain, gap=0.6):
+    def chain(self, n, w, l, drain, gap=0.6, source=None, flip=False):
         """n devices in series: drain to the next one's source on Metal1; drain None is a
-        dummy row with every terminal on the source bus."""
+        dummy row with every terminal on the source bus. A flipped row is mirrored: its
+        source is at the right end (on a right bus), its drain at the left (a left bus)."""
         b, y = self.b, self.y
         x = self.x0
         cols, gates = [], []
         for k in range(n):
-            sub, t = b.pcell(self.kind, x, y, w=f"{w}u", l=f"{l}u", ng="1")
+            params = dict(w=f"{w}u", l=f"{l}u", ng="1")
+            sub = b.ly.create_cell(self.kind, LIB, params)
+            width = sub.dbbox().width()
+            t = pya.DCplxTrans(1.0, 180, True, x + width, y) if flip else \
+                pya.DCplxTrans(1.0, 0, False, x, y)
+            b.cell.insert(pya.DCellInstArray(sub.cell_index(), t))
             cs = [c for c in shapes(b.ly, sub, t, L["Metal1"]) if abs(c[3] - c[1] - w) < 1e-3]
             gs = [p for p in shapes(b.ly, sub, t, L["GatPoly"]) if p[3] - p[1] > w]
             cols += cs
             gates += gs
             x = (t * sub.dbbox()).right + gap
-        self._finish(cols, gates, w, drain, series=True)
+        cols.sort()
+        gates.sort()
+        self._finish(cols, gates, w, drain, series=True, source=source, flip=flip)
         self.rows.append(("chain", n, l, drain))
 
     def fingers(self, ng, w, l, drain):
@@ -373,8 +386,9 @@ class Column:
         self._finish(cols, gates, finger, drain, series=False)
         self.rows.append(("fingers", ng, l, drain))
 
-    def _finish(self, cols, gates, h, drain, series):
+    def _finish(self, cols, gates, h, drain, series, source=None, flip=False):
         b, y = self.b, self.y
+        source = source or self.source
         yc = y + min(h, 0.5) / 2
         top = gates[0][3]
         # gate strap and its contact at the left end
@@ -390,13 +404,15 @@ class Column:
         if series:
             for a, c in zip(cols[1::2], cols[2::2]):
                 b.box("Metal1", a[0], yc - 0.1, c[2], yc + 0.1)
-            b.box("Metal1", self.xs - 0.2, yc - 0.1, xs0, yc + 0.1)
-            self._touch(self.source, self.xs, yc)
+            left, right = (drain, source) if flip else (source, drain)
             if drain is None:
                 b.box("Metal1", xs0, yc - 0.1, xd1, yc + 0.1)
-            else:
-                b.box("Metal1", xd1, yc - 0.1, self.bus_x(drain) + 0.2, yc + 0.1)
-                self._touch(drain, self.bus_x(drain), yc)
+                right = None
+            b.box("Metal1", self.bus_x(left) - 0.2, yc - 0.1, xs0, yc + 0.1)
+            self._touch(left, self.bus_x(left), yc)
+            if right is not None:
+                b.box("Metal1", xd1, yc - 0.1, self.bus_x(right) + 0.2, yc + 0.1)
+                self._touch(right, self.bus_x(right), yc)
         else:
             ys, yd = y - 0.45, y + h + 1.0
             for i, c in enumerate(cols):
@@ -426,26 +442,170 @@ class Column:
             self.b.box("Metal2", x - M2W / 2, y1 - 0.2, x + M2W / 2, max(y2, ytop) + 0.2)
 
 
-def arrays_test(ly):
-    b = Block(ly, "kaudet_test")
-    p = Column(b, "pmos", 0.0, 0.0, "ib_dac", "vsp", ["dp4", "dp3", "xp"], "VDDA")
-    p.tie(72); p.step(1.6)
-    p.xr = 74.0
-    p.chain(1, 0.5, 72, None); p.step(1.6)
-    for net in ["dp4", "dp3", "dp4", "dp3"]:
-        p.chain(1, 0.5, 72, net); p.step(1.6)
-    p.chain(1, 0.5, 72, None); p.step(1.6)
-    p.tie(72); p.step(2.0)
-    p.fingers(6, 3, 12, "xp"); p.step(2.2)
-    p.buses(p.y)
-    b.box("NWell", -3.0, -1.0, 78.0, p.y)
-    n = Column(b, "nmos", 0.0, p.y + 5.0, "gn", "vsn", ["dn4", "xn"], "VSS")
-    n.tie(232); n.step(1.6)
-    n.xr = 236.0
-    n.chain(8, 0.5, 28, None); n.step(1.6)
-    n.chain(8, 0.5, 28, "dn4"); n.step(2.2)
-    n.fingers(8, 4, 28, "xn"); n.step(2.2)
-    n.buses(n.y)
+# DAC sizes (scripts/gen_dac.py)
+WP, LP, SP, PP = 1.0, 18.0, 6, 165        # pMOS element, elements a unit, reference elements
+WN, LN, SN, PN = 0.5, 28.0, 8, 119        # nMOS element, elements a unit, reference elements
+WS, LS = 0.15, 0.13                       # steering switch
+GROUPS = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
+
+
+def centroid():
+    """33 rows, centre out: bit 0 in the middle, the half cell's two devices beside it,
+    and each half of the array the mirror of the other."""
+    half = ["4", "3", "4", "2", "4", "3", "4", "1", "4", "3", "4", "2", "4", "3", "4"]
+    return list(reversed(half)) + ["h1", "0", "h0"] + half
+
+
+def section(b, name, kind, y, x0, devices, tie):
+    """A row of small devices on its own tracks; returns (row top, right end)."""
+    sd, g = [], []
+    for w, l, ng, (d, gg, s) in devices:
+        for n in (d, s):
+            if n not in sd:
+                sd.append(n)
+        if gg not in g:
+            g.append(gg)
+    if tie not in sd:
+        sd.append(tie)
+    base = y + 1.6 + len(sd) * TRACK
+    height = max(w / ng for w, l, ng, nets in devices)
+    strip = max(l for w, l, ng, nets in devices) > 30
+    lift = 2.0 if strip else 0.0
+    base += lift
+    top = rows(b, name, base - lift, sd, g, height + lift)
+    x = place(b, kind, x0, base, name, devices, tie=tie)
+    if strip:
+        # tie strip along the row: long devices reach no tie at their ends
+        tkind = "ntap1" if kind == "pmos" else "ptap1"
+        b.pcell(tkind, x0, base - 1.9, w=f"{round(x - x0 - 3.0, 2)}u", l="1u")
+        b.drop(f"{tie}/{name}", x0 + 0.5, base - 1.4)
+    if kind == "pmos":
+        well(b, x0 - 0.5, base - lift, x, base + height)
+    return top, x
+
+
+def dac(ly):
+    b = Block(ly, "kaudet_dac")
+    order = centroid()
+    # pMOS source array: one device a unit, reference rows of six fingers
+    lp = LP * SP
+    p = Column(b, "pmos", 0.0, 0.0, "ib_dac", "vsp",
+               ["dp4", "dp3", "dp2", "dp1", "dp0", "ph_0", "xp"], "VDDA", left=["dph"])
+    p.xr = lp + 2.5
+    pp = WP + 1.3
+    p.tie(lp); p.step(1.6)
+    p.chain(1, WP, lp, None); p.step(pp)
+    for k, g in enumerate(order):
+        if g == "h0":
+            p.chain(1, WP, lp, "ph_0")
+        elif g == "h1":
+            p.chain(1, WP, lp, "dph", source="ph_0", flip=True)
+        else:
+            p.chain(1, WP, lp, "dp" + g)
+        p.step(pp)
+        if k % 8 == 7:
+            p.tie(lp); p.step(1.6)
+    p.chain(1, WP, lp, None); p.step(pp)
+    p.tie(lp); p.step(2.0)
+    left = PP
+    while left:
+        ng = min(6, left)
+        p.fingers(ng, WP * ng, LP, "xp"); p.step(WP + 2.0)
+        left -= ng
+        if left and (PP - left) % 36 == 0:
+            p.tie(lp); p.step(2.0)
+    p.tie(lp); p.step(1.6)
+    well(b, -3.0, -0.5, p.xr - 1.0, p.y)
+    # nMOS sink array: eight elements in series a unit, reference rows of eight fingers
+    x0 = p.xr + 7 * 0.8 + 8.0
+    ln = SN * (LN + 0.68 + 0.6)
+    n = Column(b, "nmos", x0, 0.0, "gn", "vsn",
+               ["dn4", "dn3", "dn2", "dn1", "dn0", "nh_0_7", "xn"], "VSS", left=["dnh"])
+    n.xr = x0 + ln + 2.0
+    pn = WN + 1.3
+    n.tie(ln); n.step(1.6)
+    n.chain(SN, WN, LN, None); n.step(pn)
+    for k, g in enumerate(order):
+        if g == "h0":
+            n.chain(SN, WN, LN, "nh_0_7")
+        elif g == "h1":
+            n.chain(SN, WN, LN, "dnh", source="nh_0_7", flip=True)
+        else:
+            n.chain(SN, WN, LN, "dn" + g)
+        n.step(pn)
+        if k % 8 == 7:
+            n.tie(ln); n.step(1.6)
+    n.chain(SN, WN, LN, None); n.step(pn)
+    n.tie(ln); n.step(2.0)
+    left = PN
+    while left:
+        ng = min(8, left)
+        n.fingers(ng, WN * ng, LN, "xn"); n.step(WN + 2.0)
+        left -= ng
+        if left and (PN - left) % 48 == 0:
+            n.tie(ln); n.step(2.0)
+    n.tie(ln); n.step(1.6)
+    # switches, drivers and bias above the arrays, clear of the array buses
+    xs = x0 + 3.0
+    y = max(p.y, n.y) + 2.0
+    sw = []
+    for g in [gg for gg, _ in GROUPS] + ["h"]:
+        for t in ("p", "n"):
+            sw.append((WS, LS, 1, ("inn", f"g{t}{g}i", f"d{t}{g}")))
+            sw.append((WS, LS, 1, ("dump", f"g{t}{g}d", f"d{t}{g}")))
+    y, _ = section(b, "sw", "nmos", y, xs, sw, "VSS")
+    hn, hp, iv_n, iv_p = [], [], [], []
+    for g in [gg for gg, _ in GROUPS] + ["h"]:
+        for t in ("p", "n"):
+            iv_n.append((0.74, 0.13, 1, (f"s{t}{g}b", f"s{t}{g}", "VSS")))
+            iv_p.append((1.12, 0.13, 1, (f"s{t}{g}b", f"s{t}{g}", "VDDD")))
+            for swn, inp in (("i", f"s{t}{g}b"), ("d", f"s{t}{g}")):
+                hn.append((0.3, 0.45, 1, (f"g{t}{g}{swn}", inp, "VSS")))
+                hp.append((0.15, 0.5, 1, (f"g{t}{g}{swn}", inp, "vh")))
+    y, _ = section(b, "hn", "nmosHV", y, xs, hn, "VSS")
+    y, _ = section(b, "hp", "pmos", y, xs, hp, "VDDA")
+    y, _ = section(b, "in", "nmos", y, xs, iv_n, "VSS")
+    y, _ = section(b, "ip", "pmos", y, xs, iv_p, "VDDD")
+    y, _ = section(b, "nb", "nmos", y, xs, [
+        (1, 40, 1, ("gnm", "gn", "VSS")),      # MNGB gate diode, self-cascode
+        (4, 10, 1, ("gn", "gn", "gnm")),       # MNGT
+        (1, 40, 1, ("xpm", "gn", "VSS")),      # MNCB sink from xp
+        (4, 10, 1, ("xp", "gn", "xpm")),       # MNCT
+        (0.3, 60, 1, ("vsn", "xn", "VSS")),    # MSN servo
+        (WS, LS, 1, ("vh", "vh", "dump"))],    # MNH switch gate level
+        "VSS")
+    y, _ = section(b, "pb1", "pmos", y, xs, [
+        (1, 40, 1, ("ib_dac", "ib_dac", "VDDA")),   # MPG gate diode
+        (1, 40, 1, ("gn", "ib_dac", "VDDA")),       # MPC1
+        (1, 40, 1, ("xn", "ib_dac", "VDDA"))],      # MPC2
+        "VDDA")
+    y, _ = section(b, "pb2", "pmos", y, xs, [
+        (1, 40, 1, ("vh", "ib_dac", "VDDA")),       # MPC3
+        (0.3, 60, 1, ("vsp", "xp", "VDDA"))],       # MSP servo
+        "VDDA")
+    # loop poles and the vh reservoir
+    yc = y + 1.6 + 3 * TRACK
+    rows(b, "c", yc, ["VSS", "xn", "vh"], ["xp", "VDDA"], 40.0)
+    capacitor(b, xs, yc, 36.5, "xp/cg", "VSS/c")          # XCP
+    capacitor(b, xs + 45.0, yc, 36.5, "VDDA/cg", "xn/c")  # XCN
+    capacitor(b, xs + 90.0, yc, 11.5, "vh/c", "VSS/c")    # XCH
+    # array buses up to their nets' tracks in the sections above
+    for col in (p, n):
+        for (net, x), (y1, y2) in col.bus.items():
+            keys = [k for k in b.tracks if k.split("/")[0] == net]
+            if not keys:
+                b.box("Metal2", x - M2W / 2, y1 - 0.2, x + M2W / 2, y2 + 0.2)
+                continue
+            key = min(keys, key=lambda k: b.tracks[k])
+            yt = b.tracks[key]
+            b.box("Metal2", x - M2W / 2, y1 - 0.2, x + M2W / 2, yt + 0.1)
+            b.via("Metal2", "Metal3", x, yt)
+            sp = b.span.setdefault(key, [x, x])
+            sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
+    b.finish_tracks(-6.0)
+    for net in ["inn", "dump", "ib_dac", "sp4", "sp3", "sp2", "sp1", "sp0", "sph",
+                "sn4", "sn3", "sn2", "sn1", "sn0", "snh", "VDDA", "VDDD", "VSS"]:
+        b.port(net)
     return b
 
 
@@ -453,10 +613,30 @@ def main():
     ly = pya.Layout()
     ly.dbu = 0.001
     os.makedirs(OUT, exist_ok=True)
-    for make in (cfb, ota, arrays_test):
+    cells = []
+    for make in (cfb, ota, dac):
         b = make(ly)
         b.cell.write(os.path.join(OUT, b.cell.name + ".gds"))
         print(b.cell.name, b.cell.dbbox())
+        cells.append(b.cell)
+    png = globals().get("png")
+    if png:
+        # the cells side by side, for the datasheet's figure only
+        top = ly.create_cell("kaudet_core")
+        x = 0.0
+        for c in cells:
+            bb = c.dbbox()
+            top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x - bb.left, -bb.bottom)))
+            x += bb.width() + 20.0
+        view = pya.LayoutView()
+        view.show_layout(ly, False)
+        view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                           "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+        view.active_cellview().cell = top
+        view.max_hier()
+        view.zoom_fit()
+        view.save_image(png, 1200, 600)
+        print("wrote", png)
 
 
 main()
