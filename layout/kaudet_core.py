@@ -310,7 +310,7 @@ def ota(ly):
     well(b, x0 - 0.5, y, x + 1.0, y + 1.0)
     # Cc, the switched Cx and Rz
     y = row("c", ["cz", "cx", "o1"], ["out"], 72.0)
-    capacitor(b, 0.0, y, 11.5, "out/cg", "cz/c")      # Cc, top plate on out
+    capacitor(b, 0.0, y, 11.0, "out/cg", "cz/c")      # Cc, top plate on out
     capacitor(b, 16.0, y, 31.6, "out/cg", "cx/c")     # Cx, top plate on out
     resistor(b, 52.0, y, 70, 10, "cz/c", "o1/c")      # Rz, 10 x 70 um
     b.finish_tracks(-2.0)
