@@ -609,12 +609,38 @@ def dac(ly):
     return b
 
 
+def bias(ly):
+    b = Block(ly, "kaudet_bias")
+    # IBIAS diode and the OTA's 1:1 copy, interleaved, one element a finger
+    sd = ["IBIAS", "ib_ota", "VSS"]
+    base = 1.6 + len(sd) * TRACK
+    top = rows(b, "m", base, sd, ["IBIAS"], 1.0)
+    interdigit(b, "nmos", 0.0, base, "m", 1, 20, "TABTBATABTBAT",
+               {"A": ("IBIAS", "IBIAS", "VSS"), "B": ("ib_ota", "IBIAS", "VSS")}, "VSS")
+    # 1/40 copies: ten elements in series each, for the DAC reference and the replica
+    for name, out, inner in (("d", "ib_dac", "nd"), ("r", "irep", "nr")):
+        chain = []
+        for k in range(10):
+            d = out if k == 9 else f"{inner}{k + 1}"
+            s_ = "VSS" if k == 0 else f"{inner}{k}"
+            chain.append((1, 20, 1, (d, "IBIAS", s_)))
+        top, _ = section(b, name, "nmos", top, 0.0, chain, "VSS")
+    b.finish_tracks(-2.0)
+    for net in ["IBIAS", "ib_ota", "ib_dac", "irep", "VSS"]:
+        b.port(net)
+    # VDDA is a pin of the cell with nothing on it here: a labelled Metal3 stub
+    b.box("Metal3", -2.0, top + 1.0, 2.0, top + 1.2)
+    b.box("Metal3.pin", -2.0, top + 1.0, -1.6, top + 1.2)
+    b.cell.shapes(b.layer("Metal3.pin")).insert(pya.DText("VDDA", -1.8, top + 1.1))
+    return b
+
+
 def main():
     ly = pya.Layout()
     ly.dbu = 0.001
     os.makedirs(OUT, exist_ok=True)
     cells = []
-    for make in (cfb, ota, dac):
+    for make in (cfb, ota, dac, bias):
         b = make(ly)
         b.cell.write(os.path.join(OUT, b.cell.name + ".gds"))
         print(b.cell.name, b.cell.dbbox())
