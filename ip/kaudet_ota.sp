@@ -79,12 +79,4 @@ XMPR trk ibias VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMNR8 trk trk trs VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNR6 trs trs VSS VSS sg13_lv_nmos w=0.4u l=1u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* wire loads
-XW1 o1 VSS cparasitic c=5f
-XW2 inn VSS cparasitic c=3f
-XW3 out VSS cparasitic c=8f
-XW4 cx VSS cparasitic c=3f
-XW5 cz VSS cparasitic c=2f
-XW6 phib VSS cparasitic c=1f
-XW7 phid VSS cparasitic c=1f
 .ends kaudet_ota
