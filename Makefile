@@ -8,12 +8,12 @@ SIGNOFF ?= signoff
 RTL_VVP := build/rtl/kaudet_sar.vvp
 PIXEL_RUN := build/signoff/kaudet.sim.pixel/spec/pixel/tt
 
-.PHONY: all deps build rtl steps pixel plot test signoff clean
+.PHONY: all deps build rtl steps layout pixel plot test signoff clean
 
 all: build
 
 # everything the benches need from source: the compiled logic and the pixel bench's step limits
-build: rtl steps
+build: rtl steps layout
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,16 @@ rtl: $(RTL_VVP)
 $(RTL_VVP): rtl/kaudet_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the drawn core (OTA, Cf and switch, DAC, bias) from the kit's PCells; build/layout/*.gds, and
+# doc/figures/layout_core.png when PNG is given (make layout PNG=doc/figures/layout_core.png)
+KLAYOUT ?= klayout
+LAYOUT_GDS := build/layout/kaudet_ota.gds
+layout: $(LAYOUT_GDS)
+$(LAYOUT_GDS): layout/kaudet_core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kaudet_core.py \
+	  -rd out=build/layout $(if $(PNG),-rd png=$(PNG))
 
 # the pixel bench's step-limit source (generated, see scripts/gen_steps.py)
 STEPS := build/pixel/steps.inc
