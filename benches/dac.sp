@@ -1,29 +1,25 @@
-* dac bench: DC sweep of all 64 codes of kaudet_dac with the half cell on, levels -31.5 .. +31.5 LSB.
-* kaudet_bias feeds ib_dac from a 1 uA IBIAS. inn is held at VREF + 1 mV (0.371 V, the OTA's
-* offset stand-in) and dump at VREF = 0.370 V, each by a source through 1 kohm; the current into
-* inn is measured at its source. Control lines: VDDD levels through 1 kohm, decoded from a code
-* index source that the loop below steps (one operating point per code).
-* Stand-ins (stated): the OTA's bias pin as a source at VDDA - 0.5 V through 10 kohm; the
-* detector's irep mirror diode as a source at VDDA - 0.4 V through 10 kohm.
-* Figures: step_max_pa (largest |step| between adjacent levels, across zero too), lsb_pa (average
-* step), fs_pa (the larger |current| at the two full-scale codes), and the DAC's supply current.
+* dac bench: all 64 codes of kaudet_dac with the half cell on, then all off
+.include $ROOT/benches/kaudet_dac_variants.inc
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15
 Vdda vdda 0 {vdd}
 Vdac vddac 0 {vdd}
 Vddd vddd 0 {vddd}
+* IBIAS from the column
 Ibias vdda ibias 1u
+* OTA bias pin and replica mirror stand-ins
 Vota ota_s 0 {vdd-0.5}
 Rota ota_s ib_ota 10k
 Vrep rep_s 0 {vdd-0.4}
 Rrep rep_s irep 10k
+* inn 1 mV above VREF, as the OTA's offset leaves it
 Vinn inn_s 0 0.371
 Rinn inn_s inn 1k
 Vdump dump_s 0 0.370
 Rdump dump_s dump 1k
-* code index k = 0..63 swept by a DC source: level -31.5 + k LSB; k >= 32: sign = 1 (pMOS to inn),
-* magnitude m = k - 32; k < 32: sign = 0 (nMOS to inn), m = 31 - k; the half cell is always on.
+* code index k: level -31.5 + k LSB; k = 64 turns every group to dump
 Vidx idx 0 0
 Bk kr 0 V = floor(v(idx) + 0.5)
+Ben en 0 V = v(kr) > 63.5 ? 0 : 1
 Bpos pos 0 V = v(kr) > 31.5 ? 1 : 0
 Bm mag 0 V = v(pos) > 0.5 ? v(kr) - 32 : 31 - v(kr)
 Bb4 bit4 0 V = floor(v(mag)/16 + 0.001) - 2*floor(v(mag)/32 + 0.001)
@@ -36,13 +32,14 @@ Bp3 sp3_s 0 V = v(vddd)*v(bit3)*v(pos)
 Bp2 sp2_s 0 V = v(vddd)*v(bit2)*v(pos)
 Bp1 sp1_s 0 V = v(vddd)*v(bit1)*v(pos)
 Bp0 sp0_s 0 V = v(vddd)*v(bit0)*v(pos)
-Bph sph_s 0 V = v(vddd)*v(pos)
+Bph sph_s 0 V = v(vddd)*v(pos)*v(en)
 Bn4 sn4_s 0 V = v(vddd)*v(bit4)*(1 - v(pos))
 Bn3 sn3_s 0 V = v(vddd)*v(bit3)*(1 - v(pos))
 Bn2 sn2_s 0 V = v(vddd)*v(bit2)*(1 - v(pos))
 Bn1 sn1_s 0 V = v(vddd)*v(bit1)*(1 - v(pos))
 Bn0 sn0_s 0 V = v(vddd)*v(bit0)*(1 - v(pos))
 Bnh snh_s 0 V = v(vddd)*(1 - v(pos))
+* logic outputs through 1 kohm
 Rp4 sp4_s sp4 1k
 Rp3 sp3_s sp3 1k
 Rp2 sp2_s sp2 1k
@@ -57,19 +54,87 @@ Rn0 sn0_s sn0 1k
 Rnh snh_s snh 1k
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
 Xdac inn dump ib_dac sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vddac vddd 0 kaudet_dac
+* Code-dependent leakage: the same cell with its units left out (kaudet_dac_nounits, written
+* by scripts/gen_dac.py beside kaudet_dac), on its own bias and inn, driven by the same
+* lines. What reaches its inn is everything but the units' currents: the switches' gate
+* tunnelling on and off, junctions, drivers. Its spread over the codes is code_leak_pa.
+Ibias2 vdda ibias2 1u
+Vota2 ota2_s 0 {vdd-0.5}
+Rota2 ota2_s ib_ota2 10k
+Vrep2 rep2_s 0 {vdd-0.4}
+Rrep2 rep2_s irep2 10k
+Vinn2 inn2_s 0 0.371
+Rinn2 inn2_s inn2 1k
+Vdump2 dump2_s 0 0.370
+Rdump2 dump2_s dump2 1k
+Xbias2 ibias2 ib_ota2 ib_dac2 irep2 vdda 0 kaudet_bias
+Xleak inn2 dump2 ib_dac2 sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vdda vddd 0 kaudet_dac_nounits
 .control
 set num_threads=1
-let lev = vector(64)
-let idd = vector(64)
+* One operating point a code. An operating point that fails leaves vh or gn collapsed
+* (seen at ss_cold): it is redone with gmin at 1e-14, then 1e-13, and counted.
+let lev = vector(65)
+let lk = vector(65)
+let idd = vector(65)
+let bias = vector(5)
+let retries = 0
+let bad = 0
 let k = 0
-while k < 64
+while k < 65
   alter vidx dc = $&k
-  op
-  let lev[k] = i(vinn)
-  let idd[k] = -i(vdac)
-  destroy
+  let tries = 0
+  let ok = 0
+  while ok = 0
+    op
+    let ok = 1
+    if v(xdac.vh) < v(dump) + 0.1
+      let ok = 0
+    end
+    if v(xleak.vh) < v(dump2) + 0.1
+      let ok = 0
+    end
+    if v(xdac.gn) < 0.1
+      let ok = 0
+    end
+    if v(xleak.gn) < 0.1
+      let ok = 0
+    end
+    if ok = 1
+      let lev[k] = i(vinn)
+      let lk[k] = i(vinn2)
+      let idd[k] = -i(vdac)
+      if k = 63
+        let bias[0] = v(xdac.vh)
+        let bias[1] = v(xdac.vsp)
+        let bias[2] = v(xdac.vsn)
+        let bias[3] = v(ib_dac)
+        let bias[4] = v(xdac.gn)
+      end
+    end
+    destroy
+    if ok = 0
+      let tries = tries + 1
+      let retries = retries + 1
+      if tries = 1
+        option gmin=1e-14
+      end
+      if tries = 2
+        option gmin=1e-13
+      end
+      if tries = 3
+        let bad = bad + 1
+        let ok = 1
+      end
+    end
+  end
+  option gmin=1e-15
   let k = k + 1
 end
+let vh = bias[0]
+let vsp = bias[1]
+let vsn = bias[2]
+let gp = bias[3]
+let gn = bias[4]
 let st = vector(63)
 let j = 0
 let smax = 0
@@ -90,28 +155,69 @@ while j < 63
   end
   let j = j + 1
 end
-let fsp = abs(lev[63])
-let fsn = abs(lev[0])
+let lkmax = lk[0]
+let lkmin = lk[0]
+let j = 0
+while j < 65
+  if lk[j] > lkmax
+    let lkmax = lk[j]
+  end
+  if lk[j] < lkmin
+    let lkmin = lk[j]
+  end
+  let j = j + 1
+end
+* half cells against the all-off level (k = 64)
+let half_p = (lev[32] - lev[64])/lsb
+let half_n = (lev[64] - lev[31])/lsb
+let half_lsb = half_p
+if abs(half_n - 0.5) > abs(half_p - 0.5)
+  let half_lsb = half_n
+end
+let fsp = abs(lev[63] - lev[64])
+let fsn = abs(lev[0] - lev[64])
 let fs = fsp
 if fsn > fsp
   let fs = fsn
 end
 let step_max_pa = smax*1e12
 let lsb_pa = lsb*1e12
+let lsb_pos_pa = (lev[63] - lev[32])/31*1e12
+let lsb_neg_pa = (lev[31] - lev[0])/31*1e12
 let fs_pa = fs*1e12
 let fs_pos_pa = fsp*1e12
 let fs_neg_pa = fsn*1e12
 let zero_step_pa = st[31]*1e12
+let off_pa = lev[64]*1e12
+let code_leak_pa = (lkmax - lkmin)*1e12
 let idd_ua = idd[63]*1e6
-echo "step_max_pa = $&step_max_pa"
-echo "lsb_pa = $&lsb_pa"
-echo "fs_pa = $&fs_pa"
-echo "fs_pos_pa = $&fs_pos_pa"
-echo "fs_neg_pa = $&fs_neg_pa"
-echo "zero_step_pa = $&zero_step_pa"
-echo "dnl_max_lsb = $&dnlmax"
-echo "idd_ua = $&idd_ua"
+* no figures from a run with an operating point that failed three times
+if bad = 0
+  echo "step_max_pa = $&step_max_pa"
+  echo "lsb_pa = $&lsb_pa"
+  echo "lsb_pos_pa = $&lsb_pos_pa"
+  echo "lsb_neg_pa = $&lsb_neg_pa"
+  echo "half_lsb = $&half_lsb"
+  echo "half_pos_lsb = $&half_p"
+  echo "half_neg_lsb = $&half_n"
+  echo "fs_pa = $&fs_pa"
+  echo "fs_pos_pa = $&fs_pos_pa"
+  echo "fs_neg_pa = $&fs_neg_pa"
+  echo "zero_step_pa = $&zero_step_pa"
+  echo "off_pa = $&off_pa"
+  echo "dnl_max_lsb = $&dnlmax"
+  echo "code_leak_pa = $&code_leak_pa"
+  echo "idd_ua = $&idd_ua"
+  echo "op_retries = $&retries"
+  echo "op_failed = $&bad"
+  echo "vh_v = $&vh"
+  echo "vsp_v = $&vsp"
+  echo "vsn_v = $&vsn"
+  echo "gp_v = $&gp"
+  echo "gn_v = $&gn"
+end
 let levpa = lev*1e12
-print levpa > dac_levels.txt
+let lkpa = lk*1e12
+print levpa lkpa > dac_levels.txt
 .endc
 .end

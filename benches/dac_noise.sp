@@ -1,6 +1,5 @@
-* dac_noise (block characterisation deck): .noise of kaudet_dac (with kaudet_bias from an ideal 1 uA IBIAS) at each
-* full-scale code. inn held at 0.371 V by an ideal source; its current noise is read through a
-* noiseless CCVS (1 V per pA). Band 100 Hz .. 5.6 kHz; prints the rms and the average density.
+* dac_noise: current noise into inn at both full-scale codes, 100 Hz to 5.6 kHz
+* inn is held at 0.371 V and its current read through a noiseless CCVS (1 V per pA).
 .option sparse gmin=1e-15
 Vdda vdda 0 {vdd}
 Vdac vddac 0 {vdd}
@@ -36,6 +35,11 @@ let neg_rms_fa = onoise_total*1e3
 let neg_dens = neg_rms_fa/sqrt(5500)
 echo "fs_neg_rms_fa = $&neg_rms_fa"
 echo "fs_neg_fa_rthz = $&neg_dens"
+let worst = noise2.pos_dens
+if neg_dens > noise2.pos_dens
+  let worst = neg_dens
+end
+echo "noise_fa_rthz = $&worst"
 print all > noise_neg_contrib.txt
 .endc
 .end
