@@ -443,8 +443,8 @@ class Column:
 
 
 # DAC sizes (scripts/gen_dac.py)
-WP, LP, SP, PP = 1.0, 18.0, 6, 165        # pMOS element, elements a unit, reference elements
-WN, LN, SN, PN = 0.5, 28.0, 8, 119        # nMOS element, elements a unit, reference elements
+WP, LP, SP, PP = 1.0, 18.0, 6, 173        # pMOS element, elements a unit, reference elements
+WN, LN, SN, PN = 0.5, 28.0, 8, 124        # nMOS element, elements a unit, reference elements
 WS, LS = 0.15, 0.13                       # steering switch
 GROUPS = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1)]
 
@@ -567,27 +567,34 @@ def dac(ly):
     y, _ = section(b, "in", "nmos", y, xs, iv_n, "VSS")
     y, _ = section(b, "ip", "pmos", y, xs, iv_p, "VDDD")
     y, _ = section(b, "nb", "nmos", y, xs, [
-        (1, 40, 1, ("gnm", "gn", "VSS")),      # MNGB gate diode, self-cascode
-        (4, 10, 1, ("gn", "gn", "gnm")),       # MNGT
-        (1, 40, 1, ("xpm", "gn", "VSS")),      # MNCB sink from xp
+        (1, 40, 1, ("xpm", "gn", "VSS")),      # MNCB sink from xp, self-cascode
         (4, 10, 1, ("xp", "gn", "xpm")),       # MNCT
         (0.3, 60, 1, ("vsn", "xn", "VSS")),    # MSN servo
         (WS, LS, 1, ("vh", "vh", "dump"))],    # MNH switch gate level
         "VSS")
-    y, _ = section(b, "pb1", "pmos", y, xs, [
-        (1, 40, 1, ("ib_dac", "ib_dac", "VDDA")),   # MPG gate diode
-        (1, 40, 1, ("gn", "ib_dac", "VDDA")),       # MPC1
-        (1, 40, 1, ("xn", "ib_dac", "VDDA"))],      # MPC2
-        "VDDA")
-    y, _ = section(b, "pb2", "pmos", y, xs, [
+    y, _ = section(b, "pb", "pmos", y, xs, [
+        (1, 40, 1, ("xn", "ib_dac", "VDDA")),       # MPC2
         (1, 40, 1, ("vh", "ib_dac", "VDDA")),       # MPC3
         (0.3, 60, 1, ("vsp", "xp", "VDDA"))],       # MSP servo
         "VDDA")
+    # 1 uA gate diodes and the nMOS diode's copy, forty elements each as four rows of ten
+    # fingers, right of the arrays' buses
+    xd = n.xr + 7 * 0.8 + 8.0
+    yd = 0.0
+    for k in range(4):
+        yd, _ = section(b, f"g{k}", "pmos", yd, xd, [(10, 40, 10, ("ib_dac", "ib_dac", "VDDA"))],
+                        "VDDA")                                             # MPG
+        yd, _ = section(b, f"c{k}", "pmos", yd, xd, [(10, 40, 10, ("gn", "ib_dac", "VDDA"))],
+                        "VDDA")                                             # MPC1
+        yd, _ = section(b, f"b{k}", "nmos", yd, xd, [(10, 40, 10, ("gnm", "gn", "VSS"))],
+                        "VSS")                                              # MNGB
+        yd, _ = section(b, f"t{k}", "nmos", yd, xd, [(40, 10, 10, ("gn", "gn", "gnm"))],
+                        "VSS")                                              # MNGT
     # loop poles and the vh reservoir
     yc = y + 1.6 + 3 * TRACK
     rows(b, "c", yc, ["VSS", "xn", "vh"], ["xp", "VDDA"], 40.0)
-    capacitor(b, xs, yc, 36.5, "xp/cg", "VSS/c")          # XCP
-    capacitor(b, xs + 45.0, yc, 36.5, "VDDA/cg", "xn/c")  # XCN
+    capacitor(b, xs, yc, 14.1, "xp/cg", "VSS/c")          # XCP
+    capacitor(b, xs + 45.0, yc, 14.1, "VDDA/cg", "xn/c")  # XCN
     capacitor(b, xs + 90.0, yc, 11.5, "vh/c", "VSS/c")    # XCH
     # array buses up to their nets' tracks in the sections above
     for col in (p, n):
@@ -596,9 +603,9 @@ def dac(ly):
             if not keys:
                 b.box("Metal2", x - M2W / 2, y1 - 0.2, x + M2W / 2, y2 + 0.2)
                 continue
-            key = min(keys, key=lambda k: b.tracks[k])
+            key = min(keys, key=lambda k: abs(b.tracks[k] - y2))
             yt = b.tracks[key]
-            b.box("Metal2", x - M2W / 2, y1 - 0.2, x + M2W / 2, yt + 0.1)
+            b.box("Metal2", x - M2W / 2, min(y1, yt) - 0.2, x + M2W / 2, max(y2, yt) + 0.2)
             b.via("Metal2", "Metal3", x, yt)
             sp = b.span.setdefault(key, [x, x])
             sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
@@ -612,19 +619,19 @@ def dac(ly):
 def bias(ly):
     b = Block(ly, "kaudet_bias")
     # IBIAS diode and the OTA's 1:1 copy, interleaved, one element a finger
-    sd = ["IBIAS", "ib_ota", "VSS"]
+    sd = ["IBIAS", "ib_ota", "ib_dac", "VSS"]
     base = 1.6 + len(sd) * TRACK
     top = rows(b, "m", base, sd, ["IBIAS"], 1.0)
-    interdigit(b, "nmos", 0.0, base, "m", 1, 20, "TABTBATABTBAT",
-               {"A": ("IBIAS", "IBIAS", "VSS"), "B": ("ib_ota", "IBIAS", "VSS")}, "VSS")
-    # 1/40 copies: ten elements in series each, for the DAC reference and the replica
-    for name, out, inner in (("d", "ib_dac", "nd"), ("r", "irep", "nr")):
-        chain = []
-        for k in range(10):
-            d = out if k == 9 else f"{inner}{k + 1}"
-            s_ = "VSS" if k == 0 else f"{inner}{k}"
-            chain.append((1, 20, 1, (d, "IBIAS", s_)))
-        top, _ = section(b, name, "nmos", top, 0.0, chain, "VSS")
+    interdigit(b, "nmos", 0.0, base, "m", 1, 20, "TABCTCBATABCTCBAT",
+               {"A": ("IBIAS", "IBIAS", "VSS"), "B": ("ib_ota", "IBIAS", "VSS"),
+                "C": ("ib_dac", "IBIAS", "VSS")}, "VSS")
+    # 1/40 copy for the replica: ten elements in series
+    chain = []
+    for k in range(10):
+        d = "irep" if k == 9 else f"nr{k + 1}"
+        s_ = "VSS" if k == 0 else f"nr{k}"
+        chain.append((1, 20, 1, (d, "IBIAS", s_)))
+    top, _ = section(b, "r", "nmos", top, 0.0, chain, "VSS")
     b.finish_tracks(-2.0)
     for net in ["IBIAS", "ib_ota", "ib_dac", "irep", "VSS"]:
         b.port(net)
