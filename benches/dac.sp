@@ -71,8 +71,9 @@ Xbias2 ibias2 ib_ota2 ib_dac2 irep2 vdda 0 kaudet_bias
 Xleak inn2 dump2 ib_dac2 sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vdda vddd 0 kaudet_dac_nounits
 .control
 set num_threads=1
-* One operating point a code. An operating point that fails leaves vh or gn collapsed
-* (seen at ss_cold): it is redone with gmin at 1e-14, then 1e-13, and counted.
+* One operating point a code. An operating point that fails leaves vh or gn collapsed, or
+* tens of pA in the unitless cell (seen at ss_cold and in a tt seed): it is redone with gmin
+* at 1e-14, then 1e-13, and counted.
 let lev = vector(65)
 let lk = vector(65)
 let idd = vector(65)
@@ -97,6 +98,9 @@ while k < 65
       let ok = 0
     end
     if v(xleak.gn) < 0.1
+      let ok = 0
+    end
+    if abs(i(vinn2)) > 5e-12
       let ok = 0
     end
     if ok = 1
