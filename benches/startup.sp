@@ -7,7 +7,7 @@
 .subckt startup_front VDDA VDDD VREF VDET IBIAS ANT dacout OUT PHI sp sn VSS
 Xbias IBIAS ib_ota ib_dac irep VDDA VSS kaudet_bias
 Xdet ANT VDET irep VDDA VSS kaudet_det
-Xota VREF ANT OUT ib_ota VDDA VSS kaudet_ota
+Xota VREF ANT OUT PHI ib_ota VDDA VDDD VSS kaudet_ota
 Xcfb ANT OUT PHI VREF VDDD VSS kaudet_cfb
 Xdac dacout VREF ib_dac sp sp sp sp sp sp sn sn sn sn sn sn VDDA VDDD VSS kaudet_dac
 * OUT load: 0.5 pF and the comparator's input

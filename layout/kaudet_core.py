@@ -62,8 +62,9 @@ class Block:
         s = self.span.setdefault(net, [x, x])
         s[0], s[1] = min(s[0], x), max(s[1], x)
 
-    def finish_tracks(self, xlink):
-        """Join the tracks of one net with Metal2 links left of xlink, then draw them."""
+    def finish_tracks(self, xlink, right=False):
+        """Join the tracks of one net with Metal2 links left of xlink (right of it with
+        right=True), then draw them."""
         nets = {}
         for key in self.span:
             nets.setdefault(key.split("/")[0], []).append(key)
@@ -71,13 +72,14 @@ class Block:
         for net, keys in sorted(nets.items()):
             if len(keys) < 2:
                 continue
-            x = xlink - 0.8 * k
+            x = xlink + 0.8 * k if right else xlink - 0.8 * k
             k += 1
             ys = [self.tracks[key] for key in keys]
             self.box("Metal2", x - M2W / 2, min(ys) - 0.1, x + M2W / 2, max(ys) + 0.1)
             for key in keys:
                 self.via("Metal2", "Metal3", x, self.tracks[key])
                 self.span[key][0] = min(self.span[key][0], x)
+                self.span[key][1] = max(self.span[key][1], x)
         for key, (x1, x2) in self.span.items():
             y = self.tracks[key]
             self.box("Metal3", min(x1, x2 - 0.4) - 0.145, y - M3W / 2, x2 + 0.145, y + M3W / 2)
@@ -609,7 +611,8 @@ def dac(ly):
             b.via("Metal2", "Metal3", x, yt)
             sp = b.span.setdefault(key, [x, x])
             sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
-    b.finish_tracks(-6.0)
+    # links right of everything, so the tracks do not cross the arrays to reach them
+    b.finish_tracks(b.cell.dbbox().right + 4.0, right=True)
     for net in ["inn", "dump", "ib_dac", "sp4", "sp3", "sp2", "sp1", "sp0", "sph",
                 "sn4", "sn3", "sn2", "sn1", "sn0", "snh", "VDDA", "VDDD", "VSS"]:
         b.port(net)
