@@ -60,13 +60,39 @@ corner named, in the block's own bench under `benches/`.
    long channels.
 10. **25 nA nMOS copy with a V_DS error** (dac bench, ss_cold). Cause: the plain nMOS copy of
    the reference current ran at a different V_DS. Fix: a self-cascode copy.
-11. **The smallest nMOS groups do nothing at ff_hot** (dac bench, ff_hot: step_max_pa 106
-   against a limit of 44, DNL 3.47 LSB; full scale 821 pA sourcing, 674 pA sinking). The
-   operating points at codes -2.5 to +0.5 LSB show the nMOS bit-0 unit adding 0.35 pA and the
-   nMOS half cell about 3 pA, where the bit-1 group adds 27 pA; both signs also carry an
-   offset of about +12 pA. Cause: not found yet (the steering switches' and the stacks'
-   leakage at 70 C are the first suspects). Still open: `kaudet:spec:dac_step` in
-   `signoff/pending`.
+11. **The smallest nMOS groups did nothing at ff_hot** (dac bench, ff_hot: step_max_pa 106
+   against 44, DNL 3.47 LSB). Cause: gate tunnelling in the nMOS steering switches. An
+   sg13_lv_nmos 0.3/0.2 um switch that is on, gate at VDDD (1.32 V) over a channel at VREF,
+   tunnels 26.6 pA into its channel at ff 70 C, about one unit, so each nMOS group delivered
+   a unit less and bit 0 and the half cell almost nothing. Fix: nMOS 0.15/0.13 um switches
+   whose gates swing between 0 and vh = VREF + V_GS of a matched diode fed 25 nA, so an on
+   switch has 0.28 to 0.5 V across its oxide. The same cell with its units left out moves inn
+   by at most 0.036 pA over all codes at ff_hot (row dac_code_leak), and step_max_pa is 28.9 /
+   25.3 / 23.8 pA at ff_hot / tt / ss_cold.
+29. **vh collapsed** (dac bench, ff_hot, first cut of the switch drive). Cause: the vh
+   inverters' thin-oxide pull-downs leak 2 to 3 nA each at V_GS = 0 whatever their length,
+   and twelve of them drained vh's 25 nA; vh sat at 0.30 V, below VREF. Fix: thick-oxide
+   sg13_hv_nmos pull-downs (2 pA off at ff_hot).
+30. **DAC still off 150 us after a 1 us supply ramp** (startup bench, tt). Cause: the unit
+   gates gp and gn carry tens of pF and were charged by 25 nA; gp is also pulled up with
+   VDDA through the n-well. Fix: 1 uA gate diodes (kaudet_bias's ib_dac 1:1) and 0.3 pF servo
+   poles: settled within 5% 29 to 40 us after the ramp at every corner, loop margins above
+   70 degrees. The DAC now draws 2.2 uA from VDDA where the architecture budgeted 0.2 uA.
+31. **Silent operating-point failures in the dac bench** (ss_cold at code +9.5 LSB, a 927 pA
+   step; one tt seed with 68 pA into the unitless cell). Cause: gmin and source stepping
+   failed and ngspice kept the unconverged values. Fix: each code gets its own operating
+   point, checked (vh and gn not collapsed, under 5 pA in the unitless cell) and redone with
+   gmin 1e-14 then 1e-13; the bench prints op_retries and op_failed and no figures when a
+   point fails three times. One DC sweep instead took over 15 minutes a corner.
+32. **DAC noise 21.2 fA/rtHz at the positive full scale** (dac_noise deck, tt; budget 20,
+   15.1 at the negative full scale). Cause: the kit's pMOS model has a thermal-noise
+   coefficient of 1.85 (the nMOS 1.0), applied in weak inversion too: one pMOS gives 1.38
+   times shot noise, flat from 100 Hz to 10 kHz, at 3 to 70 pA, so 31.5 pMOS units cannot
+   reach 20 fA/rtHz at any LSB of 23 pA or more. Attempts: units from 36 to 108 um^2 (21.2
+   to 21.4: the excess was never flicker); units in moderate inversion (single-device test:
+   2 to 5 times shot above 1 kHz, rejected). Not built: each source unit as an nMOS follower
+   over the pMOS unit (a single pair measures 0.86 times shot). The pixel's readout noise row
+   is met (README); the budget line stays open in signoff/pending.
 
 ## Comparator and delay cell (kaudet_cmp, kaudet_nov)
 
