@@ -2,8 +2,9 @@
 """Draw doc/figures/pixel_tt.png from a pixel bench run: OUT, RST_N, DONE and the DAC code over time.
 
 Usage: pixel_plot.py RUN_FOLDER OUTPUT.png
-RUN_FOLDER holds the pixel.dat that benches/pixel.sp wrote (a signoff run folder). The figure's
-title names the run folder, the corner and that it comes from the schematic (transistor) run.
+RUN_FOLDER holds the pixel.dat that benches/pixel.sp wrote and the cells.spice it simulated (a
+signoff run folder). The figure's title names the run folder, the corner and which cells were
+extracted layouts; the others are schematics.
 """
 import os
 import sys
@@ -46,6 +47,20 @@ def draw(w, title, path):
     fig.savefig(path, dpi=90)
 
 
+def netlist_source(folder):
+    """Which cells of the run were extracted from a layout, read from its cells.spice."""
+    path = os.path.join(folder, "cells.spice")
+    extracted = []
+    with open(path) as f:
+        for line in f:
+            parts = line.split()
+            if len(parts) >= 5 and parts[0] == "*" and parts[2:5] == ["extracted", "by", "Magic"]:
+                extracted.append(parts[1].rstrip(","))
+    if not extracted:
+        return "schematic (transistors)"
+    return "extracted " + ", ".join(sorted(extracted)) + "; schematic elsewhere"
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: pixel_plot.py RUN_FOLDER OUTPUT.png")
@@ -57,8 +72,9 @@ def main(argv):
         # the run folder as the project names it (from build/ on), wherever the clone lies
         name = os.path.normpath(folder)
         name = name[name.index("build" + os.sep):] if ("build" + os.sep) in name else name
-        draw(w, f"KAUDET pixel bench, corner {corner}, schematic (transistors); run {name}", out)
-    except (pf.FigureError, KeyError) as e:
+        source = netlist_source(folder)
+        draw(w, f"KAUDET pixel bench, corner {corner}, {source}; run {name}", out)
+    except (pf.FigureError, KeyError, OSError) as e:
         print(f"pixel_plot: error: {e}")
         return 1
     return 0

@@ -5,6 +5,7 @@ SCLK follow it by t_d (0.50 us after CLK rises, 0.43 us after it falls), RST_N i
 the 7th SCLK edge after each release, OUT ramps over each integration window by a set step.
 """
 import os
+import shutil
 
 import numpy as np
 import pytest
@@ -214,6 +215,8 @@ def test_plot_draws_and_fails_without_input(tmp_path):
     import pixel_plot
 
     make_run(str(tmp_path / "pixel.dat"), steps=STEPS, codes=CODES, done_at=DONE_AT)
+    shutil.copy(os.path.join(os.path.dirname(__file__), "cases", "cells_schematic.spice"),
+                tmp_path / "cells.spice")
     png = tmp_path / "p.png"
     assert pixel_plot.main(["pixel_plot", str(tmp_path), str(png)]) == 0
     assert png.stat().st_size > 1000

@@ -1,0 +1,3 @@
+.subckt kaudet_ota a b
+* a comment, extracted by hand
+.ends
