@@ -435,6 +435,34 @@ class Column:
         b.box("Metal1", self.xb - 0.2, y + 0.29, self.x0 + 0.5, y + 0.49)
         self._touch(self.bulk, self.xb, y + 0.39)
 
+    def array(self, order, n, w, l, length, pitch, group, half, ref, ref_fingers, ref_w,
+              ref_l, tie_every):
+        """Unit rows in the centroid order between dummy rows, a tie every eight rows, then
+        the reference's fingered rows. A unit is n devices in series; the half cell is two
+        rows, the second mirrored, joined by the node half[0] on a right bus."""
+        self.tie(length); self.step(1.6)
+        self.chain(n, w, l, None); self.step(pitch)
+        for k, g in enumerate(order):
+            if g == "h0":
+                self.chain(n, w, l, half[0])
+            elif g == "h1":
+                self.chain(n, w, l, half[1], source=half[0], flip=True)
+            else:
+                self.chain(n, w, l, group + g)
+            self.step(pitch)
+            if k % 8 == 7:
+                self.tie(length); self.step(1.6)
+        self.chain(n, w, l, None); self.step(pitch)
+        self.tie(length); self.step(2.0)
+        left = ref
+        while left:
+            ng = min(ref_fingers, left)
+            self.fingers(ng, ref_w * ng, ref_l, self.right[-1]); self.step(ref_w + 2.0)
+            left -= ng
+            if left and (ref - left) % tie_every == 0:
+                self.tie(length); self.step(2.0)
+        self.tie(length); self.step(1.6)
+
     def step(self, dy):
         self.y += dy
 
@@ -494,29 +522,7 @@ def dac(ly):
     p = Column(b, "pmos", 0.0, 0.0, "ib_dac", "vsp",
                ["dp4", "dp3", "dp2", "dp1", "dp0", "ph_0", "xp"], "VDDA", left=["dph"])
     p.xr = lp + 2.5
-    pp = WP + 1.3
-    p.tie(lp); p.step(1.6)
-    p.chain(1, WP, lp, None); p.step(pp)
-    for k, g in enumerate(order):
-        if g == "h0":
-            p.chain(1, WP, lp, "ph_0")
-        elif g == "h1":
-            p.chain(1, WP, lp, "dph", source="ph_0", flip=True)
-        else:
-            p.chain(1, WP, lp, "dp" + g)
-        p.step(pp)
-        if k % 8 == 7:
-            p.tie(lp); p.step(1.6)
-    p.chain(1, WP, lp, None); p.step(pp)
-    p.tie(lp); p.step(2.0)
-    left = PP
-    while left:
-        ng = min(6, left)
-        p.fingers(ng, WP * ng, LP, "xp"); p.step(WP + 2.0)
-        left -= ng
-        if left and (PP - left) % 36 == 0:
-            p.tie(lp); p.step(2.0)
-    p.tie(lp); p.step(1.6)
+    p.array(order, 1, WP, lp, lp, WP + 1.3, "dp", ("ph_0", "dph"), PP, 6, WP, LP, 36)
     well(b, -3.0, -0.5, p.xr - 1.0, p.y)
     # nMOS sink array: eight elements in series a unit, reference rows of eight fingers
     x0 = p.xr + 7 * 0.8 + 8.0
@@ -524,29 +530,7 @@ def dac(ly):
     n = Column(b, "nmos", x0, 0.0, "gn", "vsn",
                ["dn4", "dn3", "dn2", "dn1", "dn0", "nh_0_7", "xn"], "VSS", left=["dnh"])
     n.xr = x0 + ln + 2.0
-    pn = WN + 1.3
-    n.tie(ln); n.step(1.6)
-    n.chain(SN, WN, LN, None); n.step(pn)
-    for k, g in enumerate(order):
-        if g == "h0":
-            n.chain(SN, WN, LN, "nh_0_7")
-        elif g == "h1":
-            n.chain(SN, WN, LN, "dnh", source="nh_0_7", flip=True)
-        else:
-            n.chain(SN, WN, LN, "dn" + g)
-        n.step(pn)
-        if k % 8 == 7:
-            n.tie(ln); n.step(1.6)
-    n.chain(SN, WN, LN, None); n.step(pn)
-    n.tie(ln); n.step(2.0)
-    left = PN
-    while left:
-        ng = min(8, left)
-        n.fingers(ng, WN * ng, LN, "xn"); n.step(WN + 2.0)
-        left -= ng
-        if left and (PN - left) % 48 == 0:
-            n.tie(ln); n.step(2.0)
-    n.tie(ln); n.step(1.6)
+    n.array(order, SN, WN, LN, ln, WN + 1.3, "dn", ("nh_0_7", "dnh"), PN, 8, WN, LN, 48)
     # switches, drivers and bias above the arrays, clear of the array buses
     xs = x0 + 3.0
     y = max(p.y, n.y) + 2.0

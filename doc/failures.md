@@ -169,7 +169,8 @@ corner named, in the block's own bench under `benches/`.
    ω_u = 8.8e6 rad/s (f_u 1.4 MHz), ω_u R_det C_f = 3.5, loss 22%. The plan's budget counted
    the OTA's DC gain only (R10). Fix (part 2): ω_u R_det C_f ≥ 50 at R_det = 3 Mohm, i.e.
    f_u ≥ 27 MHz, with the reset loop's margin kept; the power row (60 uW) leaves room (the
-   pixel draws about 17 uW at tt). Still open: `kaudet:spec:signal_step` in `signoff/pending`.
+   pixel draws about 17 uW at tt). Fixed by the OTA's rework (notes 20 to 23): f_u 32 to 42 MHz
+   while integrating; the pixel bench then reads 0.435 V at tt on the extracted core.
 
 27. **Signal frame 2 us short** (pixel bench, every corner). The radiation went off at 948 us
    but the frame is read until CLK rises at 950 us; even an ideal integrator read 0.438 V.
