@@ -1,37 +1,175 @@
-Second review of the plan: cases and what became of them
-========================================================
+Design review table
+===================
 
-The cases came from a second reading of the plan and the specification (nothing was simulated
-by the reviewer). Each case that held for the plan is entered here in the project's own words,
-with the run or part that answers it. The first review's findings R1 to R10 are in
-``doc/design-review.md``.
+Every finding of the plan's reviews and of the runs since, in one table. The first review
+found R1 to R10 before any circuit; R11 to R18 came from the first circuit and from the
+review of the plan's revision 2; C1 and C2 are the second review's cases; F1 onward were met
+while closing the corners. "Covered by" names the bench and row of ``signoff/kaudet.toml``
+(or of ``signoff/kaudet_core.toml``), the test, or the run that shows the fix. Figures are
+from the schematic unless a row says extracted. What is still unmet stands in
+``signoff/pending``.
 
-1. A short RST_N pulse takes the sign from a frame integrated with the old code
--------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
 
-The plan took the sign at the first SCLK edge after reset release, on the assumption that the
-frame ending there was integrated with the DAC off. A short RST_N pulse (or a release soon after
-the supplies ramp) leaves most of that frame integrated with the old code, so after a drift of
-the same polarity the sign comes out wrong, every magnitude bit is rejected and DONE rises with
-SAT low and a residual far beyond 40 mV.
-
-Status: fixed in the first circuit. ``rtl/kaudet_sar.sv`` arms on the first SCLK edge after
-release and changes nothing else; the sign is taken at the second edge, from a frame that was
-integrated whole with the DAC off. DONE rises at the seventh edge, at most about 701 us after
-release. The pixel bench (``benches/pixel.sp``) has a third calibration that reproduces the case:
-VDET drifts from VREF - 1.5 mV to VREF - 1.0 mV and RST_N is low for 4.9 us, rising just before
-CLK rises; its dark step (``dark3_mv``) counts in ``dark_step_mv``.
-At tt (pixel bench, schematic) the third calibration ends at code +8 with SAT low and a dark
-step of 3.3 mV; the worst of the three calibrations is 6.1 mV (limit 40 mV), and DONE comes
-698.5 us after release.
-
-2. The model agreement figure compares magnitudes after trim
-------------------------------------------------------------
-
-``dark_step_mv`` is the worse magnitude of two polarities, so a difference of two such
-magnitudes can read zero while the model and the transistors stop on opposite sides of a bin.
-
-Status: not built yet (the Python model is part 3). The rule is written into the model's
-pending entry: ``error_mv`` is taken from signed residuals, polarity by polarity, as the larger
-absolute difference, and the model command fails when the model's code and the transistors'
-code differ by more than one.
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - ff_hot, R_det 1.5 Mohm, VDET = VREF - 2 mV: dark current 1.33 nA against a 1.197 nA span, SAT, residual about 135 mV
+     - serious
+     - LSB 25 pA (23 to 28 pA at every corner) from a 25 nA reference; R_det from a current-biased replica, 4 Mohm at tt and 3.0 to 6.0 Mohm at every corner; static INN currents counted
+     - ``det`` bench, row ``det_resistance`` (every corner and the seven crossings); ``span`` bench, locked row ``dac_span`` (20 seeds); ``dac`` bench, row ``dac_lsb``
+   * - R2
+     - An offset-binary DAC puts 3.6 nA through INN at code 63: noise ratio 0.55 (limit 0.5)
+     - serious
+     - Sign-magnitude DAC with steered pMOS source and nMOS sink arrays: at most 31.5 LSB reaches INN
+     - ``noise`` bench at both full-scale codes, locked row ``readout_noise``; ``dac_noise`` deck
+   * - R3
+     - 10 um² units: 3σ DNL 0.49 LSB at the 31-to-32 carry, residual 48 mV
+     - serious
+     - Sign-magnitude (worst carry 15 to 16), larger units, 3σ DNL counted in full
+     - ``dac`` bench, locked row ``dac_step`` and row ``dac_step_seeds`` (20 seeds, DNL printed)
+   * - R4
+     - RST_N released just after an SCLK edge, t_d 1 us, three majority frames: DONE at 1001 us
+     - serious
+     - Arm at the first SCLK edge after release, sign at the second, six decisions, no re-tests
+     - ``pixel`` bench, locked row ``cal_time``
+   * - R5
+     - A pMOS StrongARM wired to CLK evaluates while CLK is low and compares the reset level: every code ends at a rail
+     - serious
+     - The comparator evaluates while CLK is high (inverter inside the cell)
+     - ``cmp`` bench, row ``cmp_decides`` (1 mV applied only before the rising edge, both signs)
+   * - R6
+     - ff_hot: half LSB 22 mV, DNL 11 mV, noise 9 mV rms: about 60 mV
+     - serious
+     - Residual budget per corner (architecture section 4) with the R1 and R3 bounds
+     - ``pixel`` bench, locked rows ``dark_step_tt`` and ``dark_step``; the model's ``dark_step_seeds`` (not built yet)
+   * - R7
+     - tt, R_det 3 Mohm: a model of (Vos ± 2 mV)/R_det misses the channel's curvature and static INN currents by 11 to 23 mV
+     - serious
+     - The model's detector deck takes the INN current at the pixel's own V_D and V_S
+     - ``model`` bench, locked row ``model_agreement`` (not built yet, in ``signoff/pending``)
+   * - R8
+     - ss_cold: a near-minimum reset switch puts a pole near the crossover, 45° in the reset loop
+     - serious
+     - R_on ≤ 10 kohm at ss_cold, sized with the pedestal; the pm bench includes the switch
+     - ``pm`` bench, locked row ``integrator_pm``
+   * - R9
+     - Rz ≤ 2 kohm lies below 1/gm2 and nulls nothing
+     - minor
+     - Rz as an rsil strip above 1/gm2
+     - ``pm`` bench; the planted fault ``rz_shorted``
+   * - R10
+     - The reference note gave 0.5% finite-gain loss at A0 90 dB and 1.5 Mohm; it is 0.95%
+     - minor
+     - None in the circuit: the plan's equation was corrected, A0 ≥ 90 dB kept
+     - ``pm`` bench, row ``ota_gain``
+   * - R11
+     - First circuit, pixel bench at tt: 500 pA gave 0.340 V (window 0.3825 to 0.5175 V); f_u 1.4 MHz, the 4 Mohm channel took back 22%
+     - serious
+     - OTA reworked for f_u = gm1/(2π Cc) ≥ 25 MHz while integrating (31.8 to 42.4 MHz over corners and crossings); pixel signal step 0.443 / 0.402 / 0.492 V at tt / ss_cold / ff_hot on the schematic; on the drawn core 0.435 / 0.374 / 0.480 V, the ss_cold miss being F10
+     - ``pixel`` bench, locked row ``signal_step``; ``pm`` bench, row ``ota_fu``
+   * - R12
+     - First circuit, dac bench at ff_hot: 106 pA step; an ON nMOS switch with its gate at VDDD over a channel at VREF tunnels 26 pA, as much as a unit
+     - serious
+     - All 24 steering switches nMOS 0.15/0.13 um with gates between 0 and vh = VREF + V_GS of a matched diode, so an on switch has 0.28 to 0.5 V across its oxide; vh's inverters pull down through thick-oxide devices. Code-dependent current 0.008 to 0.056 pA at every corner and crossing (limit 2); largest step 28.7 pA at ff_hot on the extraction
+     - ``dac`` bench, locked row ``dac_step``, rows ``dac_half``, ``dac_lsb`` and the printed ``code_leak_pa``
+   * - R13
+     - At f_u 25 MHz and β ≈ 1 the reset switch's pole (R_on with Cf + C_INN) sits near 8 MHz inside the reset loop
+     - serious
+     - Answered by R15's fix: the reset loop crosses near 2 MHz
+     - ``pm`` bench, ``pm_rst_deg`` inside locked row ``integrator_pm``
+   * - R14
+     - The DAC's two one-transistor source servos are feedback amplifiers whose stability and start-up no bench showed
+     - serious
+     - dacloop bench (each servo opened by double injection): 68.6 to 72.3° at every corner and crossing, on the DAC's schematic variant. startup bench (1 ms and 1 us ramps): met on the schematic DAC (31 to 40 us); on the extracted DAC the full scale settles in 74 to 114 us after the 1 us ramp (limit 50), pending (F7)
+     - ``dacloop`` bench, row ``dacloop_pm``; ``startup`` bench, row ``startup``
+   * - R15
+     - ss_cold, R_on 2 kohm, C_INN 1.5 pF: the reset loop crosses at 21 MHz with 34 to 46°
+     - serious
+     - 1.5 pF of extra Miller capacitance (Cx) joins the compensation node through a transmission gate while PHI_R is high; released, Cx is held at a replica of that node, so the release moves the frame's start by under 0.31 mV. Reset loop 63.3 to 80.0°, integrating loop 62.3 to 66.3° (extracted and schematic)
+     - ``pm`` bench (both loops, and at ss devices with bcs passives at 0 C in the crossings); ``ota_release`` deck
+   * - R16
+     - A 2 kohm switch raises the pedestal to 2.3 mV and the INN current past 50 pA; a quarter-size input pair gives a noise ratio of 0.73
+     - serious
+     - Switch and input pair kept; the noise ratio is 0.463 at tt and the pedestal −0.26 mV
+     - ``noise`` bench, locked row ``readout_noise``; ``cfb_sw`` and ``cfb_inn`` decks
+   * - R17
+     - Step windows over the whole t_d range cost about 35 min a corner; tables picked by supply alone took the slow corner's windows at ff 1.08 V 70 C and stopped (hold-out run)
+     - serious
+     - The delay cell lost its Schmitt feedback (doc/failures.md, 26): the pixel bench needs no delay-cell windows and runs in about 6 min a corner at every corner and crossing; the comparator's windows stay
+     - ``pixel`` bench at tt, ss_cold, ff_hot and the seven crossings; the figure script's PHI_R checks
+   * - R18
+     - Two re-tests push DONE to about 950 us, into the signal frame, and three calibrations past the 2.76 ms bench
+     - serious
+     - No re-tests; six decisions; DONE at 698.4 to 698.8 us
+     - ``pixel`` bench, locked row ``cal_time``
+   * - C1
+     - A short RST_N pulse takes the sign from a frame integrated with the old code; after a same-polarity drift every bit is rejected
+     - serious
+     - Arm at the first SCLK edge after release, sign at the second (``rtl/kaudet_sar.sv``)
+     - ``pixel`` bench, third calibration (``dark3_mv`` inside ``dark_step_mv``)
+   * - C2
+     - ``dark_step_mv`` is the worse magnitude of two polarities, so a difference of magnitudes can read zero while model and transistors stop on opposite sides of a bin
+     - serious
+     - ``error_mv`` from signed residuals per polarity; the model command fails when codes differ by more than one
+     - ``model`` bench, locked row ``model_agreement`` (not built yet, in ``signoff/pending``)
+   * - F1
+     - Pixel bench: the 500 pA ran from 852 to 948 us but the frame is read from PHI_R falling to CLK rising at 950 us; an ideal integrator read 0.438 V
+     - serious
+     - Radiation on and off inside the resets; the figure script fails a run whose radiation misses a signal frame's window
+     - ``tests/test_pixel_figures.py``; ``pixel`` bench
+   * - F2
+     - ``make pixel`` in a fresh clone stopped with make's error after the run, because ``signoff sim`` exits non-zero while a row misses, so the figure was never drawn
+     - minor
+     - The main job draws its figure, names the rows missed and then exits with signoff's status
+     - ``make pixel`` (README)
+   * - F3
+     - Without the Schmitt trigger's hysteresis a disturbance near the delay cell's trip point could give a double PHI_R or SCLK edge
+     - minor
+     - None in the circuit: the edge is about 100 ns at ff_hot behind 30 fF; the figure script fails any run with other than one PHI_R edge after a CLK edge. A noisy supply is not simulated
+     - ``scripts/pixel_figures.py`` and its tests
+   * - F4
+     - The cmp bench stopped ('timestep too small') for four seeds at ss 1.08 V 70 C, ff 1.32 V 0 C and ff with wcs passives 70 C
+     - minor
+     - Step limits around each rising edge in the bench (doc/failures.md, 19)
+     - row ``cmp_offset_temps`` (ss and ff at 0 and 70 C, 20 seeds)
+   * - F5
+     - Project files cited a reference document by a file name that is gone
+     - minor
+     - The pixel and noise benches cite the terahertz sensor thesis, section 2.1.3
+     - reading the benches
+   * - F6
+     - DAC noise at the positive full scale: 21.2 fA/√Hz at tt against the budget of 20 (R2's split)
+     - minor
+     - None yet: the kit's pMOS thermal-noise coefficient (1.85) holds in weak inversion; two attempts recorded (doc/failures.md, 32). The locked readout noise row is met
+     - row ``dac_noise``, pending
+   * - F7
+     - Extracted DAC: wiring puts 0.76 pF on xp and 0.89 pF on xn (the servos' pole nodes, sized for 0.3 pF) and 3.1 / 3.6 pF on the unit gate lines; the full scale settles 74 to 114 us after a 1 us ramp (limit 50)
+     - serious
+     - Not fixed yet: the servo poles are to be sized with the extraction, and the dacloop bench moved onto it
+     - row ``startup``, pending
+   * - F8
+     - The DAC and bias draw 2.2 uA and 1 uA more than the plan's 0.2 uA, since 25 nA gate diodes left the DAC off 150 us after a 1 us ramp
+     - minor
+     - Accepted: the pixel draws 22.6 uW at tt on the extracted core (row 60 uW)
+     - locked row ``analog_power``
+   * - F9
+     - A layout slip that DRC and LVS pass but a row on the extraction fails: LVS here compares the rsil's length, and the OTA keeps 55.6° at tt with 1 pF more at o1
+     - minor
+     - Not built yet: no slip of a drawn size found that reaches ``core_pm`` or ``core_dac_step``
+     - planted layout fault, pending
+   * - F10
+     - ss_cold, pixel bench on the drawn core: the first signal frame reads 0.374 V and the second 0.425 V (window from 0.3825 V), since the dark current drifts between the dark frame and the signal frame the figure subtracts
+     - serious
+     - Not fixed yet: the same cause as F7 (the DAC still settles after its last code change)
+     - locked row ``signal_step``, pending
+   * - F11
+     - Crossing tt 1.32 V 70 C: one of the cmp bench's 20 seeds stops inside its 1 ns step limits; 0.5 ns limits let it run and stop another seed at ff_hot
+     - minor
+     - Not mended: the stop is chaotic (doc/failures.md, 16 and 19)
+     - ``doc/crossings.md``; listed in ``signoff/pending``

@@ -1,0 +1,70 @@
+# Crossings
+
+Each block's shortest bench ran once, outside CI, at the crossings that the specification's
+ranges allow, from `crossings/kaudet_crossings.toml` (it includes `signoff/kaudet.toml` and
+adds the corners below). The command for a row is
+`signoff sim crossings/kaudet_crossings.toml BENCH --corner ss_hot,ff_cold,ff_low_hot,tt_low,tt_high,ss_bcs_cold,ff_wcs_hot`.
+The corners tt, ss_cold and ff_hot are CI's and stand in the README.
+
+| crossing | devices | supply | temperature | passives |
+|---|---|---|---|---|
+| ss_hot | ss | 1.08 V | 70 C | wcs |
+| ff_cold | ff | 1.32 V | 0 C | bcs |
+| ff_low_hot | ff | 1.08 V | 70 C | bcs |
+| tt_low | tt | 1.08 V | 27 C | typical |
+| tt_high | tt | 1.32 V | 27 C | typical |
+| ss_bcs_cold | ss | 1.08 V | 0 C | bcs |
+| ff_wcs_hot | ff | 1.32 V | 70 C | wcs |
+
+## Results
+
+"Netlist" says which cells were simulated from a layout. A figure in bold missed its row
+there.
+
+| block, bench, figure (limit) | netlist, commit | ss_hot | ff_cold | ff_low_hot | tt_low | tt_high | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|---|
+| detector, det, R_det in Mohm (3.0 to 6.0) | schematic, ed45524 | 4.31 | 3.83 | 4.27 | 4.14 | 4.10 | 3.71 | 4.25 |
+| OTA, pm, f_u in MHz (≥ 25) | schematic, 1e3f625 | 27.1 | 42.4 | 32.9 | 34.3 | 34.7 | 41.6 | 27.4 |
+| OTA, pm, A0 in dB (≥ 90) | schematic, 1e3f625 | 93.6 | 97.1 | 93.0 | 95.6 | 95.9 | 97.4 | 93.2 |
+| OTA, pm, integrating loop margin in degrees (≥ 55) | schematic, 1e3f625 | 66.0 | 63.9 | 64.1 | 64.8 | 65.2 | 63.8 | 66.3 |
+| OTA, pm, reset loop margin in degrees (≥ 55) | schematic, 1e3f625 | 80.0 | 69.6 | 69.4 | 78.9 | 72.7 | 71.7 | 72.7 |
+| OTA, ota_swing, highest output in V (≥ VREF + 0.5 = 0.875) | schematic, 1e3f625 | 1.005 | 1.272 | 1.007 | 1.025 | 1.268 | 1.034 | 1.248 |
+| Cf and switch, cfb_sw, pedestal in mV (budget 1) | schematic, 1e3f625 | −0.21 | −0.32 | −0.26 | −0.23 | −0.30 | −0.29 | −0.22 |
+| Cf and switch, cfb_sw, R_on in kohm (R8: ≤ 10) | schematic, 1e3f625 | 7.13 | 1.59 | 3.60 | 5.28 | 1.87 | 8.50 | 1.70 |
+| DAC, dac, largest step in pA (≤ 44) | extracted DAC and bias, eb0cfc3 | 25.4 | 26.2 | 27.4 | 24.9 | 25.6 | 23.8 | 28.7 |
+| DAC, dac, LSB in pA (23 to 28) | extracted DAC and bias, eb0cfc3 | 24.6 | 25.8 | 26.1 | 24.5 | 25.3 | 23.8 | 27.1 |
+| DAC, dac, half cell over LSB (0.4 to 0.6) | extracted DAC and bias, eb0cfc3 | 0.537 | 0.485 | 0.532 | 0.487 | 0.491 | 0.496 | 0.535 |
+| DAC, dac, code-dependent current in pA (≤ 2) | schematic variant without units, eb0cfc3 | 0.018 | 0.056 | 0.036 | 0.022 | 0.022 | 0.008 | 0.036 |
+| DAC, dacloop, lower servo margin in degrees (≥ 45) | schematic variant of the DAC, eb0cfc3 | 72.3 | 68.6 | 71.0 | 70.6 | 70.5 | 69.7 | 72.3 |
+| DAC, startup, full scale within 5% after a 1 us ramp, in us (≤ 50) | extracted DAC and bias, eb0cfc3 | **110** | **85** | **85** | **100** | **96** | **114** | **83** |
+| comparator, cmp, offset σ over 20 seeds in mV (≤ 1.5) | schematic, cbb6cd5 | 0.746 | 0.883 | 0.856 | 0.753 | 0.852 | 0.718 | 0.941 |
+| comparator, cmp, decides 1 mV before the edge (1) | schematic, cbb6cd5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| delay cell, pixel (figure script), t_d range in us (0.2 to 1) | schematic, 05d8f37 | 0.51 to 0.69 | 0.27 to 0.41 | 0.24 to 0.36 | 0.40 to 0.56 | 0.39 to 0.56 | 0.31 to 0.40 | 0.47 to 0.70 |
+| whole pixel, pixel, residual dark step in mV (≤ 40) | mixed (drawn cells extracted), cbb6cd5 | | | 9.3 | | | | |
+| whole pixel, pixel, signal step in V (0.3825 to 0.5175) | mixed (drawn cells extracted), cbb6cd5 | | | 0.481 | | | | |
+| whole pixel, pixel, DONE after release in us (≤ 1000) | mixed (drawn cells extracted), cbb6cd5 | | | 698.4 | | | | |
+
+The pixel bench ran at ff_low_hot alone, as the specification's practice asks, in 17 min 15 s
+(codes −15, +11 and +7 for the three calibrations, no SAT, 20.2 uW).
+
+## What the crossings changed
+
+- The cmp bench stopped ('timestep too small') for four of its 20 seeds at ss_hot, ff_cold
+  and ff_wcs_hot. We gave the bench step limits around each rising edge
+  (`doc/failures.md`, 19) and kept the case as the row `cmp_offset_temps` (ss and ff
+  devices at 0 and 70 C, 20 seeds).
+- The OTA's f_u was 24.9 MHz at ss_hot (wcs capacitors) in its first sizing. Cc went from
+  11.5 to 11 um square (`doc/failures.md`, 23); the table is after that change.
+- The pixel bench's step tables picked by supply alone stopped a hold-out run at
+  ff_low_hot. Tables keyed on the run's whole condition held; then the delay cell lost its
+  Schmitt feedback and the pixel bench needs no delay-cell windows at any condition
+  (`doc/failures.md`, 16 and 26).
+- The startup row misses at every crossing, as at tt, ss_cold and ff_hot, once the DAC is
+  extracted. It stands in `signoff/pending` with its cause.
+- At tt 1.32 V 70 C, a condition that the row `cmp_offset_temps` adds to the crossing
+  tt_high, seed 17 of the cmp bench stopped inside its 1 ns step limits. Steps of 0.5 ns let
+  it run and stopped seed 15 at ff_hot, which runs with 1 ns, so we kept 1 ns and listed the
+  case in `signoff/pending`.
+- The delay cell's own deck (nov_dev) does not run from this configuration: signoff refuses
+  a deck that never uses {vdd} when the corners set it, and the cell runs on VDDD alone. Its
+  t_d at the crossings comes from the pixel bench's figure script instead.
