@@ -1,4 +1,4 @@
-# KAUDET drawn core: kaudet_cfb, kaudet_ota and kaudet_dac from the kit's PCells.
+# KAUDET drawn core (OTA, Cf and switch, DAC, bias) from the kit's PCells
 # Run: klayout -zz -r layout/kaudet_core.py -rd out=build/layout (make layout)
 import os
 import pya
