@@ -5,10 +5,10 @@
 XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=20u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * ib_ota, 1:1, 1 uA
 XMN1 ib_ota IBIAS VSS VSS sg13_lv_nmos w=1u l=20u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* ib_dac, 1:1, 1 uA
+* ib_dac, 2:1, 2 uA
 * The DAC's gate diodes need this current to charge their gates (tens of pF) within 50 us
 * of a 1 us supply ramp; at 25 nA the DAC was still off 150 us after it.
-XMD1 ib_dac IBIAS VSS VSS sg13_lv_nmos w=1u l=20u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMD1 ib_dac IBIAS VSS VSS sg13_lv_nmos w=1u l=20u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * irep, 10 in series, 25 nA
 XMR1 nr1 IBIAS VSS VSS sg13_lv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR2 nr2 IBIAS nr1 VSS sg13_lv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

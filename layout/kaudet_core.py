@@ -62,18 +62,19 @@ class Block:
         s = self.span.setdefault(net, [x, x])
         s[0], s[1] = min(s[0], x), max(s[1], x)
 
-    def finish_tracks(self, xlink, right=False):
+    def finish_tracks(self, xlink, right=False, far=None):
         """Join the tracks of one net with Metal2 links left of xlink (right of it with
-        right=True), then draw them."""
+        right=True), then draw them. far = (x, nets): those nets' links start at x."""
         nets = {}
         for key in self.span:
             nets.setdefault(key.split("/")[0], []).append(key)
-        k = 0
+        count = {}
         for net, keys in sorted(nets.items()):
             if len(keys) < 2:
                 continue
-            x = xlink + 0.8 * k if right else xlink - 0.8 * k
-            k += 1
+            x0 = far[0] if far and net in far[1] else xlink
+            k = count[x0] = count.get(x0, -1) + 1
+            x = x0 + 0.8 * k if right else x0 - 0.8 * k
             ys = [self.tracks[key] for key in keys]
             self.box("Metal2", x - M2W / 2, min(ys) - 0.1, x + M2W / 2, max(ys) + 0.1)
             for key in keys:
@@ -377,25 +378,31 @@ class Column:
         self._finish(cols, gates, w, drain, series=True, source=source, flip=flip)
         self.rows.append(("chain", n, l, drain))
 
-    def fingers(self, ng, w, l, drain):
+    def fingers(self, ng, w, l, drain, under=False):
         """One device of ng fingers (parallel elements): sources on a Metal1 bar below the
-        row, drains on a bar above it."""
+        row, drains on a bar above it. An under row is upside down: gate strap and drain
+        bar below, the drain bar on the row below's, the source bar on the next row's."""
         b, y = self.b, self.y
         sub, t = b.pcell(self.kind, self.x0, y, w=f"{w}u", l=f"{l}u", ng=f"{ng}")
         finger = w / ng
         cols = [c for c in shapes(b.ly, sub, t, L["Metal1"]) if abs(c[3] - c[1] - finger) < 1e-3]
         gates = [p for p in shapes(b.ly, sub, t, L["GatPoly"]) if p[3] - p[1] > finger]
-        self._finish(cols, gates, finger, drain, series=False)
+        self._finish(cols, gates, finger, drain, series=False, under=under)
         self.rows.append(("fingers", ng, l, drain))
 
-    def _finish(self, cols, gates, h, drain, series, source=None, flip=False):
+    def _finish(self, cols, gates, h, drain, series, source=None, flip=False, under=False):
         b, y = self.b, self.y
         source = source or self.source
         yc = y + min(h, 0.5) / 2
-        top = gates[0][3]
-        # gate strap and its contact at the left end
-        b.box("GatPoly", gates[0][0], top - 0.02, gates[-1][2], top + 0.45)
-        yg = top + 0.28
+        # gate strap and its contact at the left end, above the row (below an under row)
+        if under:
+            bottom = gates[0][1]
+            b.box("GatPoly", gates[0][0], bottom - 0.45, gates[-1][2], bottom + 0.02)
+            yg = bottom - 0.28
+        else:
+            top = gates[0][3]
+            b.box("GatPoly", gates[0][0], top - 0.02, gates[-1][2], top + 0.45)
+            yg = top + 0.28
         xg = gates[0][0] + 0.2
         b.via("GatPoly", "Metal1", xg, yg)
         gnet = self.gate if drain is not None else self.source
@@ -416,12 +423,13 @@ class Column:
                 b.box("Metal1", xd1, yc - 0.1, self.bus_x(right) + 0.2, yc + 0.1)
                 self._touch(right, self.bus_x(right), yc)
         else:
-            ys, yd = y - 0.45, y + h + 1.0
+            ys, yd = (y + h + 1.55, y - 1.0) if under else (y - 0.45, y + h + 1.0)
             for i, c in enumerate(cols):
-                if i % 2 == 0:
-                    b.box("Metal1", c[0], ys - 0.1, c[2], c[1])
+                bar = ys if i % 2 == 0 else yd
+                if bar < y:
+                    b.box("Metal1", c[0], bar - 0.1, c[2], c[1])
                 else:
-                    b.box("Metal1", c[0], c[3], c[2], yd + 0.1)
+                    b.box("Metal1", c[0], c[3], c[2], bar + 0.1)
             b.box("Metal1", self.xs - 0.2, ys - 0.1, cols[-1][2], ys + 0.1)
             self._touch(self.source, self.xs, ys)
             b.box("Metal1", cols[1][0], yd - 0.1, self.bus_x(drain) + 0.2, yd + 0.1)
@@ -454,13 +462,17 @@ class Column:
                 self.tie(length); self.step(1.6)
         self.chain(n, w, l, None); self.step(pitch)
         self.tie(length); self.step(2.0)
-        left = ref
+        # Every other reference row upside down, so that two rows share each bar: bars of
+        # their own put 0.25 pF between the servo's nodes and 0.3 pF more on xp.
+        left, under = ref, False
         while left:
             ng = min(ref_fingers, left)
-            self.fingers(ng, ref_w * ng, ref_l, self.right[-1]); self.step(ref_w + 2.0)
+            self.fingers(ng, ref_w * ng, ref_l, self.right[-1], under); self.step(ref_w + 2.0)
+            under = not under
             left -= ng
             if left and (ref - left) % tie_every == 0:
                 self.tie(length); self.step(2.0)
+                under = False
         self.tie(length); self.step(1.6)
 
     def step(self, dy):
@@ -534,12 +546,20 @@ def dac(ly):
     # switches, drivers and bias above the arrays, clear of the array buses
     xs = x0 + 3.0
     y = max(p.y, n.y) + 2.0
+    xsec = 0.0
+
+    def stack(*args):
+        """One section above the last; xsec follows the widest."""
+        nonlocal y, xsec
+        y, right = section(b, *args)
+        xsec = max(xsec, right)
+
     sw = []
     for g in [gg for gg, _ in GROUPS] + ["h"]:
         for t in ("p", "n"):
             sw.append((WS, LS, 1, ("inn", f"g{t}{g}i", f"d{t}{g}")))
             sw.append((WS, LS, 1, ("dump", f"g{t}{g}d", f"d{t}{g}")))
-    y, _ = section(b, "sw", "nmos", y, xs, sw, "VSS")
+    stack("sw", "nmos", y, xs, sw, "VSS")
     hn, hp, iv_n, iv_p = [], [], [], []
     for g in [gg for gg, _ in GROUPS] + ["h"]:
         for t in ("p", "n"):
@@ -548,38 +568,38 @@ def dac(ly):
             for swn, inp in (("i", f"s{t}{g}b"), ("d", f"s{t}{g}")):
                 hn.append((0.3, 0.45, 1, (f"g{t}{g}{swn}", inp, "VSS")))
                 hp.append((0.15, 0.5, 1, (f"g{t}{g}{swn}", inp, "vh")))
-    y, _ = section(b, "hn", "nmosHV", y, xs, hn, "VSS")
-    y, _ = section(b, "hp", "pmos", y, xs, hp, "VDDA")
-    y, _ = section(b, "in", "nmos", y, xs, iv_n, "VSS")
-    y, _ = section(b, "ip", "pmos", y, xs, iv_p, "VDDD")
-    y, _ = section(b, "nb", "nmos", y, xs, [
+    stack("hn", "nmosHV", y, xs, hn, "VSS")
+    stack("hp", "pmos", y, xs, hp, "VDDA")
+    stack("in", "nmos", y, xs, iv_n, "VSS")
+    stack("ip", "pmos", y, xs, iv_p, "VDDD")
+    stack("nb", "nmos", y, xs, [
         (1, 40, 1, ("xpm", "gn", "VSS")),      # MNCB sink from xp, self-cascode
         (4, 10, 1, ("xp", "gn", "xpm")),       # MNCT
-        (0.3, 60, 1, ("vsn", "xn", "VSS")),    # MSN servo
-        (WS, LS, 1, ("vh", "vh", "dump"))],    # MNH switch gate level
+        (0.3, 60, 1, ("vsn", "xn", "VSS"))]    # MSN servo
+        + [(WS, LS, 1, ("vh", "vh", "dump"))] * 8,  # MNH switch gate level, eight
         "VSS")
-    y, _ = section(b, "pb", "pmos", y, xs, [
+    stack("pb", "pmos", y, xs, [
         (1, 40, 1, ("xn", "ib_dac", "VDDA")),       # MPC2
-        (1, 40, 1, ("vh", "ib_dac", "VDDA")),       # MPC3
-        (0.3, 60, 1, ("vsp", "xp", "VDDA"))],       # MSP servo
+        (8, 40, 8, ("vh", "ib_dac", "VDDA")),       # MPC3, eight
+        (0.3, 40, 1, ("vsp", "xp", "VDDA"))],       # MSP servo
         "VDDA")
-    # 1 uA gate diodes and the nMOS diode's copy, forty elements each as four rows of ten
-    # fingers, right of the arrays' buses
+    # gate diodes (MPG 80 elements, MNGB and MNGT 40) and the nMOS diode's copy (MPC1 40)
+    # in rows of ten fingers, right of the arrays' buses
     xd = n.xr + 7 * 0.8 + 8.0
     yd = 0.0
     for k in range(4):
-        yd, _ = section(b, f"g{k}", "pmos", yd, xd, [(10, 40, 10, ("ib_dac", "ib_dac", "VDDA"))],
-                        "VDDA")                                             # MPG
+        for half in ("a", "b"):
+            yd, _ = section(b, f"g{k}{half}", "pmos", yd, xd,
+                            [(10, 40, 10, ("ib_dac", "ib_dac", "VDDA"))], "VDDA")  # MPG
         yd, _ = section(b, f"c{k}", "pmos", yd, xd, [(10, 40, 10, ("gn", "ib_dac", "VDDA"))],
                         "VDDA")                                             # MPC1
         yd, _ = section(b, f"b{k}", "nmos", yd, xd, [(10, 40, 10, ("gnm", "gn", "VSS"))],
                         "VSS")                                              # MNGB
         yd, _ = section(b, f"t{k}", "nmos", yd, xd, [(40, 10, 10, ("gn", "gn", "gnm"))],
                         "VSS")                                              # MNGT
-    # loop poles and the vh reservoir
+    # nMOS loop pole and the vh reservoir
     yc = y + 1.6 + 3 * TRACK
-    rows(b, "c", yc, ["VSS", "xn", "vh"], ["xp", "VDDA"], 40.0)
-    capacitor(b, xs, yc, 14.1, "xp/cg", "VSS/c")          # XCP
+    rows(b, "c", yc, ["VSS", "xn", "vh"], ["VDDA"], 40.0)
     capacitor(b, xs + 45.0, yc, 14.1, "VDDA/cg", "xn/c")  # XCN
     capacitor(b, xs + 90.0, yc, 11.5, "vh/c", "VSS/c")    # XCH
     # array buses up to their nets' tracks in the sections above
@@ -595,8 +615,11 @@ def dac(ly):
             b.via("Metal2", "Metal3", x, yt)
             sp = b.span.setdefault(key, [x, x])
             sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
-    # links right of everything, so the tracks do not cross the arrays to reach them
-    b.finish_tracks(b.cell.dbbox().right + 4.0, right=True)
+    # Links right of the sections, clear of the arrays' buses; only the nets that reach the
+    # gate diodes link right of those. Links right of everything gave every switch gate line
+    # 0.4 pF, which vh's 25 nA charged too slowly after a supply ramp.
+    far = {key.split("/")[0] for key, (x1, x2) in b.span.items() if x2 > xd - 1.0}
+    b.finish_tracks(xsec + 4.0, right=True, far=(b.cell.dbbox().right + 4.0, far))
     for net in ["inn", "dump", "ib_dac", "sp4", "sp3", "sp2", "sp1", "sp0", "sph",
                 "sn4", "sn3", "sn2", "sn1", "sn0", "snh", "VDDA", "VDDD", "VSS"]:
         b.port(net)
@@ -605,11 +628,11 @@ def dac(ly):
 
 def bias(ly):
     b = Block(ly, "kaudet_bias")
-    # IBIAS diode and the OTA's 1:1 copy, interleaved, one element a finger
+    # IBIAS diode, the OTA's 1:1 and the DAC's 2:1 copies, interleaved, one element a finger
     sd = ["IBIAS", "ib_ota", "ib_dac", "VSS"]
     base = 1.6 + len(sd) * TRACK
     top = rows(b, "m", base, sd, ["IBIAS"], 1.0)
-    interdigit(b, "nmos", 0.0, base, "m", 1, 20, "TABCTCBATABCTCBAT",
+    interdigit(b, "nmos", 0.0, base, "m", 1, 20, "TACTBCTCBTCATACTBCTCBTCAT",
                {"A": ("IBIAS", "IBIAS", "VSS"), "B": ("ib_ota", "IBIAS", "VSS"),
                 "C": ("ib_dac", "IBIAS", "VSS")}, "VSS")
     # 1/40 copy for the replica: ten elements in series

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Writes the cancelling DAC's netlist, ip/kaudet_dac.sp, and its two bench variants.
 
-Run from the project root after editing. The arrays are regular (63 + 63 units, each its own
-mismatch draw), so a script writes them. Two variants for the benches go to
+Run from the project root after editing. The arrays are regular (31 units and a half cell a
+side, each device its own mismatch draw), so a script writes them. Two variants for the benches go to
 benches/kaudet_dac_variants.inc: kaudet_dac_nounits (the units left out, for the
 code-dependent leakage) and kaudet_dac_loops (each source servo's gate brought out, for the
 loop gains). All three come from the same function and differ only where it says."""
@@ -16,7 +16,16 @@ PP = 173                      # pMOS reference elements in parallel
 PN = 124                      # nMOS reference elements in parallel
 WS, LS = 0.15, 0.13           # nMOS steering switch
 GROUPS = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1), ("h", 1)]
-WIRE = {"4": 10, "3": 6, "2": 4, "1": 3, "0": 2, "h": 2}
+# Wire loads of the bench variants (fF), from the extraction of the drawn kaudet_dac at
+# tt: each net's capacitance to the nets it couples to most, the rest to VSS.
+LOADS = [("ib_dac", "VDDA", 3000), ("ib_dac", "VSS", 450), ("gn", "VSS", 2760),
+         ("gn", "VDDA", 210), ("xp", "ib_dac", 124), ("xp", "vsp", 31), ("xp", "VSS", 150),
+         ("vsp", "VDDA", 202), ("vsp", "ib_dac", 112), ("vsp", "VSS", 75),
+         ("xn", "gn", 130), ("xn", "vsn", 43), ("xn", "VSS", 270), ("vsn", "gn", 112),
+         ("vsn", "VSS", 300), ("vh", "VSS", 360), ("inn", "VSS", 13), ("dump", "VSS", 108),
+         ("dp4", "VSS", 31), ("dp3", "VSS", 40), ("dp2", "VSS", 39), ("dp1", "VSS", 38),
+         ("dp0", "VSS", 31), ("dph", "VSS", 47), ("dn4", "VSS", 66), ("dn3", "VSS", 55),
+         ("dn2", "VSS", 51), ("dn1", "VSS", 47), ("dn0", "VSS", 35), ("dnh", "VSS", 44)]
 
 
 def mos(name, d, g, s, b, typ, w, l, m=1):
@@ -33,18 +42,19 @@ def dac(name, units=True, loops=False, wires=True):
     gsp, gsn = ("gsp", "gsn") if loops else ("xp", "xn")
     L = [f".subckt {name} {ports}"]
     a = L.append
-    a("* ---- bias: diodes and copies of w=1u l=40u elements, 25 nA each")
-    a("* The gate diodes run at 1 uA: gp and gn carry every unit's gate, some tens of pF,")
-    a("* and must reach their levels within 50 us of a 1 us supply ramp.")
-    a("* gate diode gp = ib_dac, 1 uA from kaudet_bias")
-    a(mos("XMPG", "ib_dac", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 40))
+    a("* ---- bias: w=1u l=40u elements at 25 nA each, long for matched copies")
+    a("* The gate diodes run at 2 and 1 uA: ib_dac and gn carry every unit's gate, some tens")
+    a("* of pF, and must reach their levels within 50 us of a 1 us supply ramp.")
+    a("* gate diode on ib_dac, 2 uA from kaudet_bias")
+    a(mos("XMPG", "ib_dac", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 80))
     a("* 1 uA to the nMOS gate diode")
     a(mos("XMPC1", "gn", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 40))
     a("* copy to the nMOS reference drain")
     a(mos("XMPC2", "xn", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40))
-    a("* copy to the switch gate level")
-    a(mos("XMPC3", "vh", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40))
-    a("* nMOS gate diode, self-cascode")
+    a("* 200 nA to the switch gate level: after a supply ramp it charges the on switches'")
+    a("* gate lines, 1 pF on the drawn cell, within a few us")
+    a(mos("XMPC3", "vh", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 8))
+    a("* nMOS gate diode, self-cascode with 4u/10u tops")
     a(mos("XMNGB", "gnm", "gn", "VSS", "VSS", "lv_nmos", 1, 40, 40))
     a(mos("XMNGT", "gn", "gn", "gnm", "VSS", "lv_nmos", 4, 10, 40))
     a("* 25 nA sink from the pMOS reference drain, self-cascode")
@@ -53,11 +63,13 @@ def dac(name, units=True, loops=False, wires=True):
     a("* ---- pMOS reference and source servo")
     a(f"* {PP} elements, {PP * WP * LP:g} um^2")
     a(mos("XMPR", "xp", "ib_dac", "vsp", "VDDA", "lv_pmos", WP, LP, PP))
-    a("* servo, weak: V_SG ~ 0.5 V")
-    a(mos("XMSP", "vsp", gsp, "VDDA", "VDDA", "lv_pmos", 0.3, 60))
-    a("* dominant pole, 0.3 pF")
-    a("* To VSS, so the servo starts fully on and MPR's large current brings xp up.")
-    a("XCP xp VSS cap_cmim w=14.1u l=14.1u")
+    a("* servo, weak, V_SG ~ 0.5 V")
+    a("* l = 40 um: at 20 um the loop crossed at 72 kHz with 50 degrees, at 60 um its")
+    a("* gate on xp slowed the start-up.")
+    a(mos("XMSP", "vsp", gsp, "VDDA", "VDDA", "lv_pmos", 0.3, 40))
+    a("* No pole capacitor on xp: its own 0.3 pF (MSP's gate, MPR's drains, wiring) is the")
+    a("* dominant pole. With 0.3 pF more the drawn cell's xp overshot at start-up and the")
+    a("* full scale took 60 us to settle.")
     a("* ---- nMOS reference and source servo")
     a(f"* {PN} elements, {PN * WN * LN:g} um^2")
     a(mos("XMNR", "xn", "gn", "vsn", "VSS", "lv_nmos", WN, LN, PN))
@@ -66,19 +78,13 @@ def dac(name, units=True, loops=False, wires=True):
     a("* dominant pole, 0.3 pF")
     a("* To VDDA, so the servo starts fully on and MNR's large current brings xn down.")
     a("XCN VDDA xn cap_cmim w=14.1u l=14.1u")
-    if wires:
-        a("XWGP ib_dac VSS cparasitic c=20f")
-        a("XWGN gn VSS cparasitic c=20f")
-        a("XWSP vsp VSS cparasitic c=20f")
-        a("XWSN vsn VSS cparasitic c=20f")
-    a("* ---- switch gate level vh = dump + V_GS at 25 nA")
+    a("* ---- switch gate level vh = dump + V_GS at 25 nA a device")
     a("* An on-switch sits at this V_GS, 0.28 to 0.5 V over its channel instead of a volt,")
     a("* so their gate tunnelling into inn stays in the fA range (review R12).")
-    a(mos("XMNH", "vh", "vh", "dump", "VSS", "lv_nmos", WS, LS))
-    a("* vh reservoir for the gate drivers' charge")
+    a("* eight of the switch's size")
+    a(mos("XMNH", "vh", "vh", "dump", "VSS", "lv_nmos", WS, LS, 8))
+    a("* vh reservoir for the gate drivers' charge, 0.2 pF")
     a("XCH vh VSS cap_cmim w=11.5u l=11.5u")
-    if wires:
-        a("XWVH vh VSS cparasitic c=10f")
     if units:
         a(f"* ---- pMOS source array: unit w={WP:g}u l={LP * SP:g}u, {WP * LP * SP:g} um^2")
         a(f"* 25 nA over {PP} x {SP}, LSB centred in 23 to 28 pA over the corners")
@@ -119,7 +125,8 @@ def dac(name, units=True, loops=False, wires=True):
             a(mos(f"XIP{t}{g}", f"s{t}{g}b", f"s{t}{g}", "VDDD", "VDDD", "lv_pmos", 1.12, 0.13))
     a("* inverters on vh")
     a("* Thick-oxide pull-downs: a thin-oxide nMOS at V_GS = 0 leaks 1 to 3 nA at ff_hot")
-    a("* whatever its length, and twelve of them would drain vh's 25 nA.")
+    a("* whatever its length, and twelve of them would drain vh's current.")
+    a("* pull-down: smallest thick-oxide device; pull-up: narrow, long, little charge from vh")
     a("* inn switch gate is vh when the line is 1, dump switch gate when it is 0")
     for g, n in GROUPS:
         for t in ("p", "n"):
@@ -128,12 +135,9 @@ def dac(name, units=True, loops=False, wires=True):
                 a(mos(f"XHN{t}{g}{sw}", out, inp, "VSS", "VSS", "hv_nmos", 0.3, 0.45))
                 a(mos(f"XHP{t}{g}{sw}", out, inp, "vh", "VDDA", "lv_pmos", 0.15, 0.5))
     if wires:
-        a("* ---- wire loads: group nodes across the arrays, inn and dump along them")
-        for g, n in GROUPS:
-            a(f"XWP{g} dp{g} VSS cparasitic c={WIRE[g]}f")
-            a(f"XWN{g} dn{g} VSS cparasitic c={WIRE[g]}f")
-        a("XWI inn VSS cparasitic c=20f")
-        a("XWD dump VSS cparasitic c=20f")
+        a("* ---- wire loads")
+        for k, (net, other, c) in enumerate(LOADS):
+            a(f"XW{k} {net} {other} cparasitic c={c}f")
     a(f".ends {name}")
     return L
 
