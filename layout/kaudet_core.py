@@ -75,8 +75,13 @@ class Block:
             x0 = far[0] if far and net in far[1] else xlink
             k = count[x0] = count.get(x0, -1) + 1
             x = x0 + 0.8 * k if right else x0 - 0.8 * k
-            ys = [self.tracks[key] for key in keys]
+            ys = sorted(self.tracks[key] for key in keys)
             self.box("Metal2", x - M2W / 2, min(ys) - 0.1, x + M2W / 2, max(ys) + 0.1)
+            for ya, yb in zip(ys, ys[1:]):
+                if yb - ya < 1.0:
+                    # adjacent tracks of one net: one pad over both vias, no notch
+                    for m in ("Metal2", "Metal3"):
+                        self.box(m, x - 0.2, ya - 0.2, x + 0.2, yb + 0.2)
             for key in keys:
                 self.via("Metal2", "Metal3", x, self.tracks[key])
                 self.span[key][0] = min(self.span[key][0], x)
@@ -580,23 +585,24 @@ def dac(ly):
         "VSS")
     stack("pb", "pmos", y, xs, [
         (1, 40, 1, ("xn", "ib_dac", "VDDA")),       # MPC2
-        (8, 40, 8, ("vh", "ib_dac", "VDDA")),       # MPC3, eight
         (0.3, 40, 1, ("vsp", "xp", "VDDA"))],       # MSP servo
         "VDDA")
-    # gate diodes (MPG 80 elements, MNGB and MNGT 40) and the nMOS diode's copy (MPC1 40)
-    # in rows of ten fingers, right of the arrays' buses
-    xd = n.xr + 7 * 0.8 + 8.0
+    # gate diodes (MPG, MNGB and MNGT) and the nMOS diode's copy (MPC1), 80 elements each in
+    # rows of ten fingers, and the 200 nA to vh (MPC3), right of the arrays' buses
+    xfar = n.xr + 7 * 0.8 + 4.0
+    xd = xfar + 16.0
     yd = 0.0
-    for k in range(4):
-        for half in ("a", "b"):
-            yd, _ = section(b, f"g{k}{half}", "pmos", yd, xd,
-                            [(10, 40, 10, ("ib_dac", "ib_dac", "VDDA"))], "VDDA")  # MPG
+    for k in range(8):
+        yd, _ = section(b, f"g{k}", "pmos", yd, xd, [(10, 40, 10, ("ib_dac", "ib_dac", "VDDA"))],
+                        "VDDA")                                             # MPG
         yd, _ = section(b, f"c{k}", "pmos", yd, xd, [(10, 40, 10, ("gn", "ib_dac", "VDDA"))],
                         "VDDA")                                             # MPC1
         yd, _ = section(b, f"b{k}", "nmos", yd, xd, [(10, 40, 10, ("gnm", "gn", "VSS"))],
                         "VSS")                                              # MNGB
         yd, _ = section(b, f"t{k}", "nmos", yd, xd, [(40, 10, 10, ("gn", "gn", "gnm"))],
                         "VSS")                                              # MNGT
+    yd, _ = section(b, "v", "pmos", yd, xd, [(8, 40, 8, ("vh", "ib_dac", "VDDA"))],
+                    "VDDA")                                                 # MPC3, eight
     # nMOS loop pole and the vh reservoir
     yc = y + 1.6 + 3 * TRACK
     rows(b, "c", yc, ["VSS", "xn", "vh"], ["VDDA"], 40.0)
@@ -609,17 +615,22 @@ def dac(ly):
             if not keys:
                 b.box("Metal2", x - M2W / 2, y1 - 0.2, x + M2W / 2, y2 + 0.2)
                 continue
-            key = min(keys, key=lambda k: abs(b.tracks[k] - y2))
+            # the nearest track above the bus's last row, so no via lands among its rows, and
+            # not a gate diode's, so the track does not cross the sections
+            keys = [k for k in keys if k in b.span and b.span[k][1] < xd - 1.0] or keys
+            above = [k for k in keys if b.tracks[k] > y2 + 1.0] or keys
+            key = min(above, key=lambda k: abs(b.tracks[k] - y2))
             yt = b.tracks[key]
             b.box("Metal2", x - M2W / 2, min(y1, yt) - 0.2, x + M2W / 2, max(y2, yt) + 0.2)
             b.via("Metal2", "Metal3", x, yt)
             sp = b.span.setdefault(key, [x, x])
             sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
-    # Links right of the sections, clear of the arrays' buses; only the nets that reach the
-    # gate diodes link right of those. Links right of everything gave every switch gate line
-    # 0.4 pF, which vh's 25 nA charged too slowly after a supply ramp.
+    # Links right of the sections, clear of the arrays' buses; the nets that reach the gate
+    # diodes link between the nMOS array's buses and the diodes. Links right of everything
+    # gave every switch gate line 0.4 pF, which vh's 25 nA charged too slowly after a supply
+    # ramp.
     far = {key.split("/")[0] for key, (x1, x2) in b.span.items() if x2 > xd - 1.0}
-    b.finish_tracks(xsec + 4.0, right=True, far=(b.cell.dbbox().right + 4.0, far))
+    b.finish_tracks(xsec + 4.0, right=True, far=(xfar, far))
     for net in ["inn", "dump", "ib_dac", "sp4", "sp3", "sp2", "sp1", "sp0", "sph",
                 "sn4", "sn3", "sn2", "sn1", "sn0", "snh", "VDDA", "VDDD", "VSS"]:
         b.port(net)
