@@ -1,8 +1,10 @@
 * dacloop: loop gains of the DAC's two source servos (MSP and MSN loops)
 * Each loop is opened at its servo's gate in kaudet_dac_loops, which scripts/gen_dac.py
 * writes from the same netlist as kaudet_dac with the gates of MSP and MSN brought out as
-* gsp and gsn. Tian's double injection at each break, as in the pm bench: a 0 V source
-* from the drive point (xp, xn) to the gate, and a current source into the drive point.
+* gsp and gsn. Tian's double injection at each break: a 0 V source from the drive point
+* (xp, xn) to the gate, and a current source into the drive point.
+* Both loops are injected in the same analysis, voltage at both breaks and then current at
+* both, so each loop's figures include any coupling from the other loop's injection.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2) with Tv = -v(x)/v(y) and Ti = i_x/i_y.
 .include $ROOT/benches/kaudet_dac_variants.inc
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15
@@ -32,9 +34,6 @@ Vin gsn xn dc 0 ac 1
 Iin 0 xn dc 0 ac 0
 .control
 set num_threads=1
-op
-let v_xp = v(xp)
-let v_xn = v(xn)
 ac dec 40 0.1 1e8
 let tvp = -v(xp)/v(gsp)
 let tvn = -v(xn)/v(gsn)
@@ -57,26 +56,51 @@ meas ac ugf_p when mp=0 cross=last
 meas ac ugf_n when mn=0 cross=last
 meas ac ph_p find php when mp=0 cross=last
 meas ac ph_n find phn when mn=0 cross=last
-let pm_p_deg = 180 + ph_p
-let pm_n_deg = 180 + ph_n
+* A failed meas leaves its name undefined and an if on it false, so the figures are printed
+* only when all six measures are found. Without them the row has no pm_deg and fails.
+let found = 0
+if tp_dc_db > -1e6
+  let found = found + 1
+end
+if tn_dc_db > -1e6
+  let found = found + 1
+end
+if ugf_p > 0
+  let found = found + 1
+end
+if ugf_n > 0
+  let found = found + 1
+end
+if ph_p > -1e6
+  let found = found + 1
+end
+if ph_n > -1e6
+  let found = found + 1
+end
+if found = 6
+  let pm_p_deg = 180 + ph_p
+  let pm_n_deg = 180 + ph_n
 * phase unwrapped into (-180, 180]: a margin above 180 means the phase had wrapped
-if pm_p_deg > 180
-  let pm_p_deg = pm_p_deg - 360
+  if pm_p_deg > 180
+    let pm_p_deg = pm_p_deg - 360
+  end
+  if pm_n_deg > 180
+    let pm_n_deg = pm_n_deg - 360
+  end
+  let pm_deg = pm_p_deg
+  if pm_n_deg < pm_p_deg
+    let pm_deg = pm_n_deg
+  end
+  echo "pm_deg = $&pm_deg"
+  echo "pm_msp_deg = $&pm_p_deg"
+  echo "pm_msn_deg = $&pm_n_deg"
+  echo "ugf_msp_hz = $&ugf_p"
+  echo "ugf_msn_hz = $&ugf_n"
+  echo "dc_gain_msp_db = $&tp_dc_db"
+  echo "dc_gain_msn_db = $&tn_dc_db"
+else
+  echo "dacloop: $&found of the six loop measures found, no figures"
 end
-if pm_n_deg > 180
-  let pm_n_deg = pm_n_deg - 360
-end
-let pm_deg = pm_p_deg
-if pm_n_deg < pm_p_deg
-  let pm_deg = pm_n_deg
-end
-echo "pm_deg = $&pm_deg"
-echo "pm_msp_deg = $&pm_p_deg"
-echo "pm_msn_deg = $&pm_n_deg"
-echo "ugf_msp_hz = $&ugf_p"
-echo "ugf_msn_hz = $&ugf_n"
-echo "dc_gain_msp_db = $&tp_dc_db"
-echo "dc_gain_msn_db = $&tn_dc_db"
 wrdata dacloop_t.txt mp php mn phn
 .endc
 .end
