@@ -71,13 +71,16 @@ Xbias2 ibias2 ib_ota2 ib_dac2 irep2 vdda 0 kaudet_bias
 Xleak inn2 dump2 ib_dac2 sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vdda vddd 0 kaudet_dac_nounits
 .control
 set num_threads=1
-* One operating point a code. An operating point that fails leaves vh or gn collapsed, or
-* tens of pA in the unitless cell (seen at ss_cold and in a tt seed): it is redone with gmin
-* at 1e-14, then 1e-13, and counted.
-let lev = vector(65)
-let lk = vector(65)
-let idd = vector(65)
-let bias = vector(5)
+* One operating point a code. A point counts only when vh and gn stand clear of collapse and
+* the unitless cell carries under 5 pA. A wrong point seen at ss_cold and in a tt seed showed
+* tens of pA there. Otherwise, and when op fails outright, the point is redone with gmin at
+* 1e-14, then 1e-13. A code that fails all three tries adds to op_failed and the run prints no
+* other figures, so a true leak above 5 pA also ends there.
+* levels start at 1 A, which no point gives
+let lev = vector(65)*0 + 1
+let lk = vector(65)*0 + 1
+let idd = vector(65)*0 + 1
+let bias = vector(5)*0 + 1
 let retries = 0
 let bad = 0
 let k = 0
@@ -87,21 +90,17 @@ while k < 65
   let ok = 0
   while ok = 0
     op
-    let ok = 1
-    if v(xdac.vh) < v(dump) + 0.1
-      let ok = 0
-    end
-    if v(xleak.vh) < v(dump2) + 0.1
-      let ok = 0
-    end
-    if v(xdac.gn) < 0.1
-      let ok = 0
-    end
-    if v(xleak.gn) < 0.1
-      let ok = 0
-    end
-    if abs(i(vinn2)) > 5e-12
-      let ok = 0
+* an if on a vector the failed op left out is false, so ok stays 0
+    if v(xdac.vh) >= v(dump) + 0.1
+      if v(xleak.vh) >= v(dump2) + 0.1
+        if v(xdac.gn) >= 0.1
+          if v(xleak.gn) >= 0.1
+            if abs(i(vinn2)) <= 5e-12
+              let ok = 1
+            end
+          end
+        end
+      end
     end
     if ok = 1
       let lev[k] = i(vinn)
@@ -195,7 +194,9 @@ let zero_step_pa = st[31]*1e12
 let off_pa = lev[64]*1e12
 let code_leak_pa = (lkmax - lkmin)*1e12
 let idd_ua = idd[63]*1e6
-* no figures from a run with an operating point that failed three times
+echo "op_retries = $&retries"
+echo "op_failed = $&bad"
+* no other figures from a run with a code that failed three times
 if bad = 0
   echo "step_max_pa = $&step_max_pa"
   echo "lsb_pa = $&lsb_pa"
@@ -212,8 +213,6 @@ if bad = 0
   echo "dnl_max_lsb = $&dnlmax"
   echo "code_leak_pa = $&code_leak_pa"
   echo "idd_ua = $&idd_ua"
-  echo "op_retries = $&retries"
-  echo "op_failed = $&bad"
   echo "vh_v = $&vh"
   echo "vsp_v = $&vsp"
   echo "vsn_v = $&vsn"
