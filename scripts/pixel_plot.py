@@ -48,14 +48,30 @@ def draw(w, title, path):
 
 
 def netlist_source(folder):
-    """Which cells of the run were extracted from a layout, read from its cells.spice."""
+    """Which cells of the run were extracted from a layout, read from its cells.spice.
+
+    signoff heads each cell with a line "* NAME" or "* NAME, extracted by Magic". A kaudet cell
+    without that line above it, or a file with no kaudet cell, raises FigureError."""
     path = os.path.join(folder, "cells.spice")
-    extracted = []
+    extracted, unknown, cells = [], [], 0
+    header = []
     with open(path) as f:
         for line in f:
             parts = line.split()
-            if len(parts) >= 5 and parts[0] == "*" and parts[2:5] == ["extracted", "by", "Magic"]:
-                extracted.append(parts[1].rstrip(","))
+            if not parts:
+                continue
+            if parts[0].lower() == ".subckt" and len(parts) >= 2 and parts[1].startswith("kaudet_"):
+                cells += 1
+                name = parts[1]
+                if header == ["*", name + ",", "extracted", "by", "Magic"]:
+                    extracted.append(name)
+                elif header != ["*", name]:
+                    unknown.append(name)
+            header = parts
+    if cells == 0:
+        raise pf.FigureError(f"{path}: no kaudet cell")
+    if unknown:
+        raise pf.FigureError(f"{path}: no schematic or extracted line above {', '.join(unknown)}")
     if not extracted:
         return "schematic (transistors)"
     return "extracted " + ", ".join(sorted(extracted)) + "; schematic elsewhere"
