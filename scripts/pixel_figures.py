@@ -255,6 +255,7 @@ def figures(w):
         ("td_min_us", float(np.min(delays)) * 1e6),
         ("td_max_us", float(np.max(delays)) * 1e6),
     ]
+    # named by the bench's offset across the detector, not by the code's sign
     names = ["code_pos", "code_neg", "code_short"]
     for k, c in enumerate(cals):
         tag = names[k] if k < len(names) else f"code_{k + 1}"

@@ -76,9 +76,11 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
     return path
 
 
+# signs as in the pixel bench: the +1.5 mV offset steps OUT down before the sign decision and
+# ends at a negative code, the -1.5 mV and -1.0 mV offsets the other way
 STEPS = {250: -0.300, 850: 0.012, 950: 0.472, 1250: 0.310, 1850: -0.020, 1950: 0.410,
-         2250: -0.05, 2750: 0.007}
-CODES = [((750.6e-6, 955e-6), 15), ((1750.6e-6, 2045e-6), -14), ((2650.6e-6, 2760e-6), -10)]
+         2150: 0.050, 2750: 0.007}
+CODES = [((750.6e-6, 955e-6), -15), ((1750.6e-6, 2045e-6), 14), ((2650.6e-6, 2760e-6), 10)]
 DONE_AT = [750.5e-6, 1750.5e-6, 2650.5e-6]
 
 
@@ -97,13 +99,16 @@ def test_known_answer(tmp_path):
     assert f["dark3_mv"] == pytest.approx(7.0, rel=0.01)
     assert f["dark_before_mv"] == pytest.approx(310.0, rel=0.01)
     assert f["before1_mv"] == pytest.approx(-300.0, rel=0.01)
+    assert f["before2_mv"] == pytest.approx(310.0, rel=0.01)
+    assert f["before3_mv"] == pytest.approx(50.0, rel=0.01)
     assert f["t_done_us"] == pytest.approx(698.5, abs=0.2)
     # signal frames: 0.472 - 0.012 = 0.460 and 0.410 + 0.020 = 0.430; 0.430 is farther from 0.45
     assert f["signal1_v"] == pytest.approx(0.460, abs=1e-3)
     assert f["signal2_v"] == pytest.approx(0.430, abs=1e-3)
     assert f["signal_step_v"] == pytest.approx(0.430, abs=1e-3)
     assert f["power_uw"] == pytest.approx(24.0, rel=0.01)
-    assert (f["code_pos"], f["code_neg"], f["code_short"]) == (15, -14, -10)
+    # named by the offset's sign, not the code's
+    assert (f["code_pos"], f["code_neg"], f["code_short"]) == (-15, 14, 10)
 
 
 def test_worst_picked_in_both_orders():
