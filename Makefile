@@ -9,10 +9,12 @@ RTL_VVP := build/rtl/kaudet_sar.vvp
 PIXEL_RUN := build/signoff/kaudet.sim.pixel/spec/pixel/tt
 
 .PHONY: all deps build rtl steps layout pixel plot test signoff clean
+.DELETE_ON_ERROR:
 
 all: build
 
-# everything the benches need from source: the compiled logic and the pixel bench's step limits
+# everything the benches need from source: the compiled logic, the pixel bench's step limits
+# and the drawn core's GDS
 build: rtl steps layout
 
 deps:
@@ -27,9 +29,10 @@ $(RTL_VVP): rtl/kaudet_sar.sv
 # the drawn core (OTA, Cf and switch, DAC, bias) from the kit's PCells; build/layout/*.gds, and
 # doc/figures/layout_core.png when PNG is given (make layout PNG=doc/figures/layout_core.png)
 KLAYOUT ?= klayout
-LAYOUT_GDS := build/layout/kaudet_ota.gds
+LAYOUT_GDS := $(addprefix build/layout/,kaudet_cfb.gds kaudet_ota.gds kaudet_dac.gds kaudet_bias.gds)
 layout: $(LAYOUT_GDS)
-$(LAYOUT_GDS): layout/kaudet_core.py
+# one run writes all four, and a run that fails leaves none of them up to date
+$(LAYOUT_GDS) &: layout/kaudet_core.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/kaudet_core.py \
 	  -rd out=build/layout $(if $(PNG),-rd png=$(PNG))
