@@ -36,6 +36,7 @@ Vmn antn dacn 0
 .control
 set num_threads=1
 let all_ok = 1
+let stopped = 0
 let rails = 0.1
 * runs 1 and 2: 1 us ramp, 150 us; runs 3 and 4: 1 ms ramp, 1.15 ms (p and n copies)
 foreach idx 1 2 3 4
@@ -43,39 +44,55 @@ foreach idx 1 2 3 4
     alterparam tramp = 1u
     reset
     save i(vmp) i(vmn) v(outp) v(outn) v(vdda)
-    tran 0.1u 150u 0 0.5u
+    let tstop = 150u
+    tran 0.1u $&tstop 0 0.5u
     wrdata startup_1us.txt i(vmp) i(vmn) v(outp) v(outn)
   end
   if $idx = 3
     alterparam tramp = 1m
     reset
     save i(vmp) i(vmn) v(outp) v(outn) v(vdda)
-    tran 1u 1.15m 0 2u
+    let tstop = 1.15m
+    tran 1u $&tstop 0 2u
     wrdata startup_1ms.txt i(vmp) i(vmn) v(outp) v(outn)
   end
   if $idx = 1
     set lab = fast_p
     let tr = 1e-6
+    let polarity = -1
     let iv = i(vmp)
     let ov = v(outp)
   end
   if $idx = 2
     set lab = fast_n
+    let polarity = 1
     let iv = i(vmn)
     let ov = v(outn)
   end
   if $idx = 3
     set lab = slow_p
     let tr = 1e-3
+    let polarity = -1
     let iv = i(vmp)
     let ov = v(outp)
   end
   if $idx = 4
     set lab = slow_n
+    let polarity = 1
     let iv = i(vmn)
     let ov = v(outn)
   end
   let n = length(time)
+* ngspice keeps what it has when a tran stops early. A run short of its stop time prints its
+* end time alone, and settled is then left out.
+  let t_end_us = time[n-1]*1e6
+  let reached = 0
+  if time[n-1] >= tstop*(1 - 1e-6)
+    let reached = 1
+  end
+  if reached = 0
+    let stopped = stopped + 1
+  end
   let ifin = iv[n-1]
   let vtop = v(vdda)[n-1] - rails
 * last time the DAC current is more than 5% off its settled value, and OUT outside the rails
@@ -105,7 +122,8 @@ foreach idx 1 2 3 4
   end
   let tdac_us = (tdac - tr)*1e6
   let tout_us = (tout - tr)*1e6
-  let fs_pa = abs(ifin)*1e12
+* the p copy sources into ANT (i(vmp) < 0) and the n copy sinks, so a wrong sign reads below 0
+  let fs_pa = polarity*ifin*1e12
   let out_v = ov[n-1]
 * a full scale between 600 and 1000 pA, reached within 50 us of the ramp's end
   let ok_dac = 0
@@ -126,13 +144,18 @@ foreach idx 1 2 3 4
   if ok_out = 0
     let all_ok = 0
   end
-  echo "settled_dac_$lab = $&ok_dac"
-  echo "settled_out_$lab = $&ok_out"
-  echo "t_dac_us_$lab = $&tdac_us"
-  echo "t_out_us_$lab = $&tout_us"
-  echo "fs_pa_$lab = $&fs_pa"
-  echo "out_v_$lab = $&out_v"
+  echo "t_end_us_$lab = $&t_end_us"
+  if reached = 1
+    echo "settled_dac_$lab = $&ok_dac"
+    echo "settled_out_$lab = $&ok_out"
+    echo "t_dac_us_$lab = $&tdac_us"
+    echo "t_out_us_$lab = $&tout_us"
+    echo "fs_pa_$lab = $&fs_pa"
+    echo "out_v_$lab = $&out_v"
+  end
 end
-echo "settled = $&all_ok"
+if stopped = 0
+  echo "settled = $&all_ok"
+end
 .endc
 .end
