@@ -10,8 +10,12 @@
 * bottom plate (the larger parasitic to substrate) on the driven out
 XCF inn out cap_cmim w=8.1u l=8.1u
 * phi inverter on VDDD (phib: middle-node clamp and dummy) and a second one (phid: MS1)
+* small, as their loads are a few small gates
+* pMOS twice the nMOS width for its lower mobility
 XMINP phib phi VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* nMOS 0.3u, loads MI2, MS3 and the dummy's gates
 XMINN phib phi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* second inverter as the first, loads MS1's gate
 XMI2P phid phib VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMI2N phid phib VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Order at reset release: MS2 (gate = phi) opens first, when the falling phi edge passes

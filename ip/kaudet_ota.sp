@@ -6,11 +6,13 @@
 XMPB ibias ibias VDDA VDDA sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 * 0.5 uA sink-bias leg
 XMPB1 nb ibias VDDA VDDA sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* diode of MN1, MN2 and MN9, L 20u as theirs
 XMNB1 nb nb VSS VSS sg13_lv_nmos w=4.2u l=20u ng=1 as=1.43p ad=1.43p ps=9.08u pd=9.08u
-* 0.25 uA cascode-bias leg
+* 0.27 uA cascode-bias leg
 XMPB2 ncas ibias VDDA VDDA sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * cascodes' density over the sinks' density: fold nodes one sink Vgs above VSS
 XMNB2A ncas ncas nx VSS sg13_lv_nmos w=5u l=3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* half of MNB1 at 0.27 uA, so nx sits near a sink's Vgs (0.30 V against 0.28 V)
 XMNB2B nx nx VSS VSS sg13_lv_nmos w=2.1u l=20u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 * ---- input pair and tail ----
@@ -23,6 +25,8 @@ XMP2 fb inp tail tail sg13_lv_pmos w=150u l=1.5u ng=8 as=34.1p ad=28.5p ps=191.1
 
 * ---- folded sinks and cascodes ----
 * sinks 2.1 uA: 1.5 from the pair, 0.64 for the cascode legs
+* 4.1:1 of MNB1 in 4.3 um fingers like its 4.2 um, L 20u as MNB1
+* 344 um2 each, as their offset and flicker reach the input at gm_n/gm_p = 0.66
 XMN1 fa nb VSS VSS sg13_lv_nmos w=17.2u l=20u ng=4 as=4.39p ad=2.92p ps=27.84u pd=18.56u
 XMN2 fb nb VSS VSS sg13_lv_nmos w=17.2u l=20u ng=4 as=4.39p ad=2.92p ps=27.84u pd=18.56u
 * weak inversion, 0.64 uA
@@ -46,9 +50,12 @@ XMCM VDDA pm VDDA VDDA sg13_lv_pmos w=80u l=6u ng=8 as=17p ad=13.6p ps=103.4u pd
 * ---- second stage ----
 * level-shift follower, 2.5 uA: its pole far above the loops
 XMN8 VDDA o1 o1s VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 4:1 of MNB1 by width. Its 8.4 um fingers carry more per um than MNB1's 4.2 um, so it
+* sinks 2.5 uA rather than 2.0 uA (ota_op at tt, and a .op of the two finger widths).
 XMN9 o1s nb VSS VSS sg13_lv_nmos w=16.8u l=20u ng=2 as=5.71p ad=2.86p ps=34.96u pd=17.48u
 * common source, 7 uA; narrow enough to lift o1 above fb + Vdsat at ff_hot
 XMN6 out o1s VSS VSS sg13_lv_nmos w=10u l=1u ng=4 as=2.55p ad=1.7p ps=17.04u pd=11.36u
+* 7:1 of MPB, 7 uA
 XMP7 out ibias VDDA VDDA sg13_lv_pmos w=56u l=2u ng=8 as=11.9p ad=9.52p ps=73.4u pd=58.72u
 
 * ---- Miller compensation while integrating ----
@@ -60,13 +67,17 @@ XRZ cz o1 VSS rsil w=0.5u l=70u b=9
 * ---- extra compensation while phi is high ----
 * Cx ~1.5 pF joins Cc through the switch, so the reset loop crosses near 2 MHz
 XCX out cx cap_cmim w=31.6u l=31.6u
-* phi inverters on VDDD
+* phi inverters on VDDD, small as their loads are a few small gates
+* pMOS twice the nMOS width for its lower mobility
 XMIP phib phi VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* nMOS 0.3u, loads MI2, MSXP and MSTN gates
 XMIN phib phi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* second inverter as the first, loads MSXN and MSTP gates
 XMI2P phid phib VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMI2N phid phib VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Cx switch on cz. Its gates come through the inverters, so it opens after the cfb switch
 * at the end of the reset: without Cx the reset loop has 4 to 12 deg.
+* 1u/0.13u pair, 7.3 kohm on at tt (a .op with phi high), small beside Cx's 53 kohm at 2 MHz
 XMSXN cx phid cz VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSXP cx phib cz VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * While released, cx tracks a replica of cz through a few hundred kohm, so Cx holds the
