@@ -16,10 +16,15 @@ Vdump dump_s 0 0.370
 Rdump dump_s dump 1k
 Vp p 0 {vddd}
 Vn n 0 0
+* the negative full scale drives n from this source
+Vhi hi 0 {vddd}
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
 Xdac inn dump ib_dac p p p p p p n n n n n n vddac vddd 0 kaudet_dac
 .control
 set num_threads=1
+op
+let vddd_v = v(hi)
+set vddd_level = "$&vddd_v"
 noise v(out) Ibias dec 20 100 5600 1
 setplot noise2
 let pos_rms_fa = onoise_total*1e3
@@ -28,7 +33,7 @@ echo "fs_pos_rms_fa = $&pos_rms_fa"
 echo "fs_pos_fa_rthz = $&pos_dens"
 print all > noise_pos_contrib.txt
 alter vp dc = 0
-alter vn dc = 1.2
+alter vn dc = $vddd_level
 noise v(out) Ibias dec 20 100 5600 1
 setplot noise4
 let neg_rms_fa = onoise_total*1e3

@@ -146,13 +146,13 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F6
      - DAC noise at the positive full scale: 21.2 fA/√Hz at tt against the budget of 20 (R2's split)
      - minor
-     - None yet: the kit's pMOS thermal-noise coefficient (1.85) holds in weak inversion; two attempts recorded (doc/failures.md, 32). The locked readout noise row is met
+     - None drawn: the kit's pMOS thermal-noise coefficient (1.85) holds in weak inversion. Three attempts recorded (doc/failures.md, 32); the third, nMOS-set source units, reaches 15.3 on the schematic but leaves the positive LSB 0.34 pA inside its floor at ss_cold and moving 4% per mV of V(inn) − V(dump), so it is not drawn. The locked readout noise row is met
      - row ``dac_noise``, pending
    * - F7
-     - Extracted DAC: wiring puts 0.76 pF on xp and 0.89 pF on xn (the servos' pole nodes, sized for 0.3 pF) and 3.1 / 3.6 pF on the unit gate lines; the full scale settles 74 to 114 us after a 1 us ramp (limit 50)
+     - Extracted DAC: the full scale settled 74 to 114 us after a 1 us ramp (limit 50). Tracks linked right of the whole cell put 0.4 pF on each switch gate line, charged by vh's 25 nA, and xp carried 0.76 pF of wiring besides its 0.3 pF pole capacitor
      - serious
-     - Not fixed yet: the servo poles are to be sized with the extraction, and the dacloop bench moved onto it
-     - row ``startup``, pending
+     - Links beside the sections, 200 nA to vh, reference rows sharing bars (xp 0.35 pF), no xp capacitor, MSP l = 40 um, 2 uA gate diodes (doc/failures.md, 33): 46 to 48 us at tt, ss_cold and ff_hot on the extraction; the dacloop variants carry the extraction's wire loads (59.5 to 60.1° for the pMOS loop). Still 53.5 us at the crossing ss 1.08 V 70 C (F12)
+     - row ``startup``; row ``dacloop_pm``
    * - F8
      - The DAC and bias draw 2.2 uA and 1 uA more than the plan's 0.2 uA, since 25 nA gate diodes left the DAC off 150 us after a 1 us ramp
      - minor
@@ -161,8 +161,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F9
      - A layout slip that DRC and LVS pass but a row on the extraction fails: LVS here compares the rsil's length, and the OTA keeps 55.6° at tt with 1 pF more at o1
      - minor
-     - Not built yet: no slip of a drawn size found that reaches ``core_pm`` or ``core_dac_step``
-     - planted layout fault, pending
+     - Planted: ``tests/faults/dac_reference_rows_upright.patch`` draws every DAC reference row the right way up. DRC and LVS pass; the extracted full scale settles in 62.4 us at ss_cold, so the row ``startup`` fails
+     - ``[[fault]]`` in ``signoff/kaudet.toml``
    * - F10
      - ss_cold, pixel bench on the drawn core: the first signal frame reads 0.374 V and the second 0.425 V (window from 0.3825 V), since the dark current drifts between the dark frame and the signal frame the figure subtracts
      - serious

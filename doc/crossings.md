@@ -35,8 +35,8 @@ there.
 | DAC, dac, LSB in pA (23 to 28) | extracted DAC and bias, eb0cfc3 | 24.6 | 25.8 | 26.1 | 24.5 | 25.3 | 23.8 | 27.1 |
 | DAC, dac, half cell over LSB (0.4 to 0.6) | extracted DAC and bias, eb0cfc3 | 0.537 | 0.485 | 0.532 | 0.487 | 0.491 | 0.496 | 0.535 |
 | DAC, dac, code-dependent current in pA (≤ 2) | schematic variant without units, eb0cfc3 | 0.018 | 0.056 | 0.036 | 0.022 | 0.022 | 0.008 | 0.036 |
-| DAC, dacloop, lower servo margin in degrees (≥ 45) | schematic variant of the DAC, eb0cfc3 | 72.3 | 68.6 | 71.0 | 70.6 | 70.5 | 69.7 | 72.3 |
-| DAC, startup, full scale within 5% after a 1 us ramp, in us (≤ 50) | extracted DAC and bias, eb0cfc3 | **110** | **85** | **85** | **100** | **96** | **114** | **83** |
+| DAC, dacloop, lower servo margin in degrees (≥ 45) | schematic variant of the DAC with the extraction's wire loads, 81418e1 | 61.2 | 57.9 | 59.6 | 59.5 | 59.3 | 58.4 | 60.9 |
+| DAC, startup, full scale within 5% after a 1 us ramp, in us (≤ 50) | extracted DAC and bias, 81418e1 | **53.5** | 41.3 | 47.5 | 47.2 | 45.7 | 47.7 | 46.3 |
 | comparator, cmp, offset σ over 20 seeds in mV (≤ 1.5) | schematic, cbb6cd5 | 0.746 | 0.883 | 0.856 | 0.753 | 0.852 | 0.718 | 0.941 |
 | comparator, cmp, decides 1 mV before the edge (1) | schematic, cbb6cd5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | delay cell, pixel (figure script), t_d range in us (0.2 to 1) | schematic, 05d8f37 | 0.51 to 0.69 | 0.27 to 0.41 | 0.24 to 0.36 | 0.40 to 0.56 | 0.39 to 0.56 | 0.31 to 0.40 | 0.47 to 0.70 |
@@ -59,8 +59,10 @@ The pixel bench ran at ff_low_hot alone, as the specification's practice asks, i
   ff_low_hot. Tables keyed on the run's whole condition held; then the delay cell lost its
   Schmitt feedback and the pixel bench needs no delay-cell windows at any condition
   (`doc/failures.md`, 16 and 26).
-- The startup row misses at every crossing, as at tt, ss_cold and ff_hot, once the DAC is
-  extracted. It stands in `signoff/pending` with its cause.
+- The startup row missed at every crossing once the DAC was extracted, as at tt, ss_cold and
+  ff_hot (83 to 114 us at eb0cfc3). After the DAC's layout and bias were mended
+  (`doc/failures.md`, 33) it misses only at ss_hot, by 3.5 us; that case stands in
+  `signoff/pending`.
 - At tt 1.32 V 70 C, a condition that the row `cmp_offset_temps` adds to the crossing
   tt_high, seed 17 of the cmp bench stopped inside its 1 ns step limits. Steps of 0.5 ns let
   it run and stopped seed 15 at ff_hot, which runs with 1 ns, so we kept 1 ns and listed the

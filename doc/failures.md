@@ -90,9 +90,32 @@ corner named, in the block's own bench under `benches/`.
    times shot noise, flat from 100 Hz to 10 kHz, at 3 to 70 pA, so 31.5 pMOS units cannot
    reach 20 fA/rtHz at any LSB of 23 pA or more. Attempts: units from 36 to 108 um^2 (21.2
    to 21.4: the excess was never flicker); units in moderate inversion (single-device test:
-   2 to 5 times shot above 1 kHz, rejected). Not built: each source unit as an nMOS follower
-   over the pMOS unit (a single pair measures 0.86 times shot). The pixel's readout noise row
-   is met (README); the budget line stays open in signoff/pending.
+   2 to 5 times shot above 1 kHz, rejected). Attempt 3 (branch dac_noise, 631b440, schematic
+   only): nMOS-set source units, stacks of eight 0.5/28 um elements from xp to the group
+   nodes, their gate gp driven by an nMOS follower, the reference's source at dump. It gives
+   15.3 fA/rtHz at the positive full scale and keeps every DAC row at tt, ss_cold and ff_hot,
+   but the positive LSB now spans 22.9 to 27.9 pA (0.34 pA inside the floor at ss_cold, 0.39
+   pA inside the ceiling at ff_hot), since a single element's current moves 3 to 4% per
+   100 mV of V_DS and the reference's V_DS runs from 0.48 to 0.16 V over the corners; the
+   positive LSB also moves 4% per mV of V(inn) - V(dump), and the source side needs a switch
+   per unit. We did not draw it in this stop. A reference held at a replica of VREF by an
+   amplifier would remove the V_DS spread; that is the next step. The pixel's readout noise
+   row is met (README); the budget line stays open in signoff/pending.
+33. **The drawn DAC settled 74 to 114 us after a 1 us supply ramp** (startup bench on the
+   extraction, every corner; limit 50 us, 31 to 40 us on the schematic). Cause, read from
+   the waveforms: the layout script linked every net's tracks right of the whole cell, so
+   each switch gate line carried 0.4 pF and vh's 25 nA took 40 us to charge the lines of the
+   switches that were on; and xp, the pMOS servo's node, carried 0.76 pF of wiring beside its
+   0.3 pF pole capacitor (each reference row had drain and source bars of its own, 0.35 um
+   apart). While gn waits for the gate diodes, MPR drives xp up, and the 25 nA sink then
+   slews it back for 30 us. Fix: links beside the sections, vh fed 200 nA, reference rows
+   alternately upside down so that two rows share each bar (xp 0.35 pF), no xp pole
+   capacitor, MSP l = 40 um, and 2 uA in both gate diodes. The full scale now settles in 46 to
+   48 us at tt, ss_cold and ff_hot, and the pMOS loop keeps 59.5 to 60.1 degrees with the
+   extraction's loads. Tried on the way: rows 3 um apart instead of sharing bars (57 us at
+   tt), MSP l = 20 um (48.5 us at ss_cold but 50 degrees), a 0.3 pF capacitor from xp to
+   ib_dac (53 us at ss_hot) and a diode clamp on xp (it took half the reference current).
+   Still missed at the crossing ss 1.08 V 70 C: 53.5 us (doc/crossings.md).
 
 ## Comparator and delay cell (kaudet_cmp, kaudet_nov)
 
