@@ -53,7 +53,7 @@ Rn1 sn1_s sn1 1k
 Rn0 sn0_s sn0 1k
 Rnh snh_s snh 1k
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
-Xdac inn dump ib_dac sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vddac vddd 0 kaudet_dac
+Xdac inn dump ib_dac ibias sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vddac vddd 0 kaudet_dac
 * Code-dependent leakage: the same cell with its units left out (kaudet_dac_nounits, written
 * by scripts/gen_dac.py beside kaudet_dac), on its own bias and inn, driven by the same
 * lines. What reaches its inn is everything but the units' currents: the switches' gate
@@ -68,7 +68,7 @@ Rinn2 inn2_s inn2 1k
 Vdump2 dump2_s 0 0.370
 Rdump2 dump2_s dump2 1k
 Xbias2 ibias2 ib_ota2 ib_dac2 irep2 vdda 0 kaudet_bias
-Xleak inn2 dump2 ib_dac2 sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vdda vddd 0 kaudet_dac_nounits
+Xleak inn2 dump2 ib_dac2 ibias2 sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vdda vddd 0 kaudet_dac_nounits
 .control
 set num_threads=1
 * One operating point a code. A point counts only when vh and gn stand clear of collapse and

@@ -19,7 +19,7 @@ Vn n 0 0
 * the negative full scale drives n from this source
 Vhi hi 0 {vddd}
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
-Xdac inn dump ib_dac p p p p p p n n n n n n vddac vddd 0 kaudet_dac
+Xdac inn dump ib_dac ibias p p p p p p n n n n n n vddac vddd 0 kaudet_dac
 .control
 set num_threads=1
 op

@@ -24,7 +24,7 @@ Rhi hi_s hi 1k
 Rph ph_s ph 1k
 Rnn nn_s nn 1k
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
-Xdac inn dump ib_dac hi lo lo lo lo ph nn 0 0 0 0 nn vddac vddd 0 kaudet_dac
+Xdac inn dump ib_dac ibias hi lo lo lo lo ph nn 0 0 0 0 nn vddac vddd 0 kaudet_dac
 .control
 set num_threads=1
 save i(vinn) v(xdac.xp) v(xdac.xn) v(xdac.vsp) v(xdac.vsn) v(ib_dac) v(xdac.gn)

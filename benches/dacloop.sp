@@ -24,7 +24,7 @@ Vhi hi_s 0 {vddd}
 Rhi hi_s hi 1k
 Rlo lo 0 1k
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
-Xdac inn dump ib_dac hi hi hi hi hi hi lo lo lo lo lo lo vdda vddd 0
+Xdac inn dump ib_dac ibias hi hi hi hi hi hi lo lo lo lo lo lo vdda vddd 0
 + xp gsp xn gsn kaudet_dac_loops
 * pMOS loop break
 Vip gsp xp dc 0 ac 1

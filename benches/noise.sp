@@ -33,7 +33,7 @@ Xbiasa IBIAS iba_ota iba_dac irepa VDDA 0 kaudet_bias
 Xdeta INNA VDETA irepa VDDA 0 kaudet_det
 Xotaa VREF INNA OUTA phi iba_ota VDDA VDDD 0 kaudet_ota
 Xcfba INNA OUTA phi VREF VDDD 0 kaudet_cfb
-Xdaca INNA VREF iba_dac spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
+Xdaca INNA VREF iba_dac IBIAS spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
 Xcmpa OUTA VREF clk qa VDDA 0 kaudet_cmp
 XCouta OUTA 0 cap_cmim w=18.26u l=18.26u
 La OUTA INNA 1G
@@ -48,7 +48,7 @@ Xbiasb IBIASB ibb_ota ibb_dac irepb VDDA 0 kaudet_bias
 Rrepb irepb 0 1Meg noisy=0
 Xotab VREF INNB OUTB phi ibb_ota VDDA VDDD 0 kaudet_ota
 Xcfbb INNB OUTB phi VREF VDDD 0 kaudet_cfb
-Xdacb INNB VREF ibb_dac spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
+Xdacb INNB VREF ibb_dac IBIASB spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
 Xcmpb OUTB VREF clk qb VDDA 0 kaudet_cmp
 XCoutb OUTB 0 cap_cmim w=18.26u l=18.26u
 Lb OUTB INNB 1G

@@ -33,7 +33,7 @@ Xbias IBIAS ib_ota ib_dac irep VDDA 0 kaudet_bias
 Xdet INN VDET irep VDDA 0 kaudet_det
 Xota VREF INN OUT phi ib_ota VDDA VDDD 0 kaudet_ota
 Xcfb INN OUT phi VREF VDDD 0 kaudet_cfb
-Xdac INN dump ib_dac spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
+Xdac INN dump ib_dac IBIAS spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
 * the dump returns to VREF through an ammeter
 Vdump dump VREF 0
 Xcmp OUT VREF clk q VDDA 0 kaudet_cmp

@@ -9,7 +9,7 @@ Xbias IBIAS ib_ota ib_dac irep VDDA VSS kaudet_bias
 Xdet ANT VDET irep VDDA VSS kaudet_det
 Xota VREF ANT OUT PHI ib_ota VDDA VDDD VSS kaudet_ota
 Xcfb ANT OUT PHI VREF VDDD VSS kaudet_cfb
-Xdac dacout VREF ib_dac sp sp sp sp sp sp sn sn sn sn sn sn VDDA VDDD VSS kaudet_dac
+Xdac dacout VREF ib_dac IBIAS sp sp sp sp sp sp sn sn sn sn sn sn VDDA VDDD VSS kaudet_dac
 * OUT load: 0.5 pF and the comparator's input
 XCL OUT VSS cap_cmim w=18.2u l=18.2u
 XCC OUT VSS cap_cmim w=3.6u l=3.6u

@@ -14,7 +14,7 @@ Xdet ANT VDET irep VDDA VSS kaudet_det
 Xota VREF ANT OUT phi_r ib_ota VDDA VDDD VSS kaudet_ota
 Xcfb ANT OUT phi_r VREF VDDD VSS kaudet_cfb
 * cancelling DAC: steered units to ANT or to the VREF dump
-Xdac ANT VREF ib_dac sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh VDDA VDDD VSS kaudet_dac
+Xdac ANT VREF ib_dac IBIAS sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh VDDA VDDD VSS kaudet_dac
 * comparator: OUT against VREF, evaluates while CLK is high, SR latch holds the decision
 Xcmp OUT VREF CLK cmp VDDA VSS kaudet_cmp
 * non-overlap delay: CLK -> PHI_R (reset switch) and SCLK (logic clock), delayed by t_d

@@ -577,9 +577,12 @@ def dac(ly):
     stack("hp", "pmos", y, xs, hp, "VDDA")
     stack("in", "nmos", y, xs, iv_n, "VSS")
     stack("ip", "pmos", y, xs, iv_p, "VDDD")
+    # xp's sink: nine elements in series on IBIAS, in two rows
+    chain = [(1, 20, 1, ("xp" if k == 8 else f"xs{k + 1}", "IBIAS",
+                         "VSS" if k == 0 else f"xs{k}")) for k in range(9)]   # MNC1 to MNC9
+    stack("nc", "nmos", y, xs, chain[:5], "VSS")
+    stack("nd", "nmos", y, xs, chain[5:], "VSS")
     stack("nb", "nmos", y, xs, [
-        (1, 40, 1, ("xpm", "gn", "VSS")),      # MNCB sink from xp, self-cascode
-        (4, 10, 1, ("xp", "gn", "xpm")),       # MNCT
         (0.3, 60, 1, ("vsn", "xn", "VSS"))]    # MSN servo
         + [(WS, LS, 1, ("vh", "vh", "dump"))] * 8,  # MNH switch gate level, eight
         "VSS")
@@ -631,7 +634,7 @@ def dac(ly):
     # ramp.
     far = {key.split("/")[0] for key, (x1, x2) in b.span.items() if x2 > xd - 1.0}
     b.finish_tracks(xsec + 4.0, right=True, far=(xfar, far))
-    for net in ["inn", "dump", "ib_dac", "sp4", "sp3", "sp2", "sp1", "sp0", "sph",
+    for net in ["inn", "dump", "ib_dac", "IBIAS", "sp4", "sp3", "sp2", "sp1", "sp0", "sph",
                 "sn4", "sn3", "sn2", "sn1", "sn0", "snh", "VDDA", "VDDD", "VSS"]:
         b.port(net)
     return b

@@ -36,7 +36,7 @@ def mos(name, d, g, s, b, typ, w, l, m=1):
 
 
 def dac(name, units=True, loops=False, wires=True):
-    ports = "inn dump ib_dac sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh VDDA VDDD VSS"
+    ports = "inn dump ib_dac IBIAS sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh VDDA VDDD VSS"
     if loops:
         ports += " xp gsp xn gsn"
     gsp, gsn = ("gsp", "gsn") if loops else ("xp", "xn")
@@ -57,9 +57,14 @@ def dac(name, units=True, loops=False, wires=True):
     a("* nMOS gate diode, self-cascode with 4u/10u tops")
     a(mos("XMNGB", "gnm", "gn", "VSS", "VSS", "lv_nmos", 1, 40, 80))
     a(mos("XMNGT", "gn", "gn", "gnm", "VSS", "lv_nmos", 4, 10, 80))
-    a("* 25 nA sink from the pMOS reference drain, self-cascode")
-    a(mos("XMNCB", "xpm", "gn", "VSS", "VSS", "lv_nmos", 1, 40))
-    a(mos("XMNCT", "xp", "gn", "xpm", "VSS", "lv_nmos", 4, 10))
+    a("* 25 nA sink from the pMOS reference drain: nine of kaudet_bias's w=1u l=20u elements in")
+    a("* series on its IBIAS diode. On IBIAS it is there as soon as the supply; taken from gn")
+    a("* it came up 15 us late, and MPR drove xp up meanwhile. Nine, not the ratio's ten: at")
+    a("* xp's 0.4 to 0.5 V ten gave 7% less than the diode's 0.6 V.")
+    for k in range(9):
+        d = "xp" if k == 8 else f"xs{k + 1}"
+        s_ = "VSS" if k == 0 else f"xs{k}"
+        a(mos(f"XMNC{k + 1}", d, "IBIAS", s_, "VSS", "lv_nmos", 1, 20))
     a("* ---- pMOS reference and source servo")
     a(f"* {PP} elements, {PP * WP * LP:g} um^2")
     a(mos("XMPR", "xp", "ib_dac", "vsp", "VDDA", "lv_pmos", WP, LP, PP))
