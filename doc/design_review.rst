@@ -151,7 +151,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F7
      - Extracted DAC: the full scale settled 74 to 114 us after a 1 us ramp (limit 50). Tracks linked right of the whole cell put 0.4 pF on each switch gate line, charged by vh's 25 nA, and xp carried 0.76 pF of wiring besides its 0.3 pF pole capacitor
      - serious
-     - Links beside the sections, 200 nA to vh, reference rows sharing bars (xp 0.35 pF), no xp capacitor, MSP l = 40 um, 2 uA gate diodes (doc/failures.md, 33): 46 to 48 us at tt, ss_cold and ff_hot on the extraction; the dacloop variants carry the extraction's wire loads (59.5 to 60.1° for the pMOS loop). Still 53.5 us at the crossing ss 1.08 V 70 C (F12)
+     - Links beside the sections, 200 nA to vh, reference rows sharing bars (xp 0.35 pF), no xp capacitor, MSP l = 40 um, 2 uA gate diodes, xp's sink on IBIAS (doc/failures.md, 33): 37 to 42 us at tt, ss_cold, ff_hot and every crossing on the extraction; the dacloop variants carry the extraction's wire loads (58 to 62° for the pMOS loop)
      - row ``startup``; row ``dacloop_pm``
    * - F8
      - The DAC and bias draw 2.2 uA and 1 uA more than the plan's 0.2 uA, since 25 nA gate diodes left the DAC off 150 us after a 1 us ramp
@@ -161,8 +161,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F9
      - A layout slip that DRC and LVS pass but a row on the extraction fails: LVS here compares the rsil's length, and the OTA keeps 55.6° at tt with 1 pF more at o1
      - minor
-     - Planted: ``tests/faults/dac_reference_rows_upright.patch`` draws every DAC reference row the right way up. DRC and LVS pass; the extracted full scale settles in 62.4 us at ss_cold, so the row ``startup`` fails
-     - ``[[fault]]`` in ``signoff/kaudet.toml``
+     - Not built yet. Drawing every DAC reference row the right way up passes DRC and LVS and failed ``startup`` at 81418e1 (62.4 us at ss_cold), but with xp's sink on IBIAS the same slip settles in 46.4 us. On the extracted OTA 0.3 pF more on the fold node fb takes ``core_pm`` to 54.5° at tt; no slip of the script found yet that adds that much there
+     - planted layout fault, pending
    * - F10
      - ss_cold, pixel bench on the drawn core: the first signal frame reads 0.374 V and the second 0.425 V (window from 0.3825 V), since the dark current drifts between the dark frame and the signal frame the figure subtracts
      - serious
@@ -173,3 +173,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - minor
      - Not mended: the stop is chaotic (doc/failures.md, 16 and 19)
      - ``doc/crossings.md``; listed in ``signoff/pending``
+   * - F12
+     - A read-through of the previous stop's benches and scripts: dacloop could print a passing margin with one loop unmeasured; the dac bench took an operating point that failed outright as good; startup did not check that each run reached its stop time and hid the current's sign with abs(); pixel_plot called an empty or unreadable cells.spice "schematic"; a figure test used codes of the opposite sign to the bench's; dac_noise set the negative full scale to a literal 1.2 V; several device comments gave no reason for a size or a wrong one
+     - serious
+     - Mended in the benches, scripts, tests and comments (branch fixes and the DAC commits of this stop). Not mended yet: no test for scripts/gen_dac.py, startup's limits written inside its .control, and the style findings, which go to the style pass
+     - tests/test_pixel_plot.py, tests/test_pixel_figures.py; dacloop, dac, startup and dac_noise benches

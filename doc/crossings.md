@@ -31,12 +31,12 @@ there.
 | OTA, ota_swing, highest output in V (≥ VREF + 0.5 = 0.875) | schematic, 1e3f625 | 1.005 | 1.272 | 1.007 | 1.025 | 1.268 | 1.034 | 1.248 |
 | Cf and switch, cfb_sw, pedestal in mV (budget 1) | schematic, 1e3f625 | −0.21 | −0.32 | −0.26 | −0.23 | −0.30 | −0.29 | −0.22 |
 | Cf and switch, cfb_sw, R_on in kohm (R8: ≤ 10) | schematic, 1e3f625 | 7.13 | 1.59 | 3.60 | 5.28 | 1.87 | 8.50 | 1.70 |
-| DAC, dac, largest step in pA (≤ 44) | extracted DAC and bias, eb0cfc3 | 25.4 | 26.2 | 27.4 | 24.9 | 25.6 | 23.8 | 28.7 |
-| DAC, dac, LSB in pA (23 to 28) | extracted DAC and bias, eb0cfc3 | 24.6 | 25.8 | 26.1 | 24.5 | 25.3 | 23.8 | 27.1 |
-| DAC, dac, half cell over LSB (0.4 to 0.6) | extracted DAC and bias, eb0cfc3 | 0.537 | 0.485 | 0.532 | 0.487 | 0.491 | 0.496 | 0.535 |
-| DAC, dac, code-dependent current in pA (≤ 2) | schematic variant without units, eb0cfc3 | 0.018 | 0.056 | 0.036 | 0.022 | 0.022 | 0.008 | 0.036 |
-| DAC, dacloop, lower servo margin in degrees (≥ 45) | schematic variant of the DAC with the extraction's wire loads, 81418e1 | 61.2 | 57.9 | 59.6 | 59.5 | 59.3 | 58.4 | 60.9 |
-| DAC, startup, full scale within 5% after a 1 us ramp, in us (≤ 50) | extracted DAC and bias, 81418e1 | **53.5** | 41.3 | 47.5 | 47.2 | 45.7 | 47.7 | 46.3 |
+| DAC, dac, largest step in pA (≤ 44) | extracted DAC and bias, e868518 | 26.3 | 26.2 | 27.9 | 25.5 | 25.7 | 25.3 | 29.0 |
+| DAC, dac, LSB in pA (23 to 28) | extracted DAC and bias, e868518 | 25.4 | 26.0 | 26.7 | 25.2 | 25.6 | 24.5 | 27.4 |
+| DAC, dac, half cell over LSB (0.4 to 0.6) | extracted DAC and bias, e868518 | 0.551 | 0.489 | 0.526 | 0.489 | 0.493 | 0.481 | 0.540 |
+| DAC, dac, code-dependent current in pA (≤ 2) | schematic variant without units, with the extraction's wire loads, e868518 | 0.018 | 0.056 | 0.036 | 0.022 | 0.022 | 0.008 | 0.036 |
+| DAC, dacloop, lower servo margin in degrees (≥ 45) | schematic variant of the DAC with the extraction's wire loads, e868518 | 61.6 | 58.1 | 59.9 | 59.9 | 59.6 | 58.8 | 61.2 |
+| DAC, startup, full scale within 5% after a 1 us ramp, in us (≤ 50) | extracted DAC and bias, e868518 | 41.8 | 34.0 | 39.3 | 37.4 | 36.8 | 37.1 | 38.2 |
 | comparator, cmp, offset σ over 20 seeds in mV (≤ 1.5) | schematic, cbb6cd5 | 0.746 | 0.883 | 0.856 | 0.753 | 0.852 | 0.718 | 0.941 |
 | comparator, cmp, decides 1 mV before the edge (1) | schematic, cbb6cd5 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | delay cell, pixel (figure script), t_d range in us (0.2 to 1) | schematic, 05d8f37 | 0.51 to 0.69 | 0.27 to 0.41 | 0.24 to 0.36 | 0.40 to 0.56 | 0.39 to 0.56 | 0.31 to 0.40 | 0.47 to 0.70 |
@@ -61,8 +61,8 @@ The pixel bench ran at ff_low_hot alone, as the specification's practice asks, i
   (`doc/failures.md`, 16 and 26).
 - The startup row missed at every crossing once the DAC was extracted, as at tt, ss_cold and
   ff_hot (83 to 114 us at eb0cfc3). After the DAC's layout and bias were mended
-  (`doc/failures.md`, 33) it misses only at ss_hot, by 3.5 us; that case stands in
-  `signoff/pending`.
+  (`doc/failures.md`, 33) it missed only at ss_hot (53.5 us at 81418e1); with xp's sink on
+  IBIAS it meets at every crossing (e868518).
 - At tt 1.32 V 70 C, a condition that the row `cmp_offset_temps` adds to the crossing
   tt_high, seed 17 of the cmp bench stopped inside its 1 ns step limits. Steps of 0.5 ns let
   it run and stopped seed 15 at ff_hot, which runs with 1 ns, so we kept 1 ns and listed the

@@ -110,12 +110,15 @@ corner named, in the block's own bench under `benches/`.
    apart). While gn waits for the gate diodes, MPR drives xp up, and the 25 nA sink then
    slews it back for 30 us. Fix: links beside the sections, vh fed 200 nA, reference rows
    alternately upside down so that two rows share each bar (xp 0.35 pF), no xp pole
-   capacitor, MSP l = 40 um, and 2 uA in both gate diodes. The full scale now settles in 46 to
-   48 us at tt, ss_cold and ff_hot, and the pMOS loop keeps 59.5 to 60.1 degrees with the
-   extraction's loads. Tried on the way: rows 3 um apart instead of sharing bars (57 us at
-   tt), MSP l = 20 um (48.5 us at ss_cold but 50 degrees), a 0.3 pF capacitor from xp to
-   ib_dac (53 us at ss_hot) and a diode clamp on xp (it took half the reference current).
-   Still missed at the crossing ss 1.08 V 70 C: 53.5 us (doc/crossings.md).
+   capacitor, MSP l = 40 um, 2 uA in both gate diodes, and xp's 25 nA sink as a chain of
+   bias elements on IBIAS (a new DAC port), which is there from the ramp instead of 15 us
+   after it. The full scale now settles in 37 to 42 us at tt, ss_cold, ff_hot and every
+   crossing, and the pMOS loop keeps 58 to 62 degrees with the extraction's loads. Tried on
+   the way: rows 3 um apart instead of sharing bars (57 us at tt), MSP l = 20 um (48.5 us at
+   ss_cold but 50 degrees), a 0.3 pF capacitor from xp to ib_dac (53 us at ss_hot) and a
+   diode clamp on xp (it took half the reference current). Before the IBIAS sink the
+   crossing ss 1.08 V 70 C still missed with 53.5 us. A chain of ten elements, the ratio's
+   count, gave 7% less than the IBIAS diode at xp's lower V_DS; the chain has nine.
 
 ## Comparator and delay cell (kaudet_cmp, kaudet_nov)
 
