@@ -42,36 +42,36 @@ XCout OUT 0 cap_cmim w=18.26u l=18.26u
 .option gmin=1e-15 reltol=1e-5 abstol=1e-16
 .control
 set num_threads=1
-* each op makes a new plot: carry values across as variables
-op
-let vos = v(inn) - v(vref)
-let vdd_det = v(inn) - v(vdet)
-let idump0 = i(vdump)
-let vl = v(vddd)
+* DC sweeps, not separate ops: each point starts from the last, where a fresh op after
+* moving VDET by 0.5 mV lost its way in gmin stepping (a tt seed in CI).
+* each sweep makes a new plot: carry values across as variables
+dc vdet 0.3695 0.3705 0.0005
+let vos = v(inn)[1] - v(vref)[1]
+let vdd_det = v(inn)[1] - v(vdet)[1]
+let idump0 = i(vdump)[1]
+let vl = v(vddd)[1]
+let rdet = 1e-3 / abs(i(vdet)[0] - i(vdet)[2])
+let stp = vl / 12
 set vos_v = $&vos
 set vdd_det_v = $&vdd_det
 set idump0_v = $&idump0
 set vl_v = $&vl
-alter vdet dc = 0.3705
-op
-let idet_hi = i(vdet)
-set idet_hi_v = $&idet_hi
-alter vdet dc = 0.3695
-op
-let idet_lo = i(vdet)
-let rdet = 1e-3 / abs(idet_lo - ($idet_hi_v))
 set rdet_v = $&rdet
-alter vdet dc = 0.37
-* code +31.5: every pMOS group to INN, at the logic supply of this corner
-alter vsp dc = $vl_v
-op
-let ifs_p = abs(i(vdump) - ($idump0_v))
-set ifs_p_v = $&ifs_p
+set stp_v = $&stp
+* code +31.5: every pMOS group to INN, swept up to the logic supply of this corner
+dc vsp 0 $vl_v $stp_v
+let n = length(v(spa))
+if abs(v(sp_s)[n-1] - $vl_v) < 1e-4
+  let ifs_p = abs(i(vdump)[n-1] - ($idump0_v))
+  set ifs_p_v = $&ifs_p
+end
 alter vsp dc = 0
 * code -31.5: every nMOS group to INN
-alter vsn dc = $vl_v
-op
-let ifs_n = abs(i(vdump) - ($idump0_v))
+dc vsn 0 $vl_v $stp_v
+let n = length(v(sna))
+if abs(v(sn_s)[n-1] - $vl_v) < 1e-4
+  let ifs_n = abs(i(vdump)[n-1] - ($idump0_v))
+end
 let ifs_p = ($ifs_p_v)
 let idark = ($vdd_det_v) / ($rdet_v)
 if idark > 0

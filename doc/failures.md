@@ -213,3 +213,10 @@ corner named, in the block's own bench under `benches/`.
 18. **Noise bench stopped with 'indexing a scalar (g)'** (noise bench, tt, in CI). Cause: the
    one-point AC sweep gave a scalar, and the deck indexed it. Fix: the deck takes the mean of
    the magnitude; the bench then ran (ratio 0.483 at tt).
+34. **The span bench hung on one seed** (CI run of 09d458e, tt seed 11). The first operating
+   point converged, but the next one, after VDET moved by 0.5 mV, failed gmin and source
+   stepping with a singular matrix on two of the extracted OTA's nets, and ngspice's
+   transient operating point was still running 25 minutes later. Fix: each measurement is
+   a DC sweep (VDET over +-0.5 mV, then each DAC control line up to the logic supply), so
+   each point starts from the last; the bench checks that each sweep reached its end. Seed 1
+   gives the same figures as before within 0.1%, and seed 11 now runs.
