@@ -71,7 +71,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - R11
      - First circuit, pixel bench at tt: 500 pA gave 0.340 V (window 0.3825 to 0.5175 V); f_u 1.4 MHz, the 4 Mohm channel took back 22%
      - serious
-     - OTA reworked for f_u = gm1/(2π Cc) ≥ 25 MHz while integrating (31.8 to 42.4 MHz over corners and crossings); pixel signal step 0.443 / 0.402 / 0.492 V at tt / ss_cold / ff_hot on the schematic; on the drawn core 0.435 / 0.374 / 0.480 V, the ss_cold miss being F10
+     - OTA reworked for f_u = gm1/(2π Cc) ≥ 25 MHz while integrating (31.8 to 42.4 MHz over corners and crossings); pixel signal step 0.443 / 0.402 / 0.492 V at tt / ss_cold / ff_hot on the schematic; on the drawn core 0.435 / 0.395 / 0.482 V after F7 and F10
      - ``pixel`` bench, locked row ``signal_step``; ``pm`` bench, row ``ota_fu``
    * - R12
      - First circuit, dac bench at ff_hot: 106 pA step; an ON nMOS switch with its gate at VDDD over a channel at VREF tunnels 26 pA, as much as a unit
@@ -86,7 +86,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - R14
      - The DAC's two one-transistor source servos are feedback amplifiers whose stability and start-up no bench showed
      - serious
-     - dacloop bench (each servo opened by double injection): 68.6 to 72.3° at every corner and crossing, on the DAC's schematic variant. startup bench (1 ms and 1 us ramps): met on the schematic DAC (31 to 40 us); on the extracted DAC the full scale settles in 74 to 114 us after the 1 us ramp (limit 50), pending (F7)
+     - dacloop bench (each servo opened by double injection): 58.1 to 61.6° at every corner and crossing, on the DAC's schematic variant with the extraction's wire loads. startup bench (1 ms and 1 us ramps): on the extracted DAC the full scale settles in 34 to 42 us after the 1 us ramp at every corner and crossing, after F7's repair
      - ``dacloop`` bench, row ``dacloop_pm``; ``startup`` bench, row ``startup``
    * - R15
      - ss_cold, R_on 2 kohm, C_INN 1.5 pF: the reset loop crosses at 21 MHz with 34 to 46°
@@ -166,8 +166,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F10
      - ss_cold, pixel bench on the drawn core: the first signal frame reads 0.374 V and the second 0.425 V (window from 0.3825 V), since the dark current drifts between the dark frame and the signal frame the figure subtracts
      - serious
-     - Not fixed yet: the same cause as F7 (the DAC still settles after its last code change)
-     - locked row ``signal_step``, pending
+     - Fixed with F7: the DAC's servos settle before the frames the figure reads. 0.435 / 0.395 / 0.482 V at tt / ss_cold / ff_hot on the drawn core (CI run of 6ba62d2)
+     - locked row ``signal_step``
    * - F11
      - Crossing tt 1.32 V 70 C: one of the cmp bench's 20 seeds stops inside its 1 ns step limits; 0.5 ns limits let it run and stop another seed at ff_hot
      - minor

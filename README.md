@@ -42,53 +42,53 @@ PCells by `layout/kaudet_core.py`, and the benches simulate their extraction.
 
 Corners: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, resistors and capacitors worst
 case), ff_hot (ff, 1.32 V, 70 °C, best case). Every figure below is from the `.ci/run` run on
-a clean clone of commit eb0cfc3 (`signoff run signoff/kaudet.toml`, 21 min 19 s, and
-`signoff run signoff/kaudet_core.toml`, 4 min 2 s, 25 min 34 s in all on 8 cores). "Netlist"
-says where each figure comes from: *extracted* means the drawn cells (OTA, Cf and switch,
-DAC, bias) were simulated from their layout's extraction; *mixed* means the drawn cells
-extracted and the rest (detector, comparator, delay cell, logic view) on the schematic;
-*schematic* means transistor netlists with junction areas and estimated wire loads. A blank
-cell is a corner that the row does not name.
+a clean clone of commit 6ba62d2 with an empty HOME (`signoff run signoff/kaudet.toml` and
+`signoff run signoff/kaudet_core.toml`; times below the table). "Netlist" says where each
+figure comes from: *extracted* means the drawn cells (OTA, Cf and switch, DAC, bias) were
+simulated from their layout's extraction; *mixed* means the drawn cells extracted and the
+rest (detector, comparator, delay cell, logic view) on the schematic; *schematic* means
+transistor netlists with junction areas and estimated wire loads. A blank cell is a corner
+that the row does not name.
 
 | figure | limit | tt | ss_cold | ff_hot | run | netlist | status |
 |---|---|---|---|---|---|---|---|
-| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 4.2 mV | 17.8 mV | 11.9 mV | pixel | mixed | met |
+| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 7.3 mV | 8.5 mV | 17.5 mV | pixel | mixed | met |
 | calibration time (DONE after RST_N release) | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | pixel | mixed | met |
-| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.435 V | 0.374 V | 0.480 V | pixel | mixed | unmet at ss_cold (pending) |
-| VDDA power, dark frame | ≤ 60 uW | 22.6 uW | | | pixel | mixed | met |
+| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.435 V | 0.395 V | 0.482 V | pixel | mixed | met |
+| VDDA power, dark frame | ≤ 60 uW | 25.4 uW | | | pixel | mixed | met |
 | integrator phase margin (worse of the two loops) | ≥ 55° | 62.5° | 63.1° | 62.3° | pm | extracted | met |
 | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 33.2 MHz | 33.1 MHz | 31.8 MHz | pm | extracted | met |
 | OTA DC gain | ≥ 90 dB | 95.8 dB | 97.4 dB | 93.2 dB | pm | extracted | met |
-| readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.462 | | | noise | mixed | met |
-| largest DAC step between adjacent levels | ≤ 44 pA | 25.3 pA | 23.8 pA | 28.7 pA | dac | extracted | met |
-| the same, each of 20 seeds | ≤ 44 pA | 25.8 to 28.4 pA | | | dac, 20 seeds | extracted | met |
-| DAC LSB (mean step) | 23 to 28 pA | 24.9 pA | 23.8 pA | 27.1 pA | dac | extracted | met |
-| half cell over the LSB | 0.4 to 0.6 | 0.489 | 0.496 | 0.535 | dac | extracted | met |
-| code-dependent current other than the units (R12) | ≤ 2 pA | 0.022 pA | 0.008 pA | 0.036 pA | dac | schematic variant without units | met |
-| DAC noise at the worse full scale | ≤ 20 fA/√Hz | 21.2 fA/√Hz | | | dac_noise | extracted | unmet (pending) |
-| DAC source servos, lower phase margin | ≥ 45° | 70.5° | 71.5° | 70.8° | dacloop | schematic variant | met |
-| DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp | 1 | 0 | 0 | 0 | startup | mixed | unmet (pending) |
-| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.24 to 0.25 | | | span, 20 seeds | mixed | met |
-| OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.24 mV | | | span, 20 seeds | mixed | met |
-| detector channel resistance | 3.0 to 6.0 Mohm | 4.12 | 3.71 | 4.24 | det | schematic | met |
+| readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.468 | | | noise | mixed | met |
+| largest DAC step between adjacent levels | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
+| the same, each of 20 seeds | ≤ 44 pA | 26.0 to 30.1 pA | | | dac, 20 seeds | extracted | met |
+| DAC LSB (mean step) | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.4 pA | dac | extracted | met |
+| half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.540 | dac | extracted | met |
+| code-dependent current other than the units (R12) | ≤ 2 pA | 0.022 pA | 0.008 pA | 0.036 pA | dac | schematic variant without units, with the extraction's wire loads | met |
+| DAC noise at the worse full scale | ≤ 20 fA/√Hz | 21.6 fA/√Hz | | | dac_noise | extracted | unmet (pending) |
+| DAC source servos, lower phase margin | ≥ 45° | 59.7° | 60.5° | 59.7° | dacloop | schematic variant with the extraction's wire loads | met |
+| DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp (full scale's time after the 1 us ramp) | 1 | 1 (36.9 us) | 1 (37.3 us) | 1 (38.3 us) | startup | mixed | met |
+| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.21 to 0.31 | | | span, 20 seeds | mixed | met |
+| OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.26 mV | | | span, 20 seeds | mixed | met |
+| detector channel resistance | 3.0 to 6.0 Mohm | 4.12 | 3.71 | 4.25 | det | schematic | met |
 | comparator decides 1 mV applied before the edge, both signs | 1 | 1 | 1 | 1 | cmp | schematic | met |
 | comparator offset σ over 20 seeds | ≤ 1.5 mV | 0.80 mV | | | cmp, 20 seeds | schematic | met |
 | the same at ss and ff, 0 and 70 °C | ≤ 1.5 mV | | 0.71 to 0.95 mV over the four | | cmp, 20 seeds | schematic | met |
 | drawn core: DRC errors, LVS | 0, match | 0, match | | | kaudet_core | layout | met |
 | core: integrator phase margin | ≥ 55° | 62.5° | 63.1° | 62.3° | pm | extracted | met |
-| core: largest DAC step | ≤ 44 pA | 25.3 pA | 23.8 pA | 28.7 pA | dac | extracted | met |
+| core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
 
-`signoff run signoff/kaudet_core.toml` ended SIGNOFF PASS. `signoff run
-signoff/kaudet.toml` ended SIGNOFF FAIL in that run, on `signal_step` at ss_cold, which
-`signoff/pending` then listed; the `.ci/run` run of ec181df on a clean clone gave the same
-figures and ended SIGNOFF OPEN for kaudet.toml (19 min 15 s) and SIGNOFF PASS for
-kaudet_core.toml (4 min 37 s), 24 min 6 s in all. Open in `signoff/pending`: signal_step at
-ss_cold, startup, dac_noise, the layout fault, and the model's, logic's and flow's rows,
-which are not built yet (issue 7). Only SIGNOFF PASS is signed off.
-The planted fault `tests/faults/cmp_clock_level.patch` (the comparator clocked on the wrong
-level) was caught by `cmp_decides`. The crossings are in `doc/crossings.md`, every review
-finding in `doc/design_review.rst`, and the design failures met so far in
-`doc/failures.md`.
+In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN (31 min 1 s) and `signoff
+run signoff/kaudet_core.toml` ended SIGNOFF PASS (5 min 25 s); the tests passed, and CI took
+36 min 42 s in all on 8 cores, over the 30 minutes it is to stay within: the 20-seed dac
+runs on the drawn DAC, whose gate diodes doubled in this stop, were still running 26 minutes
+into the kaudet.toml run. Not mended yet. Only SIGNOFF PASS is signed off. Open in `signoff/pending`: dac_noise,
+the planted layout fault (not built), one cmp seed at a crossing, and the model's, logic's
+and flow's rows, which are not built yet (issue 7). The planted fault
+`tests/faults/cmp_clock_level.patch` (the comparator clocked on the wrong level) was caught
+by `cmp_decides`.
+The crossings are in `doc/crossings.md`, every review finding in `doc/design_review.rst`,
+and the design failures met so far in `doc/failures.md`.
 
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](doc/figures/pixel_tt.png)
 
