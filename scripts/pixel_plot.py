@@ -8,6 +8,7 @@ extracted layouts; the others are schematics.
 """
 import os
 import sys
+import textwrap
 
 import matplotlib
 
@@ -42,7 +43,7 @@ def draw(w, title, path):
     ax[2].step(t, signed_code(w, thr), where="post", lw=0.8)
     ax[2].set_ylabel("DAC code (sign x magnitude)")
     ax[2].set_xlabel("time (us)")
-    fig.suptitle(title, fontsize=9)
+    fig.suptitle(textwrap.fill(title, 110), fontsize=9)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
 
