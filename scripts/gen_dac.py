@@ -59,8 +59,8 @@ def dac(name, units=True, loops=False, wires=True):
     a(mos("XMNGT", "gn", "gn", "gnm", "VSS", "lv_nmos", 4, 10, 80))
     a("* 25 nA sink from the pMOS reference drain: nine of kaudet_bias's w=1u l=20u elements in")
     a("* series on its IBIAS diode. On IBIAS it is there as soon as the supply; taken from gn")
-    a("* it came up 15 us late, and MPR drove xp up meanwhile. Nine, not the ratio's ten: at")
-    a("* xp's 0.4 to 0.5 V ten gave 7% less than the diode's 0.6 V.")
+    a("* it came up 15 us late, and MPR drove xp up meanwhile. Nine, not the ratio's ten: ten")
+    a("* gave a positive full scale of 725 pA against the negative half's 795 at tt.")
     for k in range(9):
         d = "xp" if k == 8 else f"xs{k + 1}"
         s_ = "VSS" if k == 0 else f"xs{k}"
@@ -68,11 +68,11 @@ def dac(name, units=True, loops=False, wires=True):
     a("* ---- pMOS reference and source servo")
     a(f"* {PP} elements, {PP * WP * LP:g} um^2")
     a(mos("XMPR", "xp", "ib_dac", "vsp", "VDDA", "lv_pmos", WP, LP, PP))
-    a("* servo, weak, V_SG ~ 0.5 V")
+    a("* servo, weak, V_SG ~ 0.67 V")
     a("* l = 40 um: at 20 um the loop crossed at 72 kHz with 50 degrees, at 60 um its")
     a("* gate on xp slowed the start-up.")
     a(mos("XMSP", "vsp", gsp, "VDDA", "VDDA", "lv_pmos", 0.3, 40))
-    a("* No pole capacitor on xp: its own 0.3 pF (MSP's gate, MPR's drains, wiring) is the")
+    a("* No pole capacitor on xp: its own 0.5 pF (MSP's gate, MPR's drains, wiring) is the")
     a("* dominant pole. With 0.3 pF more the drawn cell's xp overshot at start-up and the")
     a("* full scale took 60 us to settle.")
     a("* ---- nMOS reference and source servo")
