@@ -16,14 +16,12 @@ Vdump dump_s 0 0.370
 Rdump dump_s dump 1k
 Vp p 0 {vddd}
 Vn n 0 0
-* the negative full scale drives n from this source
-Vhi hi 0 {vddd}
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
 Xdac inn dump ib_dac ibias p p p p p p n n n n n n vddac vddd 0 kaudet_dac
 .control
 set num_threads=1
 op
-let vddd_v = v(hi)
+let vddd_v = v(vddd)
 set vddd_level = "$&vddd_v"
 noise v(out) Ibias dec 20 100 5600 1
 setplot noise2
