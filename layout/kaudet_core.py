@@ -468,7 +468,7 @@ class Column:
         self.chain(n, w, l, None); self.step(pitch)
         self.tie(length); self.step(2.0)
         # Every other reference row upside down, so that two rows share each bar: bars of
-        # their own put 0.25 pF between the servo's nodes and 0.3 pF more on xp.
+        # their own put 0.25 pF between the servo's nodes and 0.2 pF more on xp.
         left, under = ref, False
         while left:
             ng = min(ref_fingers, left)
@@ -642,7 +642,8 @@ def dac(ly):
 
 def bias(ly):
     b = Block(ly, "kaudet_bias")
-    # IBIAS diode, the OTA's 1:1 and the DAC's 2:1 copies, interleaved, one element a finger
+    # IBIAS diode, the OTA's 1:1 and the DAC's 2:1 copies, interleaved, one element a finger;
+    # a tie every two elements (LU.b: three 20 um elements between ties were too far)
     sd = ["IBIAS", "ib_ota", "ib_dac", "VSS"]
     base = 1.6 + len(sd) * TRACK
     top = rows(b, "m", base, sd, ["IBIAS"], 1.0)
