@@ -119,6 +119,23 @@ corner named, in the block's own bench under `benches/`.
    diode clamp on xp (it took half the reference current). Before the IBIAS sink the
    crossing ss 1.08 V 70 C still missed with 53.5 us. A chain of ten elements, the ratio's
    count, gave 7% less than the IBIAS diode at xp's lower V_DS; the chain has nine.
+35. **DRC and LVS errors while redrawing the DAC** (kaudet_core.toml, drc and lvs only, while
+   mending note 33). Each was seen once and mended before any bench ran on the layout:
+   - Reference rows flipped by swapping their bars ran the first source column up past the
+     gate contact (M1.b, and a short from vsp to ib_dac). Fix: an upside-down row also has
+     its gate strap and contact below.
+   - MNH drawn as one device of eight 0.15 um fingers broke M1.b and M2.b between the
+     dogbone contacts. Fix: eight separate devices.
+   - The bias row with four 20 um elements between ties broke LU.b. Fix: a tie every two.
+   - MPC3 as eight 40 um fingers made its section 330 um wide, into the gate diodes' column,
+     and the diodes' rows, grown to 80 elements, rose into the sections' height: their tracks
+     shorted ib_dac to sp1 and sp2. Fix: MPC3 among the gate diodes, the diodes' nets linked
+     between the nMOS array and the diodes, and an array bus never joins a gate diode's track.
+   - Two tracks of one net 0.6 um apart on one link left a 0.2 um notch between their via
+     pads (M2.b, M3.b). Fix: one pad over both.
+   - An array bus that joined the nearest track of its net could land a via among its own
+     rows (M2.b with the upright reference rows). Fix: it joins the nearest track above its
+     last row.
 
 ## Comparator and delay cell (kaudet_cmp, kaudet_nov)
 
