@@ -643,7 +643,7 @@ def dac(ly):
 def bias(ly):
     b = Block(ly, "kaudet_bias")
     # IBIAS diode, the OTA's 1:1 and the DAC's 2:1 copies, interleaved, one element a finger;
-    # a tie every two elements (LU.b: three 20 um elements between ties were too far)
+    # a tie every two elements (LU.b: four 20 um elements between ties were too far)
     sd = ["IBIAS", "ib_ota", "ib_dac", "VSS"]
     base = 1.6 + len(sd) * TRACK
     top = rows(b, "m", base, sd, ["IBIAS"], 1.0)
