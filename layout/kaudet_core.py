@@ -258,13 +258,10 @@ def ota(ly):
     y = row("n2", ["pm", "fa", "o1", "fb", "ncas", "nx", "VDDA", "o1s", "out", "VSS", "phib",
                    "phid", "cx", "cz", "trk", "trs"],
             ["ncas", "o1", "o1s", "phi", "phib", "phid", "trk", "trs"], 6.0)
-    x = interdigit(b, "nmos", 0.0, y, "n2", 6, 3, "ABBA",
-                   {"A": ("pm", "ncas", "fa"), "B": ("o1", "ncas", "fb")})  # MN3, MN4
-    tap(b, "ptap1", x, y, "VSS/n2")
-    place(b, "nmos", x + 2.6, y, "n2", [
-        (5, 3, 1, ("ncas", "ncas", "nx")),       # MNB2A
-        (2, 1, 1, ("VDDA", "o1", "o1s")),        # MN8 level shift
-        (10, 1, 4, ("out", "o1s", "VSS")),       # MN6 second stage
+    # Phase-driven devices first, beside the links, so that the phase tracks stay short beside
+    # pm and out: at the rows' far ends they set a reset pedestal of 1.05 mV at tt and 3.2 mV
+    # at ff_hot (cfb_sw on the extraction; -0.26 and -0.34 mV here).
+    x = place(b, "nmos", 0.0, y, "n2", [
         (0.3, 0.13, 1, ("phib", "phi", "VSS")),  # MIN
         (0.3, 0.13, 1, ("phid", "phib", "VSS")),  # MI2N
         (1, 0.13, 1, ("cx", "phid", "cz")),      # MSXN
@@ -272,10 +269,20 @@ def ota(ly):
         (0.3, 1, 1, ("trk", "trk", "trs")),      # MNR8
         (0.4, 1, 1, ("trs", "trs", "VSS"))],     # MNR6
         tie="VSS")
+    x = interdigit(b, "nmos", x, y, "n2", 6, 3, "ABBA",
+                   {"A": ("pm", "ncas", "fa"), "B": ("o1", "ncas", "fb")})  # MN3, MN4
+    tap(b, "ptap1", x, y, "VSS/n2")
+    place(b, "nmos", x + 2.6, y, "n2", [
+        (5, 3, 1, ("ncas", "ncas", "nx")),       # MNB2A
+        (2, 1, 1, ("VDDA", "o1", "o1s")),        # MN8 level shift
+        (10, 1, 4, ("out", "o1s", "VSS"))],      # MN6 second stage
+        tie="VSS")
     # pMOS on VDDA: bias, tail, load, mirror pair ABBA, mirror node cap
     y = row("p", ["ibias", "nb", "ncas", "tail", "out", "trk", "sa", "sb", "VDDA", "cx", "cz"],
             ["ibias", "pm", "phib", "phid"], 10.0)
     x = place(b, "pmos", 0.0, y, "p", [
+        (1, 0.13, 1, ("cx", "phib", "cz")),      # MSXP, phase-driven first
+        (0.3, 0.13, 1, ("cx", "phid", "trk")),   # MSTP
         (8, 2, 2, ("ibias", "ibias", "VDDA")),   # MPB
         (4, 2, 1, ("nb", "ibias", "VDDA")),      # MPB1
         (2, 2, 1, ("ncas", "ibias", "VDDA")),    # MPB2
@@ -288,9 +295,7 @@ def ota(ly):
     tap(b, "ntap1", x, y, "VDDA/p")
     x = place(b, "pmos", x + 2.6, y, "p", [
         (40, 6, 4, ("VDDA", "pm", "VDDA")),      # MCM, two halves
-        (40, 6, 4, ("VDDA", "pm", "VDDA")),
-        (1, 0.13, 1, ("cx", "phib", "cz")),      # MSXP
-        (0.3, 0.13, 1, ("cx", "phid", "trk"))],  # MSTP
+        (40, 6, 4, ("VDDA", "pm", "VDDA"))],
         tie="VDDA")
     well(b, -0.5, y, x, y + 10.0)
     # input pair, ABBA with a dummy at each end, in its own well on tail
@@ -305,23 +310,24 @@ def ota(ly):
     well(b, -0.5, y, x + 1.0, y + 18.75)
     # mirror cascodes, each in a well on its own source; phase inverters on VDDD
     y = row("s", ["pm", "sa", "o1", "sb", "phib", "phid", "VDDD"], ["pm", "phi", "phib"], 10.0)
-    x0 = 0.0
+    x = place(b, "pmos", 0.0, y, "s", [
+        (0.6, 0.13, 1, ("phib", "phi", "VDDD")),   # MIP, phase-driven first
+        (0.6, 0.13, 1, ("phid", "phib", "VDDD"))])  # MI2P
+    tap(b, "ntap1", x, y, "VDDD/s")
+    well(b, -0.5, y, x + 1.0, y + 1.0)
+    x0 = x + 5.0
     for nets, tie in [(("pm", "pm", "sa"), "sa"), (("o1", "pm", "sb"), "sb")]:
         x = place(b, "pmos", x0, y, "s", [(40, 1, 4, nets)])              # MP9, MP10
         tap(b, "ntap1", x, y, f"{tie}/s")
         well(b, x0 - 0.5, y, x + 1.0, y + 10.0)
         x0 = x + 5.0
-    x = place(b, "pmos", x0, y, "s", [
-        (0.6, 0.13, 1, ("phib", "phi", "VDDD")),   # MIP
-        (0.6, 0.13, 1, ("phid", "phib", "VDDD"))])  # MI2P
-    tap(b, "ntap1", x, y, "VDDD/s")
-    well(b, x0 - 0.5, y, x + 1.0, y + 1.0)
     # Cc, the switched Cx and Rz
     y = row("c", ["cz", "cx", "o1"], ["out"], 72.0)
     capacitor(b, 0.0, y, 11.0, "out/cg", "cz/c")      # Cc, top plate on out
     capacitor(b, 16.0, y, 31.6, "out/cg", "cx/c")     # Cx, top plate on out
     resistor(b, 52.0, y, 70, 10, "cz/c", "o1/c")      # Rz, 10 x 70 um
-    b.finish_tracks(-2.0)
+    # phase links nearest the devices, 2.8 um clear of the others
+    b.finish_tracks(-6.4, far=(-2.0, {"phi", "phib", "phid"}))
     for net in ["inp", "inn", "out", "phi", "ibias", "VDDA", "VDDD", "VSS"]:
         b.port(net)
     return b

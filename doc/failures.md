@@ -49,6 +49,20 @@ corner named, in the block's own bench under `benches/`.
 23. **f_u 24.9 MHz at ss 1.08 V 70 C with wcs capacitors** (pm deck at the crossing ss_hot;
    25.2 MHz at ff_wcs_hot). Fix: Cc from 11.5 to 11 um square: f_u at least 27.1 MHz at every
    crossing.
+36. **Reset pedestal 1.05 mV at tt and 3.2 mV at ff_hot on the drawn OTA** (cfb_sw deck on
+   the extraction, 1e369f4; budget 1 mV; schematic -0.19 to -0.25 mV). Cause: the OTA's
+   phase lines, which drive Cx's switch and its tracking switches, ran from the links at the
+   cell's left edge to devices at the far ends of their rows, beside pm (24 fF from phib to
+   pm) and, through the links, beside out (5 fF from phi). With the schematic OTA and the
+   extracted Cf and switch the pedestal was -0.21 mV; removing only the phase lines'
+   couplings to pm took it to 0.00 mV, and only those to out, to 0.56 mV. Fix: the
+   phase-driven devices (MIN, MI2N, MSXN, MSTN, MSXP, MSTP, MIP, MI2P) first in their rows,
+   beside the links, and the phase links in their own group 2.8 um clear of the others:
+   -0.26 / -0.20 / -0.34 mV at tt / ss_cold / ff_hot. The pm bench then gives 60.9 / 61.7 /
+   60.7 deg (62.5 / 63.1 / 62.3 before) and f_u 34.3 / 34.1 / 33.0 MHz. The row
+   cfb_pedestal in signoff/kaudet_core.toml now holds the budget on the extraction; putting
+   MSXP and MSTP back at the end of their row is the planted layout fault (1.12 mV at tt,
+   2.47 mV at ff_hot).
 
 ## DAC (kaudet_dac)
 
