@@ -161,8 +161,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F9
      - A layout slip that DRC and LVS pass but a row on the extraction fails: LVS here compares the rsil's length, and the OTA keeps 55.6° at tt with 1 pF more at o1
      - minor
-     - Not built yet. Drawing every DAC reference row the right way up passes DRC and LVS and failed ``startup`` at 81418e1 (62.4 us at ss_cold), but with xp's sink on IBIAS the same slip settles in 46.4 us. On the extracted OTA 0.3 pF more on the fold node fb takes ``core_pm`` to 54.5° at tt; no slip of the script found yet that adds that much there
-     - planted layout fault, pending
+     - Built with F13: ``tests/faults/ota_switch_row_end.patch`` appends the Cx switch's pMOS half (MSXP, MSTP) at the far end of the OTA's pMOS row. DRC and LVS pass; the pedestal is 1.12 mV at tt and 2.47 mV at ff_hot on the extraction. Tried before: Rz 10 x 7 um (LVS), the DAC reference rows upright (startup 46.4 us, under its 50 us)
+     - ``[[fault]]`` in ``signoff/kaudet_core.toml``, row ``cfb_pedestal``
    * - F10
      - ss_cold, pixel bench on the drawn core: the first signal frame reads 0.374 V and the second 0.425 V (window from 0.3825 V), since the dark current drifts between the dark frame and the signal frame the figure subtracts
      - serious
@@ -178,3 +178,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - serious
      - Mended in the benches, scripts, tests and comments (branch fixes and the DAC commits of this stop). Not mended yet: no test for scripts/gen_dac.py, startup's limits written inside its .control, and the style findings, which go to the style pass
      - tests/test_pixel_plot.py, tests/test_pixel_figures.py; dacloop, dac, startup and dac_noise benches
+   * - F13
+     - Drawn OTA, cfb_sw deck on the extraction: reset pedestal 1.05 mV at tt and 3.2 mV at ff_hot (the architecture's budget for kaudet_cfb is 1 mV; schematic -0.19 to -0.25 mV). The phase lines ran beside pm and out from the cell's left edge to devices at the far ends of their rows
+     - minor
+     - Phase-driven devices first in their rows beside the links, phase links in their own group (doc/failures.md, 36): -0.26 / -0.20 / -0.34 mV at tt / ss_cold / ff_hot. The dark-step rows were met with the earlier layout too (CI run of 6ba62d2: 7.3 / 8.5 / 17.5 mV)
+     - row ``cfb_pedestal`` in ``signoff/kaudet_core.toml`` (every corner, extracted)
