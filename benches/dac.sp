@@ -1,6 +1,8 @@
 * dac bench: all 64 codes of kaudet_dac with the half cell on, then all off
 .include $ROOT/benches/kaudet_dac_variants.inc
-.option gmin=1e-15 reltol=1e-4 abstol=1e-15
+* noopiter: straight to gmin stepping. The direct solve never converged on the drawn cell and
+* took a third of the run (at tt 4.5 min before, 3.0 after, every figure the same).
+.option gmin=1e-15 reltol=1e-4 abstol=1e-15 noopiter
 Vdda vdda 0 {vdd}
 Vdac vddac 0 {vdd}
 Vddd vddd 0 {vddd}
