@@ -31,6 +31,11 @@ there.
 | OTA, ota_swing, highest output in V (≥ VREF + 0.5 = 0.875) | schematic, 1e3f625 | 1.005 | 1.272 | 1.007 | 1.025 | 1.268 | 1.034 | 1.248 |
 | Cf and switch, cfb_sw, pedestal in mV (budget 1) | schematic, 1e3f625 | −0.21 | −0.32 | −0.26 | −0.23 | −0.30 | −0.29 | −0.22 |
 | Cf and switch, cfb_sw, R_on in kohm (R8: ≤ 10) | schematic, 1e3f625 | 7.13 | 1.59 | 3.60 | 5.28 | 1.87 | 8.50 | 1.70 |
+| OTA, pm, f_u in MHz (≥ 25) | extracted OTA, Cf and switch, 77eee99 | 26.9 | 42.2 | 32.6 | 34.0 | 34.5 | 41.3 | 27.3 |
+| OTA, pm, A0 in dB (≥ 90) | extracted OTA, Cf and switch, 77eee99 | 93.6 | 97.2 | 93.0 | 95.6 | 95.9 | 97.4 | 93.2 |
+| OTA, pm, integrating loop margin in degrees (≥ 55) | extracted OTA, Cf and switch, 77eee99 | 61.8 | 60.1 | 60.5 | 61.0 | 61.0 | 60.0 | 62.1 |
+| OTA, pm, reset loop margin in degrees (≥ 55) | extracted OTA, Cf and switch, 77eee99 | 74.6 | 63.6 | 63.5 | 73.2 | 67.1 | 65.5 | 67.7 |
+| Cf and switch, cfb_sw, pedestal in mV (row cfb_pedestal: −1 to 1) | extracted OTA, Cf and switch, 77eee99 | −0.21 | −0.37 | −0.22 | −0.22 | −0.31 | −0.28 | −0.30 |
 | DAC, dac, largest step in pA (≤ 44) | extracted DAC and bias, e868518 | 26.3 | 26.2 | 27.9 | 25.5 | 25.7 | 25.3 | 29.0 |
 | DAC, dac, LSB in pA (23 to 28) | extracted DAC and bias, e868518 | 25.4 | 26.0 | 26.7 | 25.2 | 25.6 | 24.5 | 27.4 |
 | DAC, dac, half cell over LSB (0.4 to 0.6) | extracted DAC and bias, e868518 | 0.551 | 0.489 | 0.526 | 0.489 | 0.493 | 0.481 | 0.540 |
@@ -53,6 +58,9 @@ The pixel bench ran at ff_low_hot alone, as the specification's practice asks, i
   and ff_wcs_hot. We gave the bench step limits around each rising edge
   (`doc/failures.md`, 19) and kept the case as the row `cmp_offset_temps` (ss and ff
   devices at 0 and 70 C, 20 seeds).
+- On the drawn OTA before 77eee99 the pedestal was 1.05 mV at tt and 3.2 mV at ff_hot, from
+  the phase lines beside pm and out (`doc/failures.md`, 36); the rows above on the
+  extraction are after that change, and the row `cfb_pedestal` now holds it in CI.
 - The OTA's f_u was 24.9 MHz at ss_hot (wcs capacitors) in its first sizing. Cc went from
   11.5 to 11 um square (`doc/failures.md`, 23); the table is after that change.
 - The pixel bench's step tables picked by supply alone stopped a hold-out run at
