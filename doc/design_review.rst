@@ -183,3 +183,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - minor
      - Phase-driven devices first in their rows beside the links, phase links in their own group (doc/failures.md, 36): -0.26 / -0.20 / -0.34 mV at tt / ss_cold / ff_hot. The dark-step rows were met with the earlier layout too (CI run of 6ba62d2: 7.3 / 8.5 / 17.5 mV)
      - row ``cfb_pedestal`` in ``signoff/kaudet_core.toml`` (every corner, extracted)
+   * - F14
+     - ``.ci/run`` took 36 min 42 s on a clean clone of 6ba62d2, over the 30 minutes it is to stay within
+     - minor
+     - The dac bench goes straight to gmin stepping (noopiter; 4.5 to 3.0 min a run at tt, every figure the same) and the two configurations run side by side (doc/failures.md, 37): 22 min 35 s on a clean clone of 6ef4097
+     - ``.ci/run``, which prints each configuration's time

@@ -42,8 +42,8 @@ PCells by `layout/kaudet_core.py`, and the benches simulate their extraction.
 
 Corners: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, resistors and capacitors worst
 case), ff_hot (ff, 1.32 V, 70 °C, best case). Every figure below is from the `.ci/run` run on
-a clean clone of commit 6ba62d2 with an empty HOME (`signoff run signoff/kaudet.toml` and
-`signoff run signoff/kaudet_core.toml`; times below the table). "Netlist" says where each
+a clean clone of commit 6ef4097 with an empty HOME (`signoff run signoff/kaudet.toml` and
+`signoff run signoff/kaudet_core.toml`, side by side; times below the table). "Netlist" says where each
 figure comes from: *extracted* means the drawn cells (OTA, Cf and switch, DAC, bias) were
 simulated from their layout's extraction; *mixed* means the drawn cells extracted and the
 rest (detector, comparator, delay cell, logic view) on the schematic; *schematic* means
@@ -52,12 +52,12 @@ that the row does not name.
 
 | figure | limit | tt | ss_cold | ff_hot | run | netlist | status |
 |---|---|---|---|---|---|---|---|
-| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 7.3 mV | 8.5 mV | 17.5 mV | pixel | mixed | met |
+| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 6.2 mV | 7.9 mV | 16.8 mV | pixel | mixed | met |
 | calibration time (DONE after RST_N release) | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | pixel | mixed | met |
 | signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.435 V | 0.395 V | 0.482 V | pixel | mixed | met |
 | VDDA power, dark frame | ≤ 60 uW | 25.4 uW | | | pixel | mixed | met |
-| integrator phase margin (worse of the two loops) | ≥ 55° | 62.5° | 63.1° | 62.3° | pm | extracted | met |
-| OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 33.2 MHz | 33.1 MHz | 31.8 MHz | pm | extracted | met |
+| integrator phase margin (worse of the two loops) | ≥ 55° | 60.9° | 61.7° | 60.7° | pm | extracted | met |
+| OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 34.3 MHz | 34.1 MHz | 33.0 MHz | pm | extracted | met |
 | OTA DC gain | ≥ 90 dB | 95.8 dB | 97.4 dB | 93.2 dB | pm | extracted | met |
 | readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.468 | | | noise | mixed | met |
 | largest DAC step between adjacent levels | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
@@ -67,33 +67,34 @@ that the row does not name.
 | code-dependent current other than the units (R12) | ≤ 2 pA | 0.022 pA | 0.008 pA | 0.036 pA | dac | schematic variant without units, with the extraction's wire loads | met |
 | DAC noise at the worse full scale | ≤ 20 fA/√Hz | 21.6 fA/√Hz | | | dac_noise | extracted | unmet (pending) |
 | DAC source servos, lower phase margin | ≥ 45° | 59.7° | 60.5° | 59.7° | dacloop | schematic variant with the extraction's wire loads | met |
-| DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp (full scale's time after the 1 us ramp) | 1 | 1 (36.9 us) | 1 (37.3 us) | 1 (38.3 us) | startup | mixed | met |
-| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.21 to 0.31 | | | span, 20 seeds | mixed | met |
-| OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.26 mV | | | span, 20 seeds | mixed | met |
+| DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp (full scale's time after the 1 us ramp) | 1 | 1 (37.0 us) | 1 (37.3 us) | 1 (38.3 us) | startup | mixed | met |
+| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.24 to 0.40 | | | span, 20 seeds | mixed | met |
+| OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.35 mV | | | span, 20 seeds | mixed | met |
 | detector channel resistance | 3.0 to 6.0 Mohm | 4.12 | 3.71 | 4.25 | det | schematic | met |
 | comparator decides 1 mV applied before the edge, both signs | 1 | 1 | 1 | 1 | cmp | schematic | met |
 | comparator offset σ over 20 seeds | ≤ 1.5 mV | 0.80 mV | | | cmp, 20 seeds | schematic | met |
 | the same at ss and ff, 0 and 70 °C | ≤ 1.5 mV | | 0.71 to 0.95 mV over the four | | cmp, 20 seeds | schematic | met |
 | drawn core: DRC errors, LVS | 0, match | 0, match | | | kaudet_core | layout | met |
-| core: integrator phase margin | ≥ 55° | 62.5° | 63.1° | 62.3° | pm | extracted | met |
+| core: integrator phase margin | ≥ 55° | 60.9° | 61.7° | 60.7° | pm | extracted | met |
 | core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
+| core: reset pedestal on OUT, OTA in the loop (the architecture's budget for Cf and switch) | −1 to 1 mV | −0.26 mV | −0.20 mV | −0.34 mV | cfb_sw | extracted | met |
 
-In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN (31 min 1 s) and `signoff
-run signoff/kaudet_core.toml` ended SIGNOFF PASS (5 min 25 s); the tests passed, and CI took
-36 min 42 s in all on 8 cores, over the 30 minutes it is to stay within: the 20-seed dac
-runs on the drawn DAC, whose gate diodes doubled in this stop, were still running 26 minutes
-into the kaudet.toml run. Not mended yet. Only SIGNOFF PASS is signed off. Open in `signoff/pending`: dac_noise,
-the planted layout fault (not built), one cmp seed at a crossing, and the model's, logic's
-and flow's rows, which are not built yet (issue 7). The planted fault
-`tests/faults/cmp_clock_level.patch` (the comparator clocked on the wrong level) was caught
-by `cmp_decides`.
+In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN (22 min 23 s) and `signoff
+run signoff/kaudet_core.toml`, beside it, ended SIGNOFF PASS (5 min 58 s); the tests passed,
+and CI took 22 min 35 s in all on 8 cores. Only SIGNOFF PASS is signed off. Open in
+`signoff/pending`: dac_noise, one cmp seed at a crossing, and the model's, logic's and
+flow's rows, which are not built yet (issue 7). Both planted faults were caught:
+`tests/faults/cmp_clock_level.patch` (the comparator clocked on the wrong level) by
+`cmp_decides`, and the layout slip `tests/faults/ota_switch_row_end.patch` (the Cx switch's
+pMOS half appended at the end of the OTA's pMOS row; DRC and LVS pass) by `cfb_pedestal`,
+2.47 mV at ff_hot on the extraction.
 The crossings are in `doc/crossings.md`, every review finding in `doc/design_review.rst`,
 and the design failures met so far in `doc/failures.md`.
 
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](doc/figures/pixel_tt.png)
 
 `doc/figures/pixel_tt.png` is drawn by `scripts/pixel_plot.py` from the pixel bench at tt
-of that CI run (`build/signoff/kaudet/spec/pixel/tt`, the same deck that `make pixel` runs),
+of that CI run of 6ef4097 (`build/signoff/kaudet/spec/pixel/tt`, the same deck that `make pixel` runs),
 mixed netlist; its title names the cells that were extracted.
 
 ![The drawn core: Cf and switch, OTA, DAC, bias](doc/figures/layout_core.png)
@@ -119,7 +120,8 @@ its figure, and then names the rows that missed and exits with signoff's status.
 CI (`.ci/run`) installs what it uses, builds the logic and the layout from source, runs
 `signoff run` whole on each configuration in `signoff/` (`kaudet.toml`, kind models, the
 pixel's rows; `kaudet_core.toml`, kind analog, the drawn core's DRC, LVS and rows on the
-extraction) and prints the time of each, runs `make test`, and prints `signoff/pending`.
+extraction) and prints the time of each, runs `make test`, and prints `signoff/pending`. The two configurations run side by side, each
+into its own log under `build/ci/`, printed whole in turn.
 
 `signoff` is the project's sign-off: it runs the benches at every corner and judges each
 figure against the locked limits (`signoff/kaudet.limits.toml`, copied unchanged). Its last
@@ -133,5 +135,5 @@ that failed stands in `signoff/pending`.
   dacloop, startup, span, cmp, det, and the blocks' own characterisation decks named in
   `doc/failures.md`); `scripts/` the pixel bench's figure script, its plot, its step limits
   and the DAC generator; `tests/` pytest for the scripts, inputs in `tests/cases/`, and the
-  planted fault in `tests/faults/`; `signoff/` the configurations, the locked limits and the
+  planted faults in `tests/faults/`; `signoff/` the configurations, the locked limits and the
   pending list; `crossings/` the configuration of the crossings, run outside CI.

@@ -251,3 +251,14 @@ corner named, in the block's own bench under `benches/`.
    a DC sweep (VDET over +-0.5 mV, then each DAC control line up to the logic supply), so
    each point starts from the last; the bench checks that each sweep reached its end. Seed 1
    gives the same figures as before within 0.1%, and seed 11 now runs.
+37. **CI took 36 min 42 s against its 30** (.ci/run on a clean clone of 6ba62d2). Cause: each
+   of the dac bench's 65 operating points a run first tried a direct solve, up to 100
+   iterations that never converged on the drawn DAC (1,084 devices), before gmin stepping;
+   23 dac runs in kaudet.toml and 3 in kaudet_core.toml spent a third of their time there,
+   and kaudet_core.toml ran only after kaudet.toml. Tried: one DC sweep over the codes with
+   the control lines moving linearly from code to code (about 300 iterations a point, slower
+   than the operating points), a transient stepping through the codes (3.3 s a code against
+   2.7 s, with errors of 0.05 to 0.2 pA), and node sets from a typical run (fewer iterations
+   at tt, more at ss_cold and ff_hot). Fix: noopiter in the dac bench (4.5 to 3.0 min a run
+   at tt, every figure the same), and the two configurations side by side in .ci/run: CI
+   took 22 min 35 s on a clean clone of 6ef4097.
