@@ -81,7 +81,8 @@ that the row does not name.
 
 In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN (22 min 23 s) and `signoff
 run signoff/kaudet_core.toml`, beside it, ended SIGNOFF PASS (5 min 58 s); the tests passed,
-and CI took 22 min 35 s in all on 8 cores. Only SIGNOFF PASS is signed off. Open in
+and CI took 22 min 35 s in all on 8 cores (a second run, on a clean clone of 0399453, gave the
+same figures in 25 min 17 s). Only SIGNOFF PASS is signed off. Open in
 `signoff/pending`: dac_noise, one cmp seed at a crossing, and the model's, logic's and
 flow's rows, which are not built yet (issue 7). Both planted faults were caught:
 `tests/faults/cmp_clock_level.patch` (the comparator clocked on the wrong level) by
