@@ -40,6 +40,8 @@ show n : igs igd igb ijs ijd ids
 echo "ron_kohm = $&ron"
 echo "ileak_pa = $&ileak"
 echo "ileak_out_pa = $&ileako"
+* pedestal: OUT at 13 us less OUT just before phi falls at 10 us, with the drift that the
+* static INN current drives (slope over 13 to 15 us) taken out back to 10 us
 tran 2n 16u
 meas tran v0 find v(out) at=9.99u
 meas tran va find v(out) at=13u
