@@ -115,7 +115,7 @@ with pip, make, and the kit under `$PDK_ROOT/ihp-sg13g2`. Python packages are in
     make test     # the measurement scripts' tests (what CI runs after signoff)
 
 `make pixel` builds the logic, the pixel bench's step limits and the drawn core's GDS
-(`make layout`), runs the pixel bench at tt (24 min 46 s on the extracted core in a fresh clone of c528485 with an empty HOME, same figures as CI), draws
+(`make layout`), runs the pixel bench at tt (19 min 1 s on the extracted core in a fresh clone of a782dff with an empty HOME, exit 0, same figures as CI), draws
 its figure, and then names the rows that missed and exits with signoff's status.
 
 CI (`.ci/run`) installs what it uses, builds the logic and the layout from source, runs
