@@ -2,9 +2,10 @@
 * and the pedestal on OUT when phi falls with kaudet_ota in the loop.
 * Three separate circuits in one deck. gmin 1e-15 so that pA leakage is not hidden.
 * Stand-ins at INN for the pedestal: a 4 Mohm kit rhigh to VDET = VREF (detector) and 0.3 pF
-* cparasitic (DAC output). OUT carries 0.5 pF + 20 fF (comparator) of cap_cmim.
+* cparasitic (DAC output). OUT carries 0.5 pF of cap_cmim and the comparator, clock low.
 * PHI_R: VDDD logic through 50 ohm, 2 ns edges. VREF 0.375 V through 1 kohm. IBIAS 1 uA bench sink.
 .option gmin=1e-15 method=gear reltol=1e-4
+.include $ROOT/ip/kaudet_cmp.sp
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 * --- A: R_on, phi high, out = inn + 10 mV
@@ -29,7 +30,7 @@ Xcfb inn out phi vref vddd 0 kaudet_cfb
 XRdet inn vdet 0 rhigh w=0.5u l=135u b=9
 XCdac inn 0 cparasitic c=0.3p
 XCL out 0 cap_cmim w=18.2u l=18.2u
-XCcmp out 0 cap_cmim w=3.6u l=3.6u
+Xcmp out vref 0 q vdda 0 kaudet_cmp
 .control
 set num_threads=1
 op

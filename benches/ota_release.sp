@@ -6,6 +6,7 @@
 * gate current, and the detector takes that back: we compare the two ramps extrapolated to the
 * release, not the raw levels.
 .option method=gear reltol=1e-4
+.include $ROOT/ip/kaudet_cmp.sp
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vref vr0 0 0.375
@@ -26,9 +27,9 @@ Xcfba inna outa phi vrefa vddd 0 kaudet_cfb
 XRdeta inna vdet 0 rhigh w=0.5u l=135u b=9
 * DAC output
 XCdaca inna 0 cparasitic c=0.3p
-* 0.5 pF load and comparator
+* 0.5 pF load and the comparator, clock low
 XCLa outa 0 cap_cmim w=18.2u l=18.2u
-XCca outa 0 cap_cmim w=3.6u l=3.6u
+Xcmpa outa vrefa 0 qa vdda 0 kaudet_cmp
 
 * ---- B: extra Cc always in ----
 Rrefb vr0 vrefb 1k
@@ -38,7 +39,7 @@ Xcfbb innb outb phi vrefb vddd 0 kaudet_cfb
 XRdetb innb vdet 0 rhigh w=0.5u l=135u b=9
 XCdacb innb 0 cparasitic c=0.3p
 XCLb outb 0 cap_cmim w=18.2u l=18.2u
-XCcb outb 0 cap_cmim w=3.6u l=3.6u
+Xcmpb outb vrefb 0 qb vdda 0 kaudet_cmp
 
 .control
 set num_threads=1

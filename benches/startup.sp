@@ -4,15 +4,16 @@
 * its settled value is the one at the end of each run.
 .option gmin=1e-15 reltol=1e-4 method=gear
 .param tramp=1u
+.include $ROOT/ip/kaudet_cmp.sp
 .subckt startup_front VDDA VDDD VREF VDET IBIAS ANT dacout OUT PHI sp sn VSS
 Xbias IBIAS ib_ota ib_dac irep VDDA VSS kaudet_bias
 Xdet ANT VDET irep VDDA VSS kaudet_det
 Xota VREF ANT OUT PHI ib_ota VDDA VDDD VSS kaudet_ota
 Xcfb ANT OUT PHI VREF VDDD VSS kaudet_cfb
 Xdac dacout VREF ib_dac IBIAS sp sp sp sp sp sp sn sn sn sn sn sn VDDA VDDD VSS kaudet_dac
-* OUT load: 0.5 pF and the comparator's input
+* OUT load: 0.5 pF and the comparator, clock low
 XCL OUT VSS cap_cmim w=18.2u l=18.2u
-XCC OUT VSS cap_cmim w=3.6u l=3.6u
+Xcmp OUT VREF VSS q VDDA VSS kaudet_cmp
 .ends startup_front
 * supplies, VREF and IBIAS ramp together
 Vdda vdda_s 0 PWL(0 0 {tramp} {vdd})

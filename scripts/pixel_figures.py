@@ -14,6 +14,15 @@ import numpy as np
 # time before an edge at which OUT is read (s): after any slow movement, before the edge itself
 GUARD = 20e-9
 SIGNAL_TARGET_V = 0.45
+# the bench's radiation current in the signal frames (A)
+SIGNAL_CURRENT = 500e-12
+# the side fixture's V_DS either side of 0 (V), as benches/pixel.sp sets it
+RDET_PROBE_V = 0.5e-3
+# sign frame: OUT's slope is fitted from SLOPE_SKIP after PHI_R falls until OUT has moved
+# SLOPE_SPAN or comes within SLOPE_RAIL of a rail, before it clips
+SLOPE_SKIP = 2e-6
+SLOPE_SPAN = 0.2
+SLOPE_RAIL = 0.1
 # the deck's transient stop time; ngspice writes what it has when it stops early
 BENCH_END = 2760e-6
 # the delay cell's budget for t_d (architecture section 3)
@@ -86,6 +95,22 @@ def mean_over(t, v, t0, t1):
     return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (tt[-1] - tt[0]))
 
 
+def clip_free_slope(t, v, win, rail_hi):
+    """OUT's slope (V/s) over the start of a window, before it moves SLOPE_SPAN or comes within
+    SLOPE_RAIL of VSS or rail_hi: a least-squares line on the simulator's own points."""
+    t0 = win[0] + SLOPE_SKIP
+    v0 = value_at(t, v, t0)
+    m = (t >= t0) & (t <= win[1])
+    tt, vv = t[m], v[m]
+    bad = (np.abs(vv - v0) > SLOPE_SPAN) | (vv < SLOPE_RAIL) | (vv > rail_hi - SLOPE_RAIL)
+    if np.any(bad):
+        tt, vv = tt[:np.argmax(bad)], vv[:np.argmax(bad)]
+    if tt.size < 3 or tt[-1] - tt[0] < SLOPE_SKIP:
+        raise FigureError(f"OUT clips within {SLOPE_SKIP * 1e6:.0f} us of the fit's start at "
+                          f"{t0 * 1e6:.2f} us: no slope before trim")
+    return float(np.polyfit(tt, vv, 1)[0])
+
+
 def worst_abs(values):
     """The value of largest magnitude, returned with its sign."""
     if not values:
@@ -153,6 +178,18 @@ def phi_delays(clk_edges, phi_edges, kind, first_clk, t_end):
     return np.array(delays)
 
 
+def channel_resistance(w):
+    """R_det from the deck's copies of the det bench's fixture at V_DS = +-RDET_PROBE_V, read
+    at the end of the run. A branch current is positive into the source's + node, so the
+    current into ANT is its negative."""
+    ip = -column(w, "i(vrdp)")[-1]
+    in_ = -column(w, "i(vrdn)")[-1]
+    if not ip > in_:
+        raise FigureError(f"the detector fixture's currents ({ip:.3g}, {in_:.3g} A) do not rise "
+                          "with V_DS")
+    return 2 * RDET_PROBE_V / (ip - in_)
+
+
 def figures(w):
     """All figures of one pixel run, as an ordered list of (name, value)."""
     t = column(w, "time")
@@ -161,6 +198,8 @@ def figures(w):
     phi, sat = column(w, "v(xpix.phi_r)"), column(w, "v(sat)")
     vdda, idda = column(w, "v(vdda)"), column(w, "i(vdda)")
     radon = column(w, "v(radon)")
+    vref = column(w, "v(vref)")
+    iref, idet = column(w, "i(vref)"), column(w, "i(vdet)")
     bits = [column(w, f"v(code{k})") for k in range(6)]
     vlogic = float(np.max(vdda))
     thr = 0.5 * vlogic
@@ -216,14 +255,20 @@ def figures(w):
             raise FigureError(f"no reset before the sign decision of release {k + 1}")
         dark = window_after(d)
         mid = 0.5 * (dark[0] + dark[1])
+        # OUT - VREF just before PHI_R falls, every calibration frame and the dark frame
+        starts = phi_dn[(phi_dn > rel) & (phi_dn <= dark[0] + 1e-9)]
+        settle = [value_at(t, out, e - GUARD) - value_at(t, vref, e - GUARD) for e in starts]
         cal = {
             "t_done": d - rel,
-            "before": step(before),
             "dark": step(dark),
             "code": code_at(mid),
             "sat": 1 if value_at(t, sat, mid) > thr else 0,
             "dark_win": dark,
             "before_win": before,
+            "before_slope": clip_free_slope(t, out, before, vlogic),
+            "settle": worst_abs(settle),
+            "iref": mean_over(t, iref, *dark),
+            "idet": mean_over(t, idet, *dark),
         }
         s0 = first_after(phi_dn, dark[1])
         s1 = None if s0 is None else first_after(clk_up, s0)
@@ -239,12 +284,32 @@ def figures(w):
                     [c["dark_win"] for c in cals] + [c["before_win"] for c in cals])
     w0, w1 = cals[0]["dark_win"]
     power = -mean_over(t, idda * vdda, w0, w1)
+    # the integrator's charge gain from this run's 500 pA frames, as an effective Cf
+    cf = SIGNAL_CURRENT * float(np.mean([c["signal_win"][1] - c["signal_win"][0]
+                                         for c in cals if "signal" in c])) / float(np.mean(signals))
+    if cf <= 0:
+        raise FigureError("the signal frames step OUT down: no charge gain")
+    rdet = channel_resistance(w)
+    for c in cals:
+        c["before_a"] = c["before_slope"] * cf
+        c["after_a"] = c["dark"] * cf / (c["dark_win"][1] - c["dark_win"][0])
 
     figs = [
         # first dark frame after DONE, worst calibration
         ("dark_step_mv", abs(worst_abs([c["dark"] for c in cals])) * 1e3),
-        # sign frame, integrated with the DAC off
-        ("dark_before_mv", abs(worst_abs([c["before"] for c in cals])) * 1e3),
+        # dark current before trim (sign frame, DAC off) and after (first dark frame), signed
+        # as the signal, through Cf and R_det below
+        ("dark_before_pa", worst_abs([c["before_a"] for c in cals]) * 1e12),
+        ("dark_after_pa", worst_abs([c["after_a"] for c in cals]) * 1e12),
+        ("dark_before_in_mv", worst_abs([c["before_a"] for c in cals]) * rdet * 1e3),
+        ("dark_after_in_mv", worst_abs([c["after_a"] for c in cals]) * rdet * 1e3),
+        ("cf_ff", cf * 1e15),
+        ("rdet_mohm", rdet * 1e-6),
+        # OUT - VREF 20 ns before PHI_R falls, calibration and dark frames
+        ("reset_settle_mv", worst_abs([c["settle"] for c in cals]) * 1e3),
+        # static currents from the shared lines over a dark frame after DONE
+        ("vref_na", max(abs(c["iref"]) for c in cals) * 1e9),
+        ("vdet_na", max(abs(c["idet"]) for c in cals) * 1e9),
         # DONE rising after RST_N release
         ("t_done_us", max(c["t_done"] for c in cals) * 1e6),
         # signal minus dark step, the one farther from 0.45 V
@@ -262,7 +327,8 @@ def figures(w):
         figs.append((tag, c["code"]))
     for k, c in enumerate(cals):
         figs.append((f"dark{k + 1}_mv", c["dark"] * 1e3))
-        figs.append((f"before{k + 1}_mv", c["before"] * 1e3))
+        figs.append((f"before{k + 1}_pa", c["before_a"] * 1e12))
+        figs.append((f"after{k + 1}_pa", c["after_a"] * 1e12))
         figs.append((f"sat{k + 1}", c["sat"]))
         if "signal" in c:
             figs.append((f"signal{k + 1}_v", c["signal"]))

@@ -27,9 +27,11 @@ def clk_level(t, td_rise=0.0, td_fall=0.0):
 
 
 def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
-             td=(TD_RISE, TD_FALL), end=2760e-6, glitch=None):
+             td=(TD_RISE, TD_FALL), end=2760e-6, glitch=None, settle=(), clip=0.0,
+             iref=-0.4e-9, idet=26e-9, rdet=4e6, leak=3e-12):
     """Write a wrdata-style file. steps maps a window's CLK-rise end time (us) to its OUT step;
-    glitch (t0, t1) inverts PHI_R over that interval."""
+    glitch (t0, t1) inverts PHI_R over that interval; settle lists (us, V) offsets of OUT from
+    VREF over the last microsecond before a PHI_R fall; OUT clips at clip."""
     # a 0.1 us grid, and points 1 ns either side of each CLK and PHI_R edge
     edges = [50e-6 + k * 100e-6 + d for k in range(28) for d in (0, td[0], 10e-6, 10e-6 + td[1])]
     t = np.unique(np.concatenate([np.arange(0, end + 0.05e-6, 0.1e-6)] +
@@ -51,6 +53,9 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
         start = end - 90e-6 + td[1]
         m = (t >= start) & (t < end + 0.3e-6)
         out[m] = VREF + dv * np.clip((t[m] - start) / (end - start), 0, 1)
+    for at_us, dv in settle:
+        out[(t >= at_us * 1e-6 - 1e-6) & (t < at_us * 1e-6)] = VREF + dv
+    out = np.maximum(out, clip)
     bits = np.zeros((6, t.size))
     for (t0, t1), code in codes:
         m = (t >= t0) & (t < t1)
@@ -68,6 +73,10 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
         "v(xpix.phi_r)": phi, "v(xpix.sclk)": phi, "v(VDDA)": np.ones_like(t) * VDD,
         "v(VDET)": np.ones_like(t) * VREF, "v(VREF)": np.ones_like(t) * VREF,
         "v(ANT)": np.ones_like(t) * VREF, "i(Vdda)": -np.ones_like(t) * power_a, "v(radon)": radon,
+        "i(Vref)": np.ones_like(t) * iref, "i(Vdet)": np.ones_like(t) * idet,
+        # the R_det fixture: current into ANT is minus the branch current, leak common to both
+        "i(Vrdp)": -np.ones_like(t) * (0.5e-3 / rdet + leak),
+        "i(Vrdn)": -np.ones_like(t) * (-0.5e-3 / rdet + leak),
     }
     if drop:
         cols.pop(drop)
@@ -97,10 +106,22 @@ def test_known_answer(tmp_path):
     assert f["dark1_mv"] == pytest.approx(12.0, rel=0.01)
     assert f["dark2_mv"] == pytest.approx(-20.0, rel=0.01)
     assert f["dark3_mv"] == pytest.approx(7.0, rel=0.01)
-    assert f["dark_before_mv"] == pytest.approx(310.0, rel=0.01)
-    assert f["before1_mv"] == pytest.approx(-300.0, rel=0.01)
-    assert f["before2_mv"] == pytest.approx(310.0, rel=0.01)
-    assert f["before3_mv"] == pytest.approx(50.0, rel=0.01)
+    # Cf from the signal frames: 500 pA over 89.57 us gave 0.445 V on average
+    assert f["cf_ff"] == pytest.approx(500e-12 * 89.57e-6 / 0.445 * 1e15, rel=0.002)
+    assert f["rdet_mohm"] == pytest.approx(4.0, rel=1e-3)
+    # before trim: the sign frames' slopes; equal windows, so I = step / 0.445 V * 500 pA
+    assert f["before1_pa"] == pytest.approx(-300 / 0.445 * 0.5, rel=0.01)
+    assert f["before2_pa"] == pytest.approx(310 / 0.445 * 0.5, rel=0.01)
+    assert f["before3_pa"] == pytest.approx(50 / 0.445 * 0.5, rel=0.01)
+    assert f["dark_before_pa"] == pytest.approx(310 / 0.445 * 0.5, rel=0.01)
+    assert f["dark_before_in_mv"] == pytest.approx(310 / 0.445 * 0.5e-12 * 4e6 * 1e3, rel=0.01)
+    # after trim: the dark steps the same way
+    assert f["after1_pa"] == pytest.approx(12 / 0.445 * 0.5, rel=0.01)
+    assert f["dark_after_pa"] == pytest.approx(-20 / 0.445 * 0.5, rel=0.01)
+    assert f["dark_after_in_mv"] == pytest.approx(-20 / 0.445 * 0.5e-12 * 4e6 * 1e3, rel=0.01)
+    assert f["vref_na"] == pytest.approx(0.4, rel=1e-3)
+    assert f["vdet_na"] == pytest.approx(26.0, rel=1e-3)
+    assert f["reset_settle_mv"] == pytest.approx(0.0, abs=1e-9)
     assert f["t_done_us"] == pytest.approx(698.5, abs=0.2)
     # signal frames: 0.472 - 0.012 = 0.460 and 0.410 + 0.020 = 0.430; 0.430 is farther from 0.45
     assert f["signal1_v"] == pytest.approx(0.460, abs=1e-3)
@@ -118,6 +139,42 @@ def test_worst_picked_in_both_orders():
     assert pf.farthest_from([0.43, 0.46], 0.45) == 0.43
     assert pf.farthest_from([0.47, 0.44], 0.45) == 0.47
     assert pf.farthest_from([0.44, 0.47], 0.45) == 0.47
+
+
+def test_clipped_sign_frame_keeps_its_slope(tmp_path):
+    # -0.45 V over the window would end at -0.08 V; OUT clips at 7 mV 73 us in
+    f = run_figs(tmp_path, steps={**STEPS, 250: -0.450}, clip=0.007)
+    assert f["before1_pa"] == pytest.approx(-450 / 0.445 * 0.5, rel=0.01)
+
+
+def test_clipped_from_the_start_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="no slope before trim"):
+        # at -0.33 V/us OUT reaches the rail before the fit's start
+        run_figs(tmp_path, steps={**STEPS, 250: -30.0}, clip=0.007)
+
+
+def test_reset_settle_worst_in_both_orders(tmp_path):
+    # PHI_R falls at 60.43 + k * 100 us: a frame of calibration 1, calibration 2's dark frame
+    a = run_figs(tmp_path, settle=[(360.43, 0.3e-3), (1760.43, -0.6e-3)])
+    b = run_figs(tmp_path, settle=[(360.43, -0.6e-3), (1760.43, 0.3e-3)])
+    assert a["reset_settle_mv"] == pytest.approx(-0.6, rel=1e-3)
+    assert b["reset_settle_mv"] == pytest.approx(-0.6, rel=1e-3)
+
+
+def test_settle_outside_the_calibration_is_left_out(tmp_path):
+    # 960.43 us: the first frame while RST_N is low, before the second release
+    f = run_figs(tmp_path, settle=[(960.43, 5e-3)])
+    assert f["reset_settle_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_detector_fixture_reversed_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="do not rise"):
+        run_figs(tmp_path, rdet=-4e6)
+
+
+def test_missing_vref_current_fails(tmp_path):
+    with pytest.raises(pf.FigureError, match="i\\(vref\\)"):
+        run_figs(tmp_path, drop="i(Vref)")
 
 
 def test_edges_are_told_apart():
