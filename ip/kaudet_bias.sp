@@ -20,5 +20,4 @@ XMR7 nr7 IBIAS nr6 VSS sg13_lv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.6
 XMR8 nr8 IBIAS nr7 VSS sg13_lv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR9 nr9 IBIAS nr8 VSS sg13_lv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMR10 irep IBIAS nr9 VSS sg13_lv_nmos w=1u l=20u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* wire loads
 .ends kaudet_bias

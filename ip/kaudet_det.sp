@@ -12,17 +12,19 @@
 .subckt kaudet_det ANT VDET irep VDDA VSS
 * detector: W/L = 2u/0.13u. Minimum L keeps the gate-channel RC and the plasma-wave roll-off
 * above 300 GHz (the usual choice for a CMOS FET detector); W = 2 um, a bow-tie feed width,
-* halves sigma(Vth) against a 1 um gate (3.9/sqrt(0.26) = 7.6 mV).
+* divides sigma(Vth) by sqrt(2) against a 1 um gate (3.9/sqrt(0.26) = 7.6 mV, not 10.8).
 XMD ANT g VDET VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gate isolation: rhigh 0.5u x 40u (~80 squares, ~110 kohm); gate leakage < 1 pA -> < 0.1 mV
 XRG r g VSS rhigh w=0.5u l=40u b=0
 XWG g VSS cparasitic c=2f
 * replica: a self-cascode of the detector's own finger (2u/0.13u), source at VDET like the
-* detector, body at VSS. MRB (5 fingers) sits under MRT (20 fingers), common gate r: in weak
-* inversion the pair is one device of (W/L)_eq = 5*20/(5+20) = 4 fingers, and MRB works at
-* V_DS = U_T ln(1 + 20/5) ~ 42 mV instead of V_GS ~ 0.25 V, so the short channel's DIBL
-* (a 2x error when the replica is a plain diode) hardly enters; MRT's DIBL enters with weight 1/5.
-* R_det = U_T/I_rep * 4 = 25.9 mV / 25 nA * 4 ~ 4.1 Mohm at 27 C (weak inversion, IC ~ 0.01).
+* detector, body at VSS. MRB (4 copies) sits under MRT (10 copies), common gate r: in weak
+* inversion the pair is one device of (W/L)_eq = 4*10/(4+10) = 2.86 fingers, and MRB works at
+* V_DS = U_T ln(1 + 10/4) ~ 32 mV instead of V_GS ~ 0.25 V, so the short channel's DIBL
+* hardly enters MRB; MRT's enters with weight 4/14.
+* R_det = U_T/I_rep * 2.86 = 25.9 mV / 25 nA * 2.86 = 2.96 Mohm by the weak-inversion formula.
+* The det bench reads 4.12 Mohm at tt (3.71 and 4.25 at ss_cold and ff_hot), and the span and
+* noise sums use that reading; we have not broken the 1.39 ratio down.
 * m copies: the draw is scaled 1/sqrt(m W L), as a sum of fingers would average.
 XMRB rm r VDET VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRT r r rm VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
