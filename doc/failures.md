@@ -262,3 +262,11 @@ corner named, in the block's own bench under `benches/`.
    at tt, more at ss_cold and ff_hot). Fix: noopiter in the dac bench (4.5 to 3.0 min a run
    at tt, every figure the same), and the two configurations side by side in .ci/run: CI
    took 22 min 35 s on a clean clone of 6ef4097.
+38. **The pixel bench took 34 min a corner beside the other runs** (CI run of a1bd983 for the
+   drawn core's review: kaudet.toml 39 min 39 s, .ci/run 40 min 6 s). Cause: each accepted
+   time point costs about 31 ms, since the extracted core has 1,263 devices (1,058 of them in
+   the DAC) and 2,722 capacitors, and the 200 ns maximum step forced about 420 points into
+   each 80 us of integration where OUT only ramps (40,318 points a run at tt, 21.5 min
+   alone). Fix: a 1 us maximum step and the KLU solver (KLU alone 19.1 min): 14.1 min at tt,
+   and every figure within 0.01 mV and 0.1 ns of the 200 ns run. KLU breaks .noise here,
+   which the pixel bench does not run.
