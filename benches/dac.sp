@@ -73,6 +73,10 @@ Xbias2 ibias2 ib_ota2 ib_dac2 irep2 vdda 0 kaudet_bias
 Xleak inn2 dump2 ib_dac2 ibias2 sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vdda vddd 0 kaudet_dac_nounits
 .control
 set num_threads=1
+* No transient fallback: after gmin and source stepping, ngspice 45 takes the state 10 us
+* into a transient as the operating point and reports success, long before the servos
+* settle. Here such a point fails, sim_status says so, and the point is redone (R24).
+optran 0 1 1 0 10u 0
 * One operating point a code. A point counts only when vh and gn stand clear of collapse and
 * the unitless cell carries under 5 pA. A wrong point seen at ss_cold and in a tt seed showed
 * tens of pA there. Otherwise, and when op fails outright, the point is redone with gmin at
@@ -80,6 +84,7 @@ set num_threads=1
 * other figures, so a true leak above 5 pA also ends there.
 * levels start at 1 A, which no point gives
 let lev = vector(65)*0 + 1
+let dmp = vector(65)*0 + 1
 let lk = vector(65)*0 + 1
 let idd = vector(65)*0 + 1
 let bias = vector(5)*0 + 1
@@ -92,13 +97,15 @@ while k < 65
   let ok = 0
   while ok = 0
     op
-* an if on a vector the failed op left out is false, so ok stays 0
-    if v(xdac.vh) >= v(dump) + 0.1
-      if v(xleak.vh) >= v(dump2) + 0.1
-        if v(xdac.gn) >= 0.1
-          if v(xleak.gn) >= 0.1
-            if abs(i(vinn2)) <= 5e-12
-              let ok = 1
+* a failed op sets sim_status and leaves an empty plot, so ok stays 0
+    if $sim_status = 0
+      if v(xdac.vh) >= v(dump) + 0.1
+        if v(xleak.vh) >= v(dump2) + 0.1
+          if v(xdac.gn) >= 0.1
+            if v(xleak.gn) >= 0.1
+              if abs(i(vinn2)) <= 5e-12
+                let ok = 1
+              end
             end
           end
         end
@@ -106,6 +113,8 @@ while k < 65
     end
     if ok = 1
       let lev[k] = i(vinn)
+* drawn from VREF (R20)
+      let dmp[k] = -i(vdump)
       let lk[k] = i(vinn2)
       let idd[k] = -i(vdac)
       if k = 63
@@ -196,6 +205,17 @@ let zero_step_pa = st[31]*1e12
 let off_pa = lev[64]*1e12
 let code_leak_pa = (lkmax - lkmin)*1e12
 let idd_ua = idd[63]*1e6
+* dump current over every code and all off, drawn from VREF when positive (R20)
+let dmax = 0
+let j = 0
+while j < 65
+  if abs(dmp[j]) > dmax
+    let dmax = abs(dmp[j])
+  end
+  let j = j + 1
+end
+let dump_max_na = dmax*1e9
+let dump_off_pa = dmp[64]*1e12
 echo "op_retries = $&retries"
 echo "op_failed = $&bad"
 * no other figures from a run with a code that failed three times
@@ -220,9 +240,19 @@ if bad = 0
   echo "vsn_v = $&vsn"
   echo "gp_v = $&gp"
   echo "gn_v = $&gn"
+  echo "dump_max_na = $&dump_max_na"
+  echo "dump_off_pa = $&dump_off_pa"
+* one figure a code, k as in the sweep: level -31.5 + k LSB
+  let j = 0
+  while j < 64
+    let d = dmp[j]*1e12
+    echo "dump_pa_k$&j = $&d"
+    let j = j + 1
+  end
 end
 let levpa = lev*1e12
 let lkpa = lk*1e12
-print levpa lkpa > dac_levels.txt
+let dumppa = dmp*1e12
+print levpa lkpa dumppa > dac_levels.txt
 .endc
 .end
