@@ -144,82 +144,82 @@ while k < 65
   option gmin=1e-15
   let k = k + 1
 end
-let vh = bias[0]
-let vsp = bias[1]
-let vsn = bias[2]
-let gp = bias[3]
-let gn = bias[4]
-let st = vector(63)
-let j = 0
-let smax = 0
-while j < 63
-  let st[j] = lev[j+1] - lev[j]
-  if abs(st[j]) > smax
-    let smax = abs(st[j])
-  end
-  let j = j + 1
-end
-let lsb = (lev[63] - lev[0])/63
-let dnl = st/lsb - 1
-let dnlmax = 0
-let j = 0
-while j < 63
-  if abs(dnl[j]) > dnlmax
-    let dnlmax = abs(dnl[j])
-  end
-  let j = j + 1
-end
-let lkmax = lk[0]
-let lkmin = lk[0]
-let j = 0
-while j < 65
-  if lk[j] > lkmax
-    let lkmax = lk[j]
-  end
-  if lk[j] < lkmin
-    let lkmin = lk[j]
-  end
-  let j = j + 1
-end
-* half cells against the all-off level (k = 64)
-let half_p = (lev[32] - lev[64])/lsb
-let half_n = (lev[64] - lev[31])/lsb
-let half_lsb = half_p
-if abs(half_n - 0.5) > abs(half_p - 0.5)
-  let half_lsb = half_n
-end
-let fsp = abs(lev[63] - lev[64])
-let fsn = abs(lev[0] - lev[64])
-let fs = fsp
-if fsn > fsp
-  let fs = fsn
-end
-let step_max_pa = smax*1e12
-let lsb_pa = lsb*1e12
-let lsb_pos_pa = (lev[63] - lev[32])/31*1e12
-let lsb_neg_pa = (lev[31] - lev[0])/31*1e12
-let fs_pa = fs*1e12
-let fs_pos_pa = fsp*1e12
-let fs_neg_pa = fsn*1e12
-let zero_step_pa = st[31]*1e12
-let off_pa = lev[64]*1e12
-let code_leak_pa = (lkmax - lkmin)*1e12
-let idd_ua = idd[63]*1e6
-* dump current over every code and all off, drawn from VREF when positive (R20)
-let dmax = 0
-let j = 0
-while j < 65
-  if abs(dmp[j]) > dmax
-    let dmax = abs(dmp[j])
-  end
-  let j = j + 1
-end
-let dump_max_na = dmax*1e9
-let dump_off_pa = dmp[64]*1e12
 echo "op_retries = $&retries"
 echo "op_failed = $&bad"
-* no other figures from a run with a code that failed three times
+* no other figures, and nothing computed, from a run with a code that failed three times
 if bad = 0
+  let vh = bias[0]
+  let vsp = bias[1]
+  let vsn = bias[2]
+  let gp = bias[3]
+  let gn = bias[4]
+  let st = vector(63)
+  let j = 0
+  let smax = 0
+  while j < 63
+    let st[j] = lev[j+1] - lev[j]
+    if abs(st[j]) > smax
+      let smax = abs(st[j])
+    end
+    let j = j + 1
+  end
+  let lsb = (lev[63] - lev[0])/63
+  let dnl = st/lsb - 1
+  let dnlmax = 0
+  let j = 0
+  while j < 63
+    if abs(dnl[j]) > dnlmax
+      let dnlmax = abs(dnl[j])
+    end
+    let j = j + 1
+  end
+  let lkmax = lk[0]
+  let lkmin = lk[0]
+  let j = 0
+  while j < 65
+    if lk[j] > lkmax
+      let lkmax = lk[j]
+    end
+    if lk[j] < lkmin
+      let lkmin = lk[j]
+    end
+    let j = j + 1
+  end
+* half cells against the all-off level (k = 64)
+  let half_p = (lev[32] - lev[64])/lsb
+  let half_n = (lev[64] - lev[31])/lsb
+  let half_lsb = half_p
+  if abs(half_n - 0.5) > abs(half_p - 0.5)
+    let half_lsb = half_n
+  end
+  let fsp = abs(lev[63] - lev[64])
+  let fsn = abs(lev[0] - lev[64])
+  let fs = fsp
+  if fsn > fsp
+    let fs = fsn
+  end
+  let step_max_pa = smax*1e12
+  let lsb_pa = lsb*1e12
+  let lsb_pos_pa = (lev[63] - lev[32])/31*1e12
+  let lsb_neg_pa = (lev[31] - lev[0])/31*1e12
+  let fs_pa = fs*1e12
+  let fs_pos_pa = fsp*1e12
+  let fs_neg_pa = fsn*1e12
+  let zero_step_pa = st[31]*1e12
+  let off_pa = lev[64]*1e12
+  let code_leak_pa = (lkmax - lkmin)*1e12
+  let idd_ua = idd[63]*1e6
+* dump current over every code and all off, drawn from VREF when positive (R20)
+  let dmax = 0
+  let j = 0
+  while j < 65
+    if abs(dmp[j]) > dmax
+      let dmax = abs(dmp[j])
+    end
+    let j = j + 1
+  end
+  let dump_max_na = dmax*1e9
+  let dump_off_pa = dmp[64]*1e12
   echo "step_max_pa = $&step_max_pa"
   echo "lsb_pa = $&lsb_pa"
   echo "lsb_pos_pa = $&lsb_pos_pa"
