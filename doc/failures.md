@@ -262,3 +262,17 @@ corner named, in the block's own bench under `benches/`.
    at tt, more at ss_cold and ff_hot). Fix: noopiter in the dac bench (4.5 to 3.0 min a run
    at tt, every figure the same), and the two configurations side by side in .ci/run: CI
    took 22 min 35 s on a clean clone of 6ef4097.
+38. **The startup bench stopped at tt with vh's pMOS follower** (startup, tt, schematic, after
+   4b6f139). The 1 us ramp's run stopped with 'timestep too small' at 8.32 us, as vh rose
+   through 0.35 V on a 0.23 us step. The nMOS diode before it followed the same path and
+   passed, so it was Newton's luck on a long step, not the circuit. ss_cold and ff_hot passed.
+   With the deck's 1 us runs limited to 0.1 us steps (a scratch copy) every run reached its end
+   at tt, settled = 1, full scale 807 / 795 pA at 20 / 34 us. Fix: a step limit in the startup
+   deck, for its owner. Open.
+39. **MS1's off current draws on VREF while OUT sits near VSS** (kaudet_cfb, one .op, phi low,
+   INN at 0.37 V). With OUT at 10 mV MS1 sits at V_GS = 0 with 0.36 V across it, and MS3
+   carries its current from VREF to OUT. That is 2.65 nA at ff_hot and 68 pA at tt, falling
+   to 0.19 nA at OUT = 0.1 V and 6 pA at 0.2 V. OUT sits there when the dark current drives
+   it down with the DAC off (RST_N low, the sign frame; 7 mV above VSS at ff_hot, R25), not
+   after DONE, where the bound is 1 nA. A column of 128 pixels would draw 0.34 uA then. Fix: none yet. A longer MS1 or a gate
+   below VSS would cut it, but each moves the pedestal.
