@@ -46,7 +46,8 @@ foreach idx 1 2 3 4
     reset
     save i(vmp) i(vmn) v(outp) v(outn) v(vdda)
     let tstop = 150u
-    tran 0.1u $&tstop 0 0.5u
+* 0.1 us steps: with vh's pMOS follower a 0.23 us step stopped the tt run (doc/failures.md, 39)
+    tran 0.1u $&tstop 0 0.1u
     wrdata startup_1us.txt i(vmp) i(vmn) v(outp) v(outn)
   end
   if $idx = 3
