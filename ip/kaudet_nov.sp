@@ -1,6 +1,6 @@
-* kaudet_nov: CLK delayed by t_d (0.2 to 1 us, both edges) to PHI_R and SCLK, on VDDD
+* kaudet_nov: CLK delayed by t_d (0.2 to 1 us, both edges) to PHI_R and SCLK, and the comparator's clock, on VDDD
 * Junction areas: one finger of width W, diffusion 0.34 um: as=ad=W*0.34u, ps=pd=2*(W+0.34u).
-.subckt kaudet_nov clk phi sclk VDDD VSS
+.subckt kaudet_nov clk phi sclk cmpclk VDDD VSS
 
 * input inverter; drives only the resistor
 XMP0 clkb clk VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -37,7 +37,20 @@ XMN3 sclkb st VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XMP4 sclk sclkb VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN4 sclk sclkb VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* comparator clock: CLK while PHI_R is still low, NOR(clkb, phi)
+* The comparator evaluates from CLK rising for t_d and is precharged when PHI_R rises, so
+* its precharge kick lands at the start of the reset, about 10 us before PHI_R falls (R19).
+* phi is taken after its buffer, so the precharge starts after SCLK has risen.
+* pMOS pair in series, twice the width; drives the comparator's clock inverter and its wire
+* (about 15 fF) in under 1 ns
+XMP5 ncg phi VDDD VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMP6 cmpclk clkb ncg VDDD sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+* nMOS pulldowns, minimum
+XMN5 cmpclk phi VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN6 cmpclk clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * wire loads (estimated)
 XW1 rc VSS cparasitic c=5f
 XW2 st VSS cparasitic c=2f
+XW3 cmpclk VSS cparasitic c=2f
 .ends kaudet_nov

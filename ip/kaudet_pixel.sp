@@ -15,10 +15,11 @@ Xota VREF ANT OUT phi_r ib_ota VDDA VDDD VSS kaudet_ota
 Xcfb ANT OUT phi_r VREF VDDD VSS kaudet_cfb
 * cancelling DAC: steered units to ANT or to the VREF dump
 Xdac ANT VREF ib_dac IBIAS sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh VDDA VDDD VSS kaudet_dac
-* comparator: OUT against VREF, evaluates while CLK is high, SR latch holds the decision
-Xcmp OUT VREF CLK cmp VDDA VSS kaudet_cmp
-* non-overlap delay: CLK -> PHI_R (reset switch) and SCLK (logic clock), delayed by t_d
-Xnov CLK phi_r sclk VDDD VSS kaudet_nov
+* comparator: OUT against VREF, evaluates while cmpclk is high, SR latch holds the decision
+Xcmp OUT VREF cmpclk cmp VDDA VSS kaudet_cmp
+* non-overlap delay: CLK -> PHI_R (reset switch) and SCLK (logic clock), delayed by t_d;
+* cmpclk is CLK while PHI_R is low (precharge at the start of the reset, R19)
+Xnov CLK phi_r sclk cmpclk VDDD VSS kaudet_nov
 * SAR logic (d_cosim of rtl/kaudet_sar.sv) and the kit standard cells that drive the DAC switches
 Xlogic sclk RST_N cmp sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh DONE SAT
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDDD VSS kaudet_logic
