@@ -17,7 +17,7 @@ Vdd vddd 0 {vddd}
 Vclk clks 0 PULSE(0 {vddd} 20u 2n 2n 10u 100u)
 Rclk clks clk 50
 Cclk clk 0 20f
-Xnov clk phi sclk vddd 0 kaudet_nov
+Xnov clk phi sclk cmpclk vddd 0 kaudet_nov
 Cphi phi 0 40f
 
 * RST_N through 1 kohm, 2 ns edges

@@ -7,7 +7,9 @@ Rdd vddd_s vddd 1
 Vclk clks 0 PULSE(0 {vddd} 20u 2n 2n 10u 100u)
 Rclk clks clk 50
 XWclk clk 0 cparasitic c=20f
-Xn clk phi sclk vddd 0 kaudet_nov
+Xn clk phi sclk cmpclk vddd 0 kaudet_nov
+* cmpclk drives the comparator's clock inverter and its wire
+XWcmp cmpclk 0 cparasitic c=15f
 
 * phi drives the reset switch and its dummy (kaudet_cfb) with Cf across it, INN and OUT
 * held near VREF through 1 kohm

@@ -45,7 +45,14 @@ set num_threads=1
 * DC sweeps, not separate ops: each point starts from the last, where a fresh op after
 * moving VDET by 0.5 mV lost its way in gmin stepping (a tt seed in CI).
 * each sweep makes a new plot: carry values across as variables
+* a sweep that stopped short leaves fewer points: runs_ok = 0, and no figure is printed
+set runs_ok = 1
 dc vdet 0.3695 0.3705 0.0005
+* the lines below read its three points, so a short one ends the run here
+if length(v(inn)) lt 3
+  echo "span: the VDET sweep stopped short, so the deck prints no figure"
+  quit 1
+end
 let vos = v(inn)[1] - v(vref)[1]
 let vdd_det = v(inn)[1] - v(vdet)[1]
 let idump0 = i(vdump)[1]
@@ -64,6 +71,10 @@ let n = length(v(spa))
 if abs(v(sp_s)[n-1] - $vl_v) < 1e-4
   let ifs_p = abs(i(vdump)[n-1] - ($idump0_v))
   set ifs_p_v = $&ifs_p
+else
+  echo "span: the positive full-scale sweep stopped short"
+  set runs_ok = 0
+  set ifs_p_v = 0
 end
 alter vsp dc = 0
 * code -31.5: every nMOS group to INN
@@ -71,6 +82,10 @@ dc vsn 0 $vl_v $stp_v
 let n = length(v(sna))
 if abs(v(sn_s)[n-1] - $vl_v) < 1e-4
   let ifs_n = abs(i(vdump)[n-1] - ($idump0_v))
+else
+  echo "span: the negative full-scale sweep stopped short"
+  set runs_ok = 0
+  let ifs_n = 0
 end
 let ifs_p = ($ifs_p_v)
 let idark = ($vdd_det_v) / ($rdet_v)
@@ -84,11 +99,15 @@ let rdet_mohm = ($rdet_v) * 1e-6
 let ifs_p_pa = ifs_p * 1e12
 let ifs_n_pa = ifs_n * 1e12
 let idark_pa = idark * 1e12
-echo "vos_mv = $&vos_mv"
-echo "rdet_mohm = $&rdet_mohm"
-echo "ifs_p_pa = $&ifs_p_pa"
-echo "ifs_n_pa = $&ifs_n_pa"
-echo "idark_pa = $&idark_pa"
-echo "dark_fs = $&dark_fs"
+if $runs_ok eq 1
+  echo "vos_mv = $&vos_mv"
+  echo "rdet_mohm = $&rdet_mohm"
+  echo "ifs_p_pa = $&ifs_p_pa"
+  echo "ifs_n_pa = $&ifs_n_pa"
+  echo "idark_pa = $&idark_pa"
+  echo "dark_fs = $&dark_fs"
+else
+  echo "span: a sweep stopped short, so the deck prints no figure"
+end
 .endc
 .end

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Write the pixel bench's step-limit source into OUTDIR/steps.inc (make build).
 
-The comparator regenerates just after CLK rises. A PWL source with a corner every nanosecond
-for 60 ns after each rising edge keeps ngspice's steps short there, so that Newton's iteration
-does not step across the flip (doc/failures.md, 16). It drives only its own resistor and
-changes no node of the pixel. The delay cell needs no window since its regenerative stage
-was removed.
+The comparator regenerates just after CLK rises, and is precharged when PHI_R rises t_d
+(0.2 to 1 us) later. A PWL source with a corner every nanosecond for 60 ns after each rising
+edge, and from 0.15 to 1.1 us after it, keeps ngspice's steps short there, so that Newton's
+iteration does not step across the flip or into the precharge (doc/failures.md, 16 and 39).
+The second window covers the whole t_d range, so it holds at every corner and crossing. It
+drives only its own resistor and changes no node of the pixel.
 """
 import os
 import sys
@@ -15,6 +16,8 @@ PERIOD = 100e-6
 FIRST_RISE = 50e-6
 CMP_WINDOW = 60e-9
 CMP_STEP = 1e-9
+PRE_START = 0.15e-6    # precharge window, after CLK rising
+PRE_END = 1.1e-6
 
 
 def comparator_times():
@@ -22,6 +25,18 @@ def comparator_times():
     n = int(round(CMP_WINDOW / CMP_STEP))
     return [round(FIRST_RISE + k * PERIOD + i * CMP_STEP, 13)
             for k in range(FRAMES) for i in range(n)]
+
+
+def precharge_times():
+    """Sorted corner times (s): CMP_STEP apart from PRE_START to PRE_END after each CLK rise."""
+    n = int(round((PRE_END - PRE_START) / CMP_STEP))
+    return [round(FIRST_RISE + k * PERIOD + PRE_START + i * CMP_STEP, 13)
+            for k in range(FRAMES) for i in range(n + 1)]
+
+
+def all_times():
+    """Both windows of every frame, in time order."""
+    return sorted(comparator_times() + precharge_times())
 
 
 def deck_text(times):
@@ -48,7 +63,7 @@ def main(argv):
     out = argv[1]
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "steps.inc"), "w") as f:
-        f.write(deck_text(comparator_times()))
+        f.write(deck_text(all_times()))
     return 0
 
 
