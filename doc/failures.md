@@ -262,3 +262,28 @@ corner named, in the block's own bench under `benches/`.
    at tt, more at ss_cold and ff_hot). Fix: noopiter in the dac bench (4.5 to 3.0 min a run
    at tt, every figure the same), and the two configurations side by side in .ci/run: CI
    took 22 min 35 s on a clean clone of 6ef4097.
+
+38. **The cmp bench stopped, or its latch flipped, at the delay cell's switching** (cmp bench
+   with the comparator clocked through kaudet_nov, schematic, tt with 20 seeds at 27, 0 and
+   70 C: 23 of 60 runs stopped with 'timestep too small' about 10 ns before PHI_R rose,
+   10.50 to 10.59 us; with a 10 ns maximum step three of 12 still stopped, and seed 19 read
+   decided_ok = 0 because its SR latch flipped at 220.39 us, with every input static, just as
+   the delay cell began to switch after CLK fell). Cause: as note 16, Newton fails once on a
+   long step into a switching moment with the kit's OSDI models, and the retry, from the
+   failed iterate, can land a bistable node on its other state. Fix: the bench builds its
+   step-limit PWL in .control, 1 ns corners from 5 ns before to 1.1 us after each CLK rising
+   edge and from 0.15 to 1.1 us after each falling edge (the whole t_d range); the failing
+   seeds then run, and seed 19 decides right.
+39. **The pixel bench stopped at the comparator's precharge** (pixel bench, ss_cold, schematic,
+   new clocking: 'timestep too small' at 250.785 us, as PHI_R rose t_d after CLK). Cause: as
+   note 38; the comparator's precharge now comes at the delay cell's switching. Fix:
+   `scripts/gen_steps.py` adds a window of 1 ns corners from 0.15 to 1.1 us after each CLK
+   rising edge, over the whole t_d range so that it holds at every corner and crossing
+   (951 more corners a frame).
+40. **The frame started 3.09 mV off VREF at ff_hot** (pixel bench, ff_hot, schematic, 4b6f139's
+   clocking; review R19). Cause: the comparator was clocked by CLK, so its precharge kick
+   (21 mV on OUT and 2.7 mV on VREF in the cmp bench at ff_hot) came t_d = 0.235 us before
+   PHI_R fell, and the reset loop had not settled it. Fix: kaudet_nov makes the comparator's
+   clock, CLK while PHI_R is still low, so the precharge comes when PHI_R rises, about 10 us
+   before it falls: OUT − VREF 20 ns before each falling PHI_R edge reads −0.086 mV at ff_hot
+   and −0.004 mV at tt.
