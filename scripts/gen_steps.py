@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
-"""Write the pixel bench's step-limit source into OUTDIR/steps.inc (make build).
+"""Write the step-limit source of the pixel bench's pre-run into OUTDIR/steps.inc (make build).
 
 The comparator regenerates just after CLK rises, and is precharged when PHI_R rises t_d
-(0.2 to 1 us) later. A PWL source with a corner every nanosecond for 60 ns after each rising
-edge, and from 0.15 to 1.1 us after it, keeps ngspice's steps short there, so that Newton's
-iteration does not step across the flip or into the precharge (doc/failures.md, 16 and 42).
-The second window covers the whole t_d range, so it holds at every corner and crossing. It
-drives only its own resistor and changes no node of the pixel.
+(0.2 to 1 us) later. 1 ns corners there keep ngspice's steps short, so that Newton's iteration
+does not step across the flip or into the precharge (doc/failures.md, 16 and 42). The deck's
+pre-run covers the first CLK edge with these windows, the second over the whole t_d range,
+reads t_d, and then places narrow windows in every frame for the main run (44).
 """
 import os
 import sys
 
-FRAMES = 28            # 2.8 ms bench
+FRAMES = 1             # the pre-run's first CLK edge
 PERIOD = 100e-6
 FIRST_RISE = 50e-6
 CMP_WINDOW = 60e-9
@@ -21,21 +20,21 @@ PRE_END = 1.1e-6
 
 
 def comparator_times():
-    """Sorted corner times (s): CMP_STEP apart for CMP_WINDOW after each CLK rising edge."""
+    """Sorted corner times (s): CMP_STEP apart for CMP_WINDOW after a CLK rising edge."""
     n = int(round(CMP_WINDOW / CMP_STEP))
     return [round(FIRST_RISE + k * PERIOD + i * CMP_STEP, 13)
             for k in range(FRAMES) for i in range(n)]
 
 
 def precharge_times():
-    """Sorted corner times (s): CMP_STEP apart from PRE_START to PRE_END after each CLK rise."""
+    """Sorted corner times (s): CMP_STEP apart from PRE_START to PRE_END after a CLK rise."""
     n = int(round((PRE_END - PRE_START) / CMP_STEP))
     return [round(FIRST_RISE + k * PERIOD + PRE_START + i * CMP_STEP, 13)
             for k in range(FRAMES) for i in range(n + 1)]
 
 
 def all_times():
-    """Both windows of every frame, in time order."""
+    """Both windows, in time order."""
     return sorted(comparator_times() + precharge_times())
 
 
