@@ -9,7 +9,7 @@ LIB = "SG13_dev"
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
      "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
      "pSD": (14, 0), "NWell": (31, 0), "Via1": (19, 0), "Via2": (29, 0),
-     "TopMetal1": (126, 0), "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
+     "TopMetal1": (126, 0), "Substrate": (40, 0), "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
      "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
 
 # tracks: Metal3 horizontal, Metal2 vertical stubs
@@ -25,6 +25,8 @@ class Block:
         self.cell = layout.create_cell(name)
         self.tracks = {}          # net -> y of its Metal3 track
         self.span = {}            # net -> [xmin, xmax] touched on its track
+        self.pins = {}            # net -> pin position
+        self.pads = set()         # edge keys: a via pad on the link, no track
 
     def layer(self, name):
         return self.ly.layer(*L[name])
@@ -62,19 +64,38 @@ class Block:
         s = self.span.setdefault(net, [x, x])
         s[0], s[1] = min(s[0], x), max(s[1], x)
 
-    def finish_tracks(self, xlink, right=False, far=None):
-        """Join the tracks of one net with Metal2 links left of xlink (right of it with
-        right=True), then draw them. far = (x, nets): those nets' links start at x."""
+    def cover(self, key, x1, x2):
+        """Stretch a track over [x1, x2] (a shield over the net it guards)."""
+        s = self.span.setdefault(key, [x1, x2])
+        s[0], s[1] = min(s[0], x1), max(s[1], x2)
+
+    def edge(self, key, y):
+        """A pin pad at y on its net's link (top or bottom edge)."""
+        self.tracks[key] = y
+        self.pads.add(key)
+
+    def finish_tracks(self, groups, right=False):
+        """Join the tracks of one net with a Metal2 link, then draw them. groups: (x0, nets)
+        in the circuit's order, each net's link 0.8 um further from the devices than the last;
+        every net with tracks in more than one row must be in a group; "|" leaves a gap."""
         nets = {}
-        for key in self.span:
-            nets.setdefault(key.split("/")[0], []).append(key)
-        count = {}
-        for net, keys in sorted(nets.items()):
-            if len(keys) < 2:
-                continue
-            x0 = far[0] if far and net in far[1] else xlink
-            k = count[x0] = count.get(x0, -1) + 1
-            x = x0 + 0.8 * k if right else x0 - 0.8 * k
+        for key in list(self.span) + list(self.pads):
+            nets.setdefault(key.split("/")[0], set()).add(key)
+        where = {}
+        for x0, order in groups:
+            off = 0.0
+            for net in order:
+                if net == "|":
+                    off += 2.0       # a gap between groups, 2.8 um clear
+                    continue
+                if len(nets.get(net, ())) < 2:
+                    continue
+                where[net] = x0 + off if right else x0 - off
+                off += 0.8
+        loose = sorted(n for n, keys in nets.items() if len(keys) > 1 and n not in where)
+        assert not loose, ("links with no place in the order", self.cell.name, loose)
+        for net, x in where.items():
+            keys = nets[net]
             ys = sorted(self.tracks[key] for key in keys)
             self.box("Metal2", x - M2W / 2, min(ys) - 0.1, x + M2W / 2, max(ys) + 0.1)
             for ya, yb in zip(ys, ys[1:]):
@@ -84,18 +105,53 @@ class Block:
                         self.box(m, x - 0.2, ya - 0.2, x + 0.2, yb + 0.2)
             for key in keys:
                 self.via("Metal2", "Metal3", x, self.tracks[key])
-                self.span[key][0] = min(self.span[key][0], x)
-                self.span[key][1] = max(self.span[key][1], x)
+                self.cover(key, x, x)
         for key, (x1, x2) in self.span.items():
+            if key in self.pads:
+                continue
             y = self.tracks[key]
             self.box("Metal3", min(x1, x2 - 0.4) - 0.145, y - M3W / 2, x2 + 0.145, y + M3W / 2)
 
     def port(self, net):
         """Pin and label on the net's first Metal3 track, at its left end."""
         key = sorted(k for k in self.span if k.split("/")[0] == net)[0]
-        y, x = self.tracks[key], self.span[key][0]
+        self.pin(key)
+
+    def pin(self, key, x=None):
+        """Pin and label on a track or an edge pad, at its left end unless x is given."""
+        net = key.split("/")[0]
+        y = self.tracks[key]
+        x = self.span[key][0] if x is None else x
         self.box("Metal3.pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.cell.shapes(self.layer("Metal3.pin")).insert(pya.DText(net, x, y))
+        self.pins[net] = (round(x, 2), round(y, 2))
+
+    def ring(self, x1, y1, x2, y2, key, xdrop):
+        """p+ guard ring, 0.36 um of tie diffusion around the box (its inner edge), tied
+        through a stub from its bottom side at xdrop to key's track."""
+        w = 0.36
+        x1, y1, x2, y2 = (round(v, 2) for v in (x1, y1, x2, y2))
+        X1, Y1, X2, Y2 = x1 - w, y1 - w, x2 + w, y2 + w
+        sides = [(X1, Y1, X2, y1), (X1, y2, X2, Y2), (X1, y1, x1, y2), (x2, y1, X2, y2)]
+        for a, b_, c, d in sides:
+            self.box("Activ", a, b_, c, d)
+            self.box("Substrate", a, b_, c, d)
+            self.box("pSD", a - 0.03, b_ - 0.03, c + 0.03, d + 0.03)
+        for a, b_, c, d in [(X1, Y1, X2, y1), (X1, y2, X2, Y2)]:
+            self.box("Metal1", a + 0.05, b_ + 0.05, c - 0.05, d - 0.05)
+            n = int((c - a - 0.2 - 0.16) / 0.36) + 1
+            x0 = a + (c - a - (n - 1) * 0.36 - 0.16) / 2
+            for i in range(n):
+                xc = round((x0 + i * 0.36) / 0.005) * 0.005
+                self.box("Cont", xc, b_ + 0.1, xc + 0.16, b_ + 0.26)
+        for a, b_, c, d in [(X1, y1, x1, y2), (x2, y1, X2, y2)]:
+            self.box("Metal1", a + 0.05, b_ - 0.1, c - 0.05, d + 0.1)
+            n = int((d - b_ - 0.2 - 0.16) / 0.36) + 1
+            y0 = b_ + (d - b_ - (n - 1) * 0.36 - 0.16) / 2
+            for i in range(n):
+                yc = round((y0 + i * 0.36) / 0.005) * 0.005
+                self.box("Cont", a + 0.1, yc, a + 0.26, yc + 0.16)
+        self.drop(key, x1 + 0.1 if xdrop is None else xdrop, (Y1 + y1) / 2)
 
 
 def shapes(layout, sub, t, layer):
@@ -106,20 +162,28 @@ def shapes(layout, sub, t, layer):
     return sorted(boxes)
 
 
-def mos(b, kind, x, y, w, l, ng, nets, row="r"):
+def mos(b, kind, x, y, w, l, ng, nets, row="r", flip=False, keys=None):
     """A MOS PCell at (x, y) with nets (d, g, s). Source and drain columns drop Metal2
-    stubs down to their tracks; the outer columns jog out on Metal1 first so that the
-    stubs keep Metal2 spacing. The gate gets a poly strap and one contact above."""
+    stubs to their tracks; the outer columns jog out on Metal1 first so that the stubs keep
+    Metal2 spacing. The gate gets a poly strap and one contact above (below if flip, a
+    device mirrored upside down). keys: a net's track other than net/row."""
     d, g, s = nets
-    sub, t = b.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=f"{ng}")
+    keys = keys or {}
     finger = w / ng
+    if flip:
+        params = {k: str(v) for k, v in dict(w=f"{w}u", l=f"{l}u", ng=f"{ng}").items()}
+        sub = b.ly.create_cell(kind, LIB, params)
+        t = pya.DCplxTrans(1.0, 0, True, x, y + finger)
+        b.cell.insert(pya.DCellInstArray(sub.cell_index(), t))
+    else:
+        sub, t = b.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=f"{ng}")
     # narrow fingers get 0.26 um dogbone contacts
     colh = max(finger, 0.26)
     cols = [c for c in shapes(b.ly, sub, t, L["Metal1"]) if abs(c[3] - c[1] - colh) < 1e-3]
     gates = [p for p in shapes(b.ly, sub, t, L["GatPoly"]) if p[3] - p[1] > finger]
     bbox = t * sub.dbbox()
     assert len(cols) == ng + 1 and len(gates) == ng, (kind, w, l, ng, cols, gates)
-    yc = y + min(finger, 0.5) / 2
+    yc = y + finger - min(finger, 0.5) / 2 if flip else y + min(finger, 0.5) / 2
     for i, c in enumerate(cols):
         net = s if i % 2 == 0 else d
         xc = (c[0] + c[2]) / 2
@@ -127,64 +191,105 @@ def mos(b, kind, x, y, w, l, ng, nets, row="r"):
             xj = xc - 0.5 if i == 0 else xc + 0.5
             b.box("Metal1", min(xc, xj) - 0.08, yc - 0.105, max(xc, xj) + 0.08, yc + 0.105)
             xc = xj
-        b.drop(f"{net}/{row}", xc, yc)
-    top = gates[0][3]
-    b.box("GatPoly", gates[0][0], top - 0.02, gates[-1][2], top + 0.45)
+        b.drop(keys.get(net, f"{net}/{row}"), xc, yc)
     xg = (gates[0][0] + gates[-1][2]) / 2
-    yg = top + 0.3
+    if flip:
+        bottom = gates[0][1]
+        b.box("GatPoly", gates[0][0], bottom - 0.45, gates[-1][2], bottom + 0.02)
+        yg = bottom - 0.3
+    else:
+        top = gates[0][3]
+        b.box("GatPoly", gates[0][0], top - 0.02, gates[-1][2], top + 0.45)
+        yg = top + 0.3
     b.via("GatPoly", "Metal1", xg, yg)
-    b.drop(f"{g}/{row}g", xg, yg)
+    b.drop(keys.get(g, f"{g}/{row}g"), xg, yg)
     return bbox
 
 
-def tap(b, kind, x, y, key):
+def tap(b, kind, x, y, key, dy=0.0):
     """Substrate or well tie, 1 um wide, dropped to its track."""
-    b.pcell(kind, x, y, w="1u", l="1u")
-    b.drop(key, x + 0.5, y + 0.39)
+    b.pcell(kind, x, y + dy, w="1u", l="1u")
+    b.drop(key, x + 0.5, y + dy + 0.39)
 
 
-def capacitor(b, x, y, side, top_net, bottom_net):
+def capacitor(b, x, y, side, top_net, bottom_net, flip=False):
     """cap_cmim, side x side um. Bottom plate (Metal5) through a stack in its margin below;
-    top plate (TopMetal1) through a bar up to a stack above, clear of the bottom plate."""
+    top plate (TopMetal1) through a bar up to a stack above, clear of the bottom plate.
+    flip: the top plate's bar goes down to the stack on its track, the bottom plate's
+    stack sits in the margin above."""
     b.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
-    xb, yb = x + side / 2 - 1.0, y - 0.35
+    xb, xt = x + side / 2 - 1.0, x + side / 2 + 1.0
+    if flip:
+        yb, yt = y + side + 0.35, b.tracks[top_net]
+        b.box("TopMetal1", xt - 0.82, yt, xt + 0.82, y + 1.0)
+        b.via("Metal2", "TopMetal1", xt, yt)
+        b.cover(top_net, xt, xt)
+    else:
+        yb, yt = y - 0.35, y + side + 2.0
+        b.box("TopMetal1", xt - 0.82, y + side - 1.0, xt + 0.82, yt)
+        b.via("Metal2", "TopMetal1", xt, yt)
+        b.drop(top_net, xt, yt, bottom="Metal2")
     b.via("Metal2", "Metal5", xb, yb)
     b.drop(bottom_net, xb, yb, bottom="Metal2")
-    xt, yt = x + side / 2 + 1.0, y + side + 2.0
-    b.box("TopMetal1", xt - 0.82, y + side - 1.0, xt + 0.82, yt)
-    b.via("Metal2", "TopMetal1", xt, yt)
-    b.drop(top_net, xt, yt, bottom="Metal2")
 
 
 def cfb(ly):
     b = Block(ly, "kaudet_cfb")
-    for i, net in enumerate(["VSS", "vref", "inn", "mid", "out", "phib", "phid", "VDDD"]):
-        b.track(f"{net}/r", -1.0 - i * TRACK)
-    for i, net in enumerate(["phi", "phib", "phid"]):
-        b.track(f"{net}/rg", 5.0 + i * TRACK)
-    x = 0.0
+    # below the row: mid, then INN between its VSS shields, its pin on the bottom edge
+    for i, key in enumerate(["mid/r", "VSS/s1", "inn/r", "VSS/s2"]):
+        b.track(key, -1.0 - i * TRACK)
+    # above: phases beside the devices, the inverters' supplies between them and vref, out
+    for i, key in enumerate(["phid/rg", "phib/rg", "phi/rg", "VDDD/u", "VSS/u", "vref/u",
+                             "out/u"]):
+        b.track(key, 5.0 + i * TRACK)
+    sd = {"inn": "inn/r", "mid": "mid/r", "vref": "vref/u", "out": "out/u",
+          "phib": "phib/rg", "phid": "phid/rg", "VSS": "VSS/u", "VDDD": "VDDD/u"}
+    # Cf, top plate on inn, its stack on INN's track
+    capacitor(b, 0.0, 0.8, 8.1, "inn/r", "out/u", flip=True)
+    # the devices on inn in their own guard ring: dummy, inner switch, mid clamp
+    x0 = x = 11.5
     for nets, w, l, ng in [
-            (("out", "phid", "mid"), 6, 0.13, 2),      # MS1 outer switch, wide
-            (("mid", "phi", "inn"), 0.8, 0.13, 1),     # MS2 inner switch, small charge
-            (("mid", "phib", "vref"), 0.3, 0.13, 1),   # MS3 mid clamp
             (("inn", "phib", "inn"), 0.42, 0.13, 1),   # MD injection dummy
-            (("phib", "phi", "VSS"), 0.3, 0.13, 1),    # MINN
-            (("phid", "phib", "VSS"), 0.3, 0.13, 1)]:  # MI2N
-        x = mos(b, "nmos", x, 0.0, w, l, ng, nets).right + 1.6
-    tap(b, "ptap1", x, 0.0, "VSS/r")
+            (("mid", "phi", "inn"), 0.8, 0.13, 1),     # MS2 inner switch, small charge
+            (("mid", "phib", "vref"), 0.3, 0.13, 1)]:  # MS3 mid clamp
+        right = mos(b, "nmos", x, 0.0, w, l, ng, nets, keys=sd).right
+        x = right + 1.6
+    b.ring(x0 - 1.2, -0.6, right + 1.2, 1.9, "VSS/s1", None)
+    x = right + 3.6
+    # MS1 outer switch, wide; out on its outer columns, up to out's track
+    x = mos(b, "nmos", x, 0.0, 6, 0.13, 2, ("mid", "phid", "out"), keys=sd).right + 1.6
+    for nets in [("phib", "phi", "VSS"),        # MINN
+                 ("phid", "phib", "VSS")]:      # MI2N
+        x = mos(b, "nmos", x, 0.0, 0.3, 0.13, 1, nets, keys=sd).right + 1.6
+    tap(b, "ptap1", x, 0.0, "VSS/u")
     x += 3.0
     xw = x
-    for nets, w, l, ng in [
-            (("phib", "phi", "VDDD"), 0.6, 0.13, 1),   # MINP
-            (("phid", "phib", "VDDD"), 0.6, 0.13, 1)]:  # MI2P
-        x = mos(b, "pmos", x, 0.0, w, l, ng, nets).right + 1.6
-    tap(b, "ntap1", x, 0.0, "VDDD/r")
+    for nets in [("phib", "phi", "VDDD"),       # MINP
+                 ("phid", "phib", "VDDD")]:     # MI2P
+        x = mos(b, "pmos", x, 0.0, 0.6, 0.13, 1, nets, keys=sd).right + 1.6
+    tap(b, "ntap1", x, 0.0, "VDDD/u")
     b.box("NWell", xw - 0.4, -0.4, x + 1.4, 1.4)
-    x += 3.0
-    capacitor(b, x, 0.8, 8.1, "inn/r", "out/r")    # Cf, top plate on inn
-    b.finish_tracks(-1.5)
-    for net in ["inn", "out", "phi", "vref", "VDDD", "VSS"]:
-        b.port(net)
+    x += 2.6
+    # INN from its pin to the inner switch, shielded over its whole run
+    xpin = 1.0
+    b.cover("inn/r", xpin, xpin)
+    x1, x2 = b.span["inn/r"]
+    for key in ("VSS/s1", "VSS/s2"):
+        b.cover(key, x1 - 0.6, x2 + 0.6)
+    b.box("Metal2", xpin - M2W / 2, -3.5, xpin + M2W / 2, b.tracks["inn/r"] + 0.1)
+    b.via("Metal2", "Metal3", xpin, b.tracks["inn/r"])
+    b.via("Metal2", "Metal3", xpin, -3.4)
+    b.tracks["inn/pin"] = -3.4
+    ytop = 9.9
+    for net in ("out", "vref", "phi"):
+        b.edge(f"{net}/top", ytop)
+    # links right of the row: quiet nets first, the phase link outermost
+    b.finish_tracks([(x, ["VSS", "vref", "out"]), (x + 2 * 0.8 + 2.8, ["phi"])], right=True)
+    b.pin("inn/pin", xpin)
+    for net in ("out", "vref", "phi"):
+        b.pin(f"{net}/top", b.span[f"{net}/top"][0])
+    b.pin("VDDD/u")
+    b.pin("VSS/s2")
     return b
 
 
@@ -207,14 +312,15 @@ def place(b, kind, x, y, row, devices, tie=None):
     return x
 
 
-def interdigit(b, kind, x, y, row, w, l, pattern, nets, tie=None):
+def interdigit(b, kind, x, y, row, w, l, pattern, nets, tie=None, flip=False):
     """Single fingers in the given order (A, B, ... and D for a dummy); T is a tie."""
     for c in pattern:
         if c == "T":
-            tap(b, "ntap1" if kind == "pmos" else "ptap1", x, y, f"{tie}/{row}")
+            tap(b, "ntap1" if kind == "pmos" else "ptap1", x, y, f"{tie}/{row}",
+                dy=w - 1.0 if flip else 0.0)
             x += 2.6
         else:
-            x = mos(b, kind, x, y, w, l, 1, nets[c], row).right + 1.6
+            x = mos(b, kind, x, y, w, l, 1, nets[c], row, flip=flip).right + 1.6
     return x
 
 
@@ -236,7 +342,35 @@ def well(b, x1, y1, x2, y2):
 
 def ota(ly):
     b = Block(ly, "kaudet_ota")
-    top = -1.6
+    # Input pair at the bottom, upside down, so that its gates and INN's track are below it
+    # and INN's pin is on the bottom edge: ABBA with a dummy at each end, in its own well on
+    # tail, inside a p+ guard ring. INN runs between VSS shields; only inp and the dummies'
+    # tail lie between it and the pair.
+    yp = 5.8
+    for i, key in enumerate(["tail/tg", "inp/tg", "VSS/t1", "inn/tg", "VSS/t2"]):
+        b.track(key, yp - 2.2 - i * TRACK)
+    for i, net in enumerate(["fa", "fb", "tail"]):
+        b.track(f"{net}/t", yp + 18.75 + 2.2 + i * TRACK)
+    x = 0.0
+    for part in ["DABBAABBA", "ABBAABBAD"]:
+        tap(b, "ntap1", x, yp, "tail/t", dy=17.75)
+        x = interdigit(b, "pmos", x + 2.6, yp, "t", 18.75, 1.5, part,
+                       {"A": ("fa", "inn", "tail"), "B": ("fb", "inp", "tail"),
+                        "D": ("tail", "tail", "tail")}, flip=True)          # MP1, MP2
+    tap(b, "ntap1", x, yp, "tail/t", dy=17.75)
+    well(b, -0.5, yp, x + 1.0, yp + 18.75)
+    b.ring(-1.6, yp - 1.1, x + 2.1, yp + 19.85, "VSS/t1", 0.0)
+    xpin = -1.0
+    b.cover("inn/tg", xpin, xpin)
+    x1, x2 = b.span["inn/tg"]
+    for key in ("VSS/t1", "VSS/t2"):
+        b.cover(key, x1 - 0.6, x2 + 0.6)
+    ypin = b.tracks["VSS/t2"] - TRACK
+    b.box("Metal2", xpin - M2W / 2, ypin - 0.1, xpin + M2W / 2, b.tracks["inn/tg"] + 0.1)
+    b.via("Metal2", "Metal3", xpin, b.tracks["inn/tg"])
+    b.via("Metal2", "Metal3", xpin, ypin)
+    b.tracks["inn/pin"] = ypin
+    top = b.tracks["tail/t"]
 
     def row(name, sd, g, height):
         nonlocal top
@@ -244,20 +378,16 @@ def ota(ly):
         top = rows(b, name, y, sd, g, height)
         return y
 
-    # sinks paired ABBA, long-L bias devices
-    y = row("n1", ["fa", "fb", "VSS", "o1s", "nb", "nx"], ["nb", "nx"], 8.4)
-    x = interdigit(b, "nmos", 0.0, y, "n1", 4.3, 20, "ATBTBTATABTBTA",
-                   {"A": ("fa", "nb", "VSS"), "B": ("fb", "nb", "VSS")}, "VSS")  # MN1, MN2
+    # folded sinks, common centroid with a dummy at each end, a tie every two
+    y = row("n1", ["fa", "fb", "VSS"], ["nb", "VSS"], 4.3)
+    x = interdigit(b, "nmos", 0.0, y, "n1", 4.3, 20, "DTABTBATABTBATD",
+                   {"A": ("fa", "nb", "VSS"), "B": ("fb", "nb", "VSS"),
+                    "D": ("VSS", "VSS", "VSS")}, "VSS")                      # MN1, MN2
     tap(b, "ptap1", x, y, "VSS/n1")
-    place(b, "nmos", x + 2.6, y, "n1", [
-        (16.8, 20, 2, ("o1s", "nb", "VSS")),     # MN9 follower sink
-        (4.2, 20, 1, ("nb", "nb", "VSS")),       # MNB1
-        (2.1, 20, 1, ("nx", "nx", "VSS"))],      # MNB2B
-        tie="VSS")
-    # cascodes paired ABBA, second stage, switch drivers
+    # cascodes paired ABBA, second stage, switch drivers, the long-L bias devices
     y = row("n2", ["pm", "fa", "o1", "fb", "ncas", "nx", "VDDA", "o1s", "out", "VSS", "phib",
-                   "phid", "cx", "cz", "trk", "trs"],
-            ["ncas", "o1", "o1s", "phi", "phib", "phid", "trk", "trs"], 6.0)
+                   "phid", "cx", "cz", "trk", "trs", "nb"],
+            ["ncas", "o1", "o1s", "phi", "phib", "phid", "trk", "trs", "nb", "nx"], 8.4)
     # Phase-driven devices first, beside the links, so that the phase tracks stay short beside
     # pm and out: at the rows' far ends they set a reset pedestal of 1.05 mV at tt and 3.2 mV
     # at ff_hot (cfb_sw on the extraction; -0.26 and -0.34 mV here).
@@ -275,11 +405,14 @@ def ota(ly):
     place(b, "nmos", x + 2.6, y, "n2", [
         (5, 3, 1, ("ncas", "ncas", "nx")),       # MNB2A
         (2, 1, 1, ("VDDA", "o1", "o1s")),        # MN8 level shift
-        (10, 1, 4, ("out", "o1s", "VSS"))],      # MN6 second stage
+        (10, 1, 4, ("out", "o1s", "VSS")),       # MN6 second stage
+        (16.8, 20, 2, ("o1s", "nb", "VSS")),     # MN9 follower sink
+        (4.2, 20, 1, ("nb", "nb", "VSS")),       # MNB1
+        (2.1, 20, 1, ("nx", "nx", "VSS"))],      # MNB2B
         tie="VSS")
-    # pMOS on VDDA: bias, tail, load, mirror pair ABBA, mirror node cap
+    # pMOS on VDDA: bias, tail, load, mirror pair with a dummy at each end, mirror node cap
     y = row("p", ["ibias", "nb", "ncas", "tail", "out", "trk", "sa", "sb", "VDDA", "cx", "cz"],
-            ["ibias", "pm", "phib", "phid"], 10.0)
+            ["ibias", "pm", "phib", "phid", "VDDA"], 10.0)
     x = place(b, "pmos", 0.0, y, "p", [
         (1, 0.13, 1, ("cx", "phib", "cz")),      # MSXP, phase-driven first
         (0.3, 0.13, 1, ("cx", "phid", "trk")),   # MSTP
@@ -290,24 +423,15 @@ def ota(ly):
         (56, 2, 8, ("out", "ibias", "VDDA")),    # MP7
         (2, 2, 1, ("trk", "ibias", "VDDA"))],    # MPR
         tie="VDDA")
-    x = interdigit(b, "pmos", x, y, "p", 6, 18, "ATBTBTA",
-                   {"A": ("sa", "pm", "VDDA"), "B": ("sb", "pm", "VDDA")}, "VDDA")  # MP3, MP4
+    x = interdigit(b, "pmos", x, y, "p", 6, 18, "DTATBTBTATD",
+                   {"A": ("sa", "pm", "VDDA"), "B": ("sb", "pm", "VDDA"),
+                    "D": ("VDDA", "VDDA", "VDDA")}, "VDDA")  # MP3, MP4
     tap(b, "ntap1", x, y, "VDDA/p")
     x = place(b, "pmos", x + 2.6, y, "p", [
         (40, 6, 4, ("VDDA", "pm", "VDDA")),      # MCM, two halves
         (40, 6, 4, ("VDDA", "pm", "VDDA"))],
         tie="VDDA")
     well(b, -0.5, y, x, y + 10.0)
-    # input pair, ABBA with a dummy at each end, in its own well on tail
-    y = row("t", ["fa", "fb", "tail"], ["inn", "inp", "tail"], 18.75)
-    x = 0.0
-    for part in ["DABBAABBA", "ABBAABBAD"]:
-        tap(b, "ntap1", x, y, "tail/t")
-        x = interdigit(b, "pmos", x + 2.6, y, "t", 18.75, 1.5, part,
-                       {"A": ("fa", "inn", "tail"), "B": ("fb", "inp", "tail"),
-                        "D": ("tail", "tail", "tail")})                      # MP1, MP2
-    tap(b, "ntap1", x, y, "tail/t")
-    well(b, -0.5, y, x + 1.0, y + 18.75)
     # mirror cascodes, each in a well on its own source; phase inverters on VDDD
     y = row("s", ["pm", "sa", "o1", "sb", "phib", "phid", "VDDD"], ["pm", "phi", "phib"], 10.0)
     x = place(b, "pmos", 0.0, y, "s", [
@@ -326,9 +450,20 @@ def ota(ly):
     capacitor(b, 0.0, y, 11.0, "out/cg", "cz/c")      # Cc, top plate on out
     capacitor(b, 16.0, y, 31.6, "out/cg", "cx/c")     # Cx, top plate on out
     resistor(b, 52.0, y, 70, 10, "cz/c", "o1/c")      # Rz, 10 x 70 um
-    # phase links nearest the devices, 2.8 um clear of the others
-    b.finish_tracks(-6.4, far=(-2.0, {"phi", "phib", "phid"}))
-    for net in ["inp", "inn", "out", "phi", "ibias", "VDDA", "VDDD", "VSS"]:
+    # OUT, phi and inp (VREF) pins on the top edge
+    ytop = top + 0.8
+    for net in ("out", "phi", "inp"):
+        b.edge(f"{net}/top", ytop)
+    # Phase links nearest the devices, 2.8 um clear of the others; then the output side,
+    # VSS, the input side's quiet nodes, the supply and biases, inp outermost.
+    b.finish_tracks([(-2.0, ["phi", "phib", "phid"]),
+                     (-6.4, ["VDDD", "out", "cx", "cz", "trk", "trs", "o1s", "o1", "VSS",
+                             "pm", "fa", "fb", "tail", "sa", "sb", "VDDA", "ibias", "nb",
+                             "ncas", "nx", "inp"])])
+    b.pin("inn/pin", xpin)
+    for net in ("out", "phi", "inp"):
+        b.pin(f"{net}/top")
+    for net in ["ibias", "VDDA", "VDDD", "VSS"]:
         b.port(net)
     return b
 
@@ -456,11 +591,16 @@ class Column:
 
     def array(self, order, n, w, l, length, pitch, group, half, ref, ref_fingers, ref_w,
               ref_l, tie_every):
-        """Unit rows in the centroid order between dummy rows, a tie every eight rows, then
-        the reference's fingered rows. A unit is n devices in series; the half cell is two
-        rows, the second mirrored, joined by the node half[0] on a right bus."""
+        """Unit rows in the centroid order between dummy rows, then the reference's fingered
+        rows. A unit is n devices in series; the half cell is two rows, the second mirrored,
+        joined by the node half[0] on a right bus. Ties after rows 7 and 15 and their mirrors
+        about the centre row (before rows 17 and 25), so every bit's centroid is the array's;
+        prints each bit's centroid offset from the centre row."""
+        mid = len(order) // 2
+        ties = {7, mid - 1, mid, len(order) - 9}
         self.tie(length); self.step(1.6)
         self.chain(n, w, l, None); self.step(pitch)
+        rows = {}
         for k, g in enumerate(order):
             if g == "h0":
                 self.chain(n, w, l, half[0])
@@ -468,9 +608,13 @@ class Column:
                 self.chain(n, w, l, half[1], source=half[0], flip=True)
             else:
                 self.chain(n, w, l, group + g)
+            rows.setdefault(g[0], []).append(self.y + w / 2)
             self.step(pitch)
-            if k % 8 == 7:
+            if k in ties:
                 self.tie(length); self.step(1.6)
+        centre = rows[order[mid]][0]
+        print(self.b.cell.name, self.kind, "array: bit centroid offset from the centre row (um)",
+              " ".join(f"{g}:{round(sum(ys) / len(ys) - centre, 3) + 0.0:+.3f}" for g, ys in sorted(rows.items())))
         self.chain(n, w, l, None); self.step(pitch)
         self.tie(length); self.step(2.0)
         # Every other reference row upside down, so that two rows share each bar: bars of
@@ -556,7 +700,8 @@ def dac(ly):
     n.array(order, SN, WN, LN, ln, WN + 1.3, "dn", ("nh_0_7", "dnh"), PN, 8, WN, LN, 48)
     # switches, drivers and bias above the arrays, clear of the array buses
     xs = x0 + 3.0
-    y = max(p.y, n.y) + 2.0
+    # 1.7 um, not 2.0: at 2.0 vh's via on its far link landed on gn's gate diode track
+    y = max(p.y, n.y) + 1.7
     xsec = 0.0
 
     def stack(*args):
@@ -565,14 +710,40 @@ def dac(ly):
         y, right = section(b, *args)
         xsec = max(xsec, right)
 
-    sw = []
-    for g in [gg for gg, _ in GROUPS] + ["h"]:
-        for t in ("p", "n"):
-            sw.append((WS, LS, 1, ("inn", f"g{t}{g}i", f"d{t}{g}")))
-            sw.append((WS, LS, 1, ("dump", f"g{t}{g}d", f"d{t}{g}")))
-    stack("sw", "nmos", y, xs, sw, "VSS")
+    # Steering switches: the twelve INN switches at the left in their own guard ring, INN on
+    # its track between VSS shields below them, then the dump switches, each with a tie.
+    # INN's switch gates come first above the row, so that no other gate line crosses INN's
+    # ring; the dump switches' lines start right of it.
+    bits = [gg for gg, _ in GROUPS] + ["h"]
+    to_inn = [(WS, LS, 1, ("inn", f"g{t}{g}i", f"d{t}{g}")) for g in bits for t in ("p", "n")]
+    to_dump = [(WS, LS, 1, ("dump", f"g{t}{g}d", f"d{t}{g}")) for g in bits for t in ("p", "n")]
+    sd = ["VSS", "inn", "VSS2", "dump"] + [f"d{t}{g}" for g in bits for t in ("p", "n")]
+    base = y + 1.6 + len(sd) * TRACK
+    for i, net in enumerate(sd):
+        b.track("VSS/sw2" if net == "VSS2" else f"{net}/sw", base - 1.0 - i * TRACK)
+    gates = [d[3][1] for d in to_inn + to_dump]
+    y = rows(b, "sw", base, [], gates, WS)
+    right = place(b, "nmos", xs, base, "sw", to_inn) - 1.6
+    b.ring(xs - 1.2, base - 0.6, right + 1.2, base + 1.3, "VSS/sw", None)
+    x = place(b, "nmos", right + 3.6, base, "sw", to_dump, tie="VSS")
+    xsec = max(xsec, x)
+    # INN from its switches to its pin at the bottom-left corner: left over the arrays' top,
+    # then down the pMOS array's left side on Metal2 between two VSS lines
+    xv, ypin = -4.8, -1.0
+    yi = b.tracks["inn/sw"]
+    b.cover("inn/sw", xv, xv)
+    x2 = b.span["inn/sw"][1]
+    b.cover("VSS/sw", xv - 0.6, x2 + 0.6)
+    b.cover("VSS/sw2", xv + 0.6, x2 + 0.6)
+    b.via("Metal2", "Metal3", xv, yi)
+    b.box("Metal2", xv - M2W / 2, ypin - 0.1, xv + M2W / 2, yi)
+    b.via("Metal2", "Metal3", xv, ypin)
+    b.tracks["inn/pin"] = ypin
+    for xsh, ysh in ((xv - 0.6, yi + TRACK), (xv + 0.6, yi - TRACK)):
+        b.box("Metal2", xsh - M2W / 2, ypin - 0.1, xsh + M2W / 2, ysh)
+        b.via("Metal2", "Metal3", xsh, ysh)
     hn, hp, iv_n, iv_p = [], [], [], []
-    for g in [gg for gg, _ in GROUPS] + ["h"]:
+    for g in bits:
         for t in ("p", "n"):
             iv_n.append((0.74, 0.13, 1, (f"s{t}{g}b", f"s{t}{g}", "VSS")))
             iv_p.append((1.12, 0.13, 1, (f"s{t}{g}b", f"s{t}{g}", "VDDD")))
@@ -589,8 +760,7 @@ def dac(ly):
     stack("nc", "nmos", y, xs, chain[:5], "VSS")
     stack("nd", "nmos", y, xs, chain[5:], "VSS")
     stack("nb", "nmos", y, xs, [
-        (0.3, 60, 1, ("vsn", "xn", "VSS"))]    # MSN servo
-        + [(WS, LS, 1, ("vh", "vh", "dump"))] * 8,  # MNH switch gate level, eight
+        (0.3, 60, 1, ("vsn", "xn", "VSS"))],   # MSN servo
         "VSS")
     stack("pb", "pmos", y, xs, [
         (1, 40, 1, ("xn", "ib_dac", "VDDA")),       # MPC2
@@ -599,7 +769,7 @@ def dac(ly):
     # gate diodes (MPG, MNGB and MNGT) and the nMOS diode's copy (MPC1), 80 elements each in
     # rows of ten fingers, and the 200 nA to vh (MPC3), right of the arrays' buses
     xfar = n.xr + 7 * 0.8 + 4.0
-    xd = xfar + 16.0
+    xd = xfar + 10.0
     yd = 0.0
     for k in range(8):
         yd, _ = section(b, f"g{k}", "pmos", yd, xd, [(10, 40, 10, ("ib_dac", "ib_dac", "VDDA"))],
@@ -610,8 +780,11 @@ def dac(ly):
                         "VSS")                                              # MNGB
         yd, _ = section(b, f"t{k}", "nmos", yd, xd, [(40, 10, 10, ("gn", "gn", "gnm"))],
                         "VSS")                                              # MNGT
-    yd, _ = section(b, "v", "pmos", yd, xd, [(8, 40, 8, ("vh", "ib_dac", "VDDA"))],
-                    "VDDA")                                                 # MPC3, eight
+    # vh's follower beside its 200 nA source, in the same well
+    yd, _ = section(b, "v", "pmos", yd, xd, [
+        (8, 40, 8, ("vh", "ib_dac", "VDDA")),     # MPC3, eight
+        (2, 0.5, 1, ("VSS", "dump", "vh"))],      # MFH
+        "VDDA")
     # nMOS loop pole and the vh reservoir
     yc = y + 1.6 + 3 * TRACK
     rows(b, "c", yc, ["VSS", "xn", "vh"], ["VDDA"], 40.0)
@@ -620,7 +793,7 @@ def dac(ly):
     # array buses up to their nets' tracks in the sections above
     for col in (p, n):
         for (net, x), (y1, y2) in col.bus.items():
-            keys = [k for k in b.tracks if k.split("/")[0] == net]
+            keys = [k for k in b.tracks if k.split("/")[0] == net and k != "inn/pin"]
             if not keys:
                 b.box("Metal2", x - M2W / 2, y1 - 0.2, x + M2W / 2, y2 + 0.2)
                 continue
@@ -634,14 +807,36 @@ def dac(ly):
             b.via("Metal2", "Metal3", x, yt)
             sp = b.span.setdefault(key, [x, x])
             sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
+    # switch lines and dump on the top edge; IBIAS (on a track over the top, above their
+    # pads) and ib_dac (on the first gate diode's track) out to the right edge,
+    # facing kaudet_bias
+    lines = [f"s{t}{g}" for g in bits for t in ("p", "n")]
+    high = max(b.tracks.values())
+    xright = b.cell.dbbox().right + 1.0
+    for net in lines + ["dump"]:
+        b.edge(f"{net}/top", high + 0.8)
+    b.track("IBIAS/edge", high + 1.4)
+    b.cover("IBIAS/edge", xright, xright)
+    b.cover("ib_dac/g0", xright, xright)
     # Links right of the sections, clear of the arrays' buses; the nets that reach the gate
     # diodes link between the nMOS array's buses and the diodes. Links right of everything
     # gave every switch gate line 0.4 pF, which vh's 25 nA charged too slowly after a supply
-    # ramp.
-    far = {key.split("/")[0] for key, (x1, x2) in b.span.items() if x2 > xd - 1.0}
-    b.finish_tracks(xsec + 4.0, right=True, far=(xfar, far))
-    for net in ["inn", "dump", "ib_dac", "IBIAS", "sp4", "sp3", "sp2", "sp1", "sp0", "sph",
-                "sn4", "sn3", "sn2", "sn1", "sn0", "snh", "VDDA", "VDDD", "VSS"]:
+    # ramp. Quiet nets nearest the sections, then the switch gate lines, then the logic's.
+    far = {key.split("/")[0] for key, (x1, x2) in b.span.items()
+           if x2 > xd - 1.0 and not key.endswith("/edge")}
+    assert far == {"VDDA", "ib_dac", "gn", "gnm", "VSS", "vh", "dump"}, far
+    quiet = ["VDDD"] + [f"d{t}{g}" for g in bits for t in ("p", "n")] + \
+        ["vsp", "xp", "xs5", "vsn", "xn"]
+    gate_lines = [f"g{t}{g}{s}" for g in bits for t in ("p", "n") for s in ("i", "d")]
+    logic = [n_ for line in lines for n_ in (line, line + "b")]
+    b.finish_tracks([(xsec + 4.0, quiet + ["|"] + gate_lines + ["|"] + logic + ["|", "IBIAS"]),
+                     (xfar, ["VDDA", "VSS", "gn", "gnm", "ib_dac", "vh", "dump"])], right=True)
+    b.pin("inn/pin", xv)
+    for net in lines + ["dump"]:
+        b.pin(f"{net}/top")
+    b.pin("IBIAS/edge", xright)
+    b.pin("ib_dac/g0", xright)
+    for net in ["VDDA", "VDDD", "VSS"]:
         b.port(net)
     return b
 
@@ -663,7 +858,7 @@ def bias(ly):
         s_ = "VSS" if k == 0 else f"nr{k}"
         chain.append((1, 20, 1, (d, "IBIAS", s_)))
     top, _ = section(b, "r", "nmos", top, 0.0, chain, "VSS")
-    b.finish_tracks(-2.0)
+    b.finish_tracks([(-2.0, ["VSS", "IBIAS", "ib_dac", "ib_ota", "irep"])])
     for net in ["IBIAS", "ib_ota", "ib_dac", "irep", "VSS"]:
         b.port(net)
     # VDDA is a pin of the cell with nothing on it here: a labelled Metal3 stub
@@ -681,7 +876,10 @@ def main():
     for make in (cfb, ota, dac, bias):
         b = make(ly)
         b.cell.write(os.path.join(OUT, b.cell.name + ".gds"))
-        print(b.cell.name, b.cell.dbbox())
+        bb = b.cell.dbbox()
+        print(b.cell.name, bb, f"{bb.width():.2f} x {bb.height():.2f} um")
+        print("  pins", " ".join(f"{n}({x - bb.left:.2f}, {y - bb.bottom:.2f})"
+                                 for n, (x, y) in b.pins.items()))
         cells.append(b.cell)
     png = globals().get("png")
     if png:
