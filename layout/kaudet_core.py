@@ -883,22 +883,42 @@ def main():
         cells.append(b.cell)
     png = globals().get("png")
     if png:
-        # the cells side by side, for the datasheet's figure only
+        # one tile a cell, each zoomed to its tile, labelled; for the datasheet's figure only
         top = ly.create_cell("kaudet_core")
-        x = 0.0
+        label = ly.layer(63, 0)
+        x, boxes = 0.0, []
         for c in cells:
             bb = c.dbbox()
             top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x - bb.left, -bb.bottom)))
-            x += bb.width() + 20.0
+            box = pya.DBox(x, 0, x + bb.width(), bb.height())
+            text = pya.DText(c.name, x, bb.height() + 0.03 * max(bb.width(), bb.height()))
+            text.size = 0.05 * max(bb.width(), bb.height())
+            top.shapes(label).insert(text)
+            boxes.append(box.enlarged(0.03 * box.width(), 0.03 * box.height() + text.size * 1.6))
+            x += bb.width() + 50.0
         view = pya.LayoutView()
         view.show_layout(ly, False)
         view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
                                            "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+        props = pya.LayerPropertiesNode()
+        props.source = "63/0"
+        props.frame_color = props.fill_color = 0xffffff
+        view.insert_layer(view.end_layers(), props)
+        view.set_config("apply-text-trans", "true")
+        view.set_config("text-font", "1")
+        view.set_config("background-color", "#000000")
         view.active_cellview().cell = top
         view.max_hier()
-        view.zoom_fit()
-        view.save_image(png, 1200, 600)
+        w, h = 800, 560
+        image = pya.PixelBuffer(2 * w, 2 * h)
+        for k, box in enumerate(boxes):
+            view.zoom_box(box)
+            tile = view.get_pixels(w, h)
+            x0, y0 = (k % 2) * w, (k // 2) * h
+            for j in range(h):
+                for i in range(w):
+                    image.set_pixel(x0 + i, y0 + j, tile.pixel(i, j))
+        image.write_png(png)
         print("wrote", png)
-
 
 main()

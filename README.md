@@ -101,8 +101,8 @@ mixed netlist; its title names the cells that were extracted.
 ![The drawn core: Cf and switch, OTA, DAC, bias](doc/figures/layout_core.png)
 
 `doc/figures/layout_core.png` is drawn by `layout/kaudet_core.py` (`make layout
-PNG=doc/figures/layout_core.png`, at 77eee99; a picture of the layout, not of a simulation): from left, kaudet_cfb, kaudet_ota, kaudet_dac and
-kaudet_bias as drawn from the kit's PCells.
+PNG=doc/figures/layout_core.png`, at b6d6ee1's layout; a picture of the layout, not of a simulation): one tile a cell,
+each at its own scale, kaudet_cfb, kaudet_ota, kaudet_dac and kaudet_bias as drawn from the kit's PCells.
 
 ## Set-up and the two commands
 

@@ -262,3 +262,19 @@ corner named, in the block's own bench under `benches/`.
    at tt, more at ss_cold and ff_hot). Fix: noopiter in the dac bench (4.5 to 3.0 min a run
    at tt, every figure the same), and the two configurations side by side in .ci/run: CI
    took 22 min 35 s on a clean clone of 6ef4097.
+38. **DRC, LVS and a short while redrawing the core by rule** (kaudet_core.toml, drc and
+   `signoff extract` only, while mending review R22). Each was seen once and mended before
+   any bench ran on the layout:
+   - The INN pins of kaudet_cfb and kaudet_ota were open: their Metal2 stubs down to the
+     bottom edge had a via at the pin but none at INN's track. Fix: a via at both ends.
+   - The guard rings' VSS stubs in kaudet_cfb and kaudet_dac came 0.05 um from the first
+     device's INN stub (M2.b, M3.b). Fix: the stub leaves at the ring's inner corner.
+   - The mirror MP3/MP4 with a dummy next to each end device and no tie between them put
+     the end devices more than 20 um from a well tie (LU.a). Fix: a tie between each dummy
+     and its neighbour (DTATBTBTATD).
+   - In kaudet_dac vh and gn were one net: vh's via on its link beside the gate diodes landed
+     on gn's track of the last MNGT row, which runs past that link (also an M3.b error),
+     after the steering section had grown by two tracks. Fix: the sections start 1.7 um
+     above the arrays instead of 2.0, so that no via of a section's track lands within
+     0.5 um of a gate diode track. The tracks of the two stacks are on unrelated grids, so a
+     change to either can bring this back; DRC's M3.b finds it.
