@@ -17,12 +17,15 @@ PN = 124                      # nMOS reference elements in parallel
 WS, LS = 0.15, 0.13           # nMOS steering switch
 GROUPS = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1), ("h", 1)]
 # Wire loads of the bench variants (fF), from the extraction of the drawn kaudet_dac at
-# tt: each net's capacitance to the nets it couples to most, the rest to VSS.
-LOADS = [("ib_dac", "VDDA", 3000), ("ib_dac", "VSS", 450), ("gn", "VSS", 2760),
-         ("gn", "VDDA", 210), ("xp", "ib_dac", 124), ("xp", "vsp", 31), ("xp", "VSS", 150),
-         ("vsp", "VDDA", 202), ("vsp", "ib_dac", 112), ("vsp", "VSS", 75),
-         ("xn", "gn", 130), ("xn", "vsn", 43), ("xn", "VSS", 270), ("vsn", "gn", 112),
-         ("vsn", "VSS", 300), ("vh", "VSS", 360), ("inn", "VSS", 13), ("dump", "VSS", 108),
+# tt: each net's capacitance to the nets it couples to most, the rest to VSS. The bias nets
+# and vh are from the redrawn DAC of the R22 layout; vh's share on the switch gate lines is
+# put to VSS. The unit drains, inn, dump, vsp and vsn to VSS are from the drawing before.
+LOADS = [("ib_dac", "VDDA", 3346), ("ib_dac", "VSS", 560), ("gn", "VSS", 3342),
+         ("gn", "VDDA", 382), ("gn", "gnm", 157), ("xp", "ib_dac", 102), ("xp", "vsp", 31),
+         ("xp", "VDDA", 47), ("xp", "VSS", 40), ("vsp", "VDDA", 202), ("vsp", "ib_dac", 125),
+         ("vsp", "VSS", 75), ("xn", "gn", 93), ("xn", "vsn", 43), ("xn", "VDDA", 19),
+         ("xn", "VSS", 100), ("vsn", "gn", 113), ("vsn", "VSS", 300), ("vh", "VDDA", 45),
+         ("vh", "VSS", 87), ("inn", "VSS", 13), ("dump", "VSS", 108),
          ("dp4", "VSS", 31), ("dp3", "VSS", 40), ("dp2", "VSS", 39), ("dp1", "VSS", 38),
          ("dp0", "VSS", 31), ("dph", "VSS", 47), ("dn4", "VSS", 66), ("dn3", "VSS", 55),
          ("dn2", "VSS", 51), ("dn1", "VSS", 47), ("dn0", "VSS", 35), ("dnh", "VSS", 44)]
