@@ -3,7 +3,7 @@ Design review table
 
 Every finding of the plan's reviews and of the runs since, in one table. The first review
 found R1 to R10 before any circuit; R11 to R18 came from the first circuit and from the
-review of the plan's revision 2; C1 and C2 are the second review's cases; F1 onward were met
+review of the plan's revision 2, R19 to R26 from the review of the drawn core; C1 and C2 are the second review's cases; F1 onward were met
 while closing the corners. "Covered by" names the bench and row of ``signoff/kaudet.toml``
 (or of ``signoff/kaudet_core.toml``), the test, or the run that shows the fix. Figures are
 from the schematic unless a row says extracted. What is still unmet stands in
@@ -108,6 +108,46 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - serious
      - No re-tests; six decisions; DONE at 698.4 to 698.8 us
      - ``pixel`` bench, locked row ``cal_time``
+   * - R19
+     - ff_hot: the comparator precharged on CLK falling, t_d = 0.235 us before PHI_R fell; every frame started 3.1 mV off VREF (pixel bench, schematic) and the residual read 16.8 mV
+     - serious
+     - The comparator's clock is CLK while PHI_R is low, a NOR in ``kaudet_nov`` (port ``cmpclk``), so it is precharged as PHI_R rises, about 10 us before PHI_R falls. The precharge's step windows moved with it (doc/failures.md, 41, 42 and 44)
+     - project row ``reset_settle`` (pixel bench, every corner); the cmp bench prints the kick at both clock edges
+   * - R20
+     - The DAC's 200 nA switch-gate bias returned through an nMOS diode into dump = VREF: VREF sat 0.21 mV high and the bench's test offsets were +1.3 and -1.7 mV
+     - serious
+     - vh is the source of a pMOS follower whose gate is on dump, so the 200 nA goes to VSS. MS1's off current still draws on VREF while OUT sits near VSS with the DAC off (2.65 nA at ff_hot, doc/failures.md, 40), which is not after DONE; not mended
+     - project row ``vref_current`` (pixel bench, every corner); the dac bench prints the dump's current at every code (``dump_max_na``)
+   * - R21
+     - The wires between the drawn cells were modelled nowhere: hundreds of um of INN and OUT absent from every pixel run
+     - serious
+     - Estimated wire loads in ``ip/kaudet_pixel.sp`` from the cells' pin positions and the floorplan in the README (INN 111 fF, OUT 31 fF, VREF 133 fF, PHI_R 35 fF, each switch line 2.8 fF), until the pixel is drawn whole
+     - ``pixel`` bench at every corner
+   * - R22
+     - Phase lines crossed INN four times in kaudet_cfb; INN's diffusions had no guard; the folded sinks were 0.62 um apart in centroid with no end dummies; the DAC's tie rows put every bit's centroid 0.6 to 0.8 um off; links ordered by net name
+     - serious
+     - Redrawn by rule in ``layout/kaudet_core.py``: INN shielded by VSS on both sides with its pins on the bottom edges, its diffusions in their own p+ rings, MN1/MN2 and MP3/MP4 common-centroid with end dummies, DAC tie rows symmetric (every bit's centroid offset printed, 0.000 um), links in the circuit's order
+     - ``signoff/kaudet_core.toml``: DRC, LVS, ``core_pm``, ``core_dac_step``, ``cfb_pedestal`` and the planted layout fault
+   * - R23
+     - pm loaded OUT with 19 fF for the comparator, whose input is 100 kohm and 0.6 pF; with the real cell and OUT at VREF + 0.45 V the integrating loop kept 56.7 deg at ff_hot
+     - serious
+     - pm loads OUT with ``kaudet_cmp`` and runs the integrating loop at OUT = VREF and VREF + 0.45 V; ``pm_deg`` is the lowest of the three loops. cfb_sw, ota_release and startup carry the same load. No OTA change was needed
+     - locked rows ``integrator_pm`` and ``core_pm``
+   * - R24
+     - cmp at tt 1.32 V 70 C, seed 17: a bisection run stopped with 'timestep too small' and its q was read as a decision
+     - serious
+     - cmp, span, dac and dac_tran check every run's end or status and print no figure after a stopped one; startup already did. Seed 17 at that crossing runs with the new step windows (raw ngspice on a signoff deck, not through ``signoff sim``)
+     - the benches' stop checks, each shown once with a deliberately short run in a scratch copy
+   * - R25
+     - ``dark_before_mv`` read 367 mV at ff_hot because OUT clipped 7 mV above VSS, and it stood beside a residual in other units
+     - minor
+     - The pixel figure script gives the dark current before trim (the sign frame's slope before OUT clips) and after trim (the residual step) in pA, through the Cf that the run's own 500 pA frames give, and as input-referred mV through R_det from a copy of the det bench's fixture in the deck
+     - ``pixel`` bench (``dark_before_pa``, ``dark_after_pa``, ``dark_before_in_mv``, ``dark_after_in_mv``, ``cf_ff``, ``rdet_mohm``); tests/test_pixel_figures.py
+   * - R26
+     - The core covers about 0.38 mm², more than a whole chopper pixel with its antenna in the published readout cited in the architecture
+     - minor
+     - Left for a later issue: the DAC's units are to be packed at their pitch (core 0.15 mm², DAC 0.08 mm²). The redrawing of R22 kept the area at 0.383 mm²
+     - not covered yet
    * - C1
      - A short RST_N pulse takes the sign from a frame integrated with the old code; after a same-polarity drift every bit is rejected
      - serious
@@ -187,4 +227,14 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - ``.ci/run`` took 36 min 42 s on a clean clone of 6ba62d2, over the 30 minutes it is to stay within
      - minor
      - The dac bench goes straight to gmin stepping (noopiter; 4.5 to 3.0 min a run at tt, every figure the same) and the two configurations run side by side (doc/failures.md, 37): 22 min 35 s on a clean clone of 6ef4097
+     - ``.ci/run``, which prints each configuration's time
+   * - F15
+     - The detector's replica comment counted 5 and 20 fingers where the netlist has 4 and 10, so its 4.1 Mohm did not follow from what is drawn; R_det spans 2.44 to 6.11 Mohm over the span bench's 20 seeds at tt, which ``det_resistance`` (nominal only) does not see
+     - minor
+     - Comment mended: the formula gives 2.96 Mohm and the det bench reads 4.12, and we size by the reading. The seed spread is carried seed by seed in ``dac_span`` (each seed's dark current over its own full scale) and written in the README; it is not a row
+     - ``det`` bench, row ``det_resistance``; ``span`` bench, locked row ``dac_span``
+   * - F16
+     - The pixel bench took 34 min a corner beside the other runs on the extracted core (40 min 6 s of CI on a1bd983), and the comparator's precharge windows over the whole t_d range would have doubled it
+     - minor
+     - KLU and a 1 us maximum step (21.5 to 14.1 min at tt, figures within 0.01 mV), and the precharge windows placed from t_d read in a short pre-run (doc/failures.md, 38 and 44)
      - ``.ci/run``, which prints each configuration's time

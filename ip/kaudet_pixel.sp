@@ -24,7 +24,7 @@ Xnov CLK phi_r sclk cmpclk VDDD VSS kaudet_nov
 Xlogic sclk RST_N cmp sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh DONE SAT
 + CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VDDD VSS kaudet_logic
 
-* ---- wire loads between the cells (review R21), from the floorplan in doc/floorplan.md
+* ---- wire loads between the cells (review R21), from the floorplan in README.md
 * Until the pixel is drawn whole. Per um from Magic on the kit's Metal3, 0.2 um tracks at
 * 0.6 um pitch: 0.105 fF to each VSS shield beside, 0.036 fF to the substrate on an open
 * side, 0.006 fF with shields on both sides. Past a shield Magic finds no coupling, so every
