@@ -11,6 +11,8 @@ import sys
 
 import numpy as np
 
+import gen_steps
+
 # time before an edge at which OUT is read (s): after any slow movement, before the edge itself
 GUARD = 20e-9
 SIGNAL_TARGET_V = 0.45
@@ -190,6 +192,20 @@ def channel_resistance(w):
     return 2 * RDET_PROBE_V / (ip - in_)
 
 
+def check_precharge_window(rise, vdd):
+    """Every rising t_d lies inside the bench's step window for this supply, 10 ns from its
+    ends, so the comparator's precharge had short steps (scripts/gen_steps.py)."""
+    td = gen_steps.td_rise(vdd)
+    if td is None:
+        raise FigureError(f"the step windows have no t_d for a {vdd:.3f} V supply: add one "
+                          "to scripts/gen_steps.py")
+    lo, hi = td - gen_steps.PRE_BEFORE + 10e-9, td + gen_steps.PRE_AFTER - 10e-9
+    out = rise[(rise < lo) | (rise > hi)]
+    if out.size:
+        raise FigureError(f"PHI_R rises {out[0] * 1e6:.3f} us after CLK, outside the step "
+                          f"window {lo * 1e6:.3f} to {hi * 1e6:.3f} us for {vdd:.3f} V")
+
+
 def figures(w):
     """All figures of one pixel run, as an ordered list of (name, value)."""
     t = column(w, "time")
@@ -218,8 +234,9 @@ def figures(w):
         raise FigureError("RST_N is never released")
     if clk_up.size == 0:
         raise FigureError("CLK never rises")
-    delays = np.concatenate([phi_delays(clk_up, phi_up, "rising", clk_up[0], t[-1]),
-                             phi_delays(clk_dn, phi_dn, "falling", clk_up[0], t[-1])])
+    rise = phi_delays(clk_up, phi_up, "rising", clk_up[0], t[-1])
+    check_precharge_window(rise, vlogic)
+    delays = np.concatenate([rise, phi_delays(clk_dn, phi_dn, "falling", clk_up[0], t[-1])])
 
     def window_after(t0):
         """The integration window that starts at the first PHI_R fall after t0."""

@@ -257,6 +257,17 @@ def test_phi_pulse_while_the_supply_ramps_is_left_out(tmp_path):
     assert f["td_min_us"] == pytest.approx(0.43, abs=2e-3)
 
 
+def test_rise_outside_the_step_window_fails(tmp_path):
+    # 0.45 us is inside the t_d budget but before the 1.2 V window (0.471 to 0.601 us)
+    with pytest.raises(pf.FigureError, match="outside the step window"):
+        run_figs(tmp_path, td=(0.45e-6, 0.43e-6))
+
+
+def test_supply_off_the_step_table_fails():
+    with pytest.raises(pf.FigureError, match="no t_d for a 1.250 V supply"):
+        pf.check_precharge_window(np.array([0.5e-6]), 1.25)
+
+
 def test_phi_delay_out_of_budget_fails(tmp_path):
     with pytest.raises(pf.FigureError, match="t_d budget"):
         run_figs(tmp_path, td=(1.2e-6, 0.43e-6))

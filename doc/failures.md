@@ -325,3 +325,16 @@ corner named, in the block's own bench under `benches/`.
      above the arrays instead of 2.0, so that no via of a section's track lands within
      0.5 um of a gate diode track. The tracks of the two stacks are on unrelated grids, so a
      change to either can bring this back; DRC's M3.b finds it.
+44. **Precharge windows over the whole t_d range doubled the pixel bench** (pixel bench, tt,
+   extracted core with the old DAC drawing: 44 min against 14 with the comparator's windows
+   alone). Cause: 951 corners a frame, 26,600 more time points at 31 ms each. Tried: a short
+   pre-run to the first CLK edge that reads t_d and then places narrow windows for the main
+   run (the d_cosim logic does not start again for a second transient in one ngspice process:
+   'mismatched XSPICE/co-simulator input counts: 3/0', and the run hung), the same windows
+   altered into the PWL while the run was paused (ngspice sets a PWL's breakpoints when the
+   transient starts, so they were ignored), and a 10 MHz sine on its own capacitor whose
+   amplitude followed the delay cell's st swing (the truncation-error control took far
+   shorter steps than 1 ns: ss_cold on the schematic passed 16 min before we stopped it).
+   Fix: `scripts/gen_steps.py` writes a window of t_d - 100 ns to t_d + 50 ns for each of the
+   specification's supplies, picked in the deck by `.if` on vdd, and the figure script fails
+   a run whose PHI_R rises outside it. A crossing needs its own entry (R17's rule).
