@@ -74,7 +74,14 @@ The pixel bench ran at ff_low_hot alone, as the specification's practice asks, i
 - At tt 1.32 V 70 C, a condition that the row `cmp_offset_temps` adds to the crossing
   tt_high, seed 17 of the cmp bench stopped inside its 1 ns step limits. Steps of 0.5 ns let
   it run and stopped seed 15 at ff_hot, which runs with 1 ns, so we kept 1 ns and listed the
-  case in `signoff/pending`.
+  case in `signoff/pending`. With the comparator clocked through the delay cell (R19) and
+  1 ns windows over the delay cell's switching (`doc/failures.md`, 41), all 60 seeds at
+  tt_high (27, 0 and 70 C) ran through `signoff sim crossings/kaudet_crossings.toml cmp
+  --corner tt_high --samples 20` at the commit of the R19 merge: cmp_decides 1, offset sigma
+  1.08 mV, 1.07 and 1.10 mV at 0 and 70 C. The other crossings were not run again.
+- The pixel bench's precharge windows are chosen by supply for the three corners
+  (`doc/failures.md`, 44). A pixel run at a crossing needs its own entry in
+  `scripts/gen_steps.py`; the figure script fails the run otherwise.
 - The delay cell's own deck (nov_dev) does not run from this configuration: signoff refuses
   a deck that never uses {vdd} when the corners set it, and the cell runs on VDDD alone. Its
   t_d at the crossings comes from the pixel bench's figure script instead.
