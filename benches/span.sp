@@ -38,6 +38,11 @@ Xdac INN dump ib_dac IBIAS spa spa spa spa spa spa sna sna sna sna sna sna VDDA 
 Vdump dump VREF 0
 Xcmp OUT VREF clk q VDDA 0 kaudet_cmp
 XCout OUT 0 cap_cmim w=18.26u l=18.26u
+* Starting guesses for each sweep's first operating point: the reset loop at VREF and vh at
+* its level. With vh's pMOS follower and the redrawn core most seeds' first points failed
+* gmin and source stepping and fell to ngspice's slow transient operating point
+* (doc/failures.md, 46). A guess moves no converged point.
+.nodeset v(INN)=0.37 v(OUT)=0.37 v(xdac.vh)=0.78
 
 .option gmin=1e-15 reltol=1e-5 abstol=1e-16
 .control

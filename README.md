@@ -45,19 +45,19 @@ kaudet_dac and kaudet_bias, left to right, 5 um apart. The detector sits 20 um l
 kaudet_cfb, beside the antenna. The comparator sits above kaudet_cfb, in the space that the
 taller OTA leaves, and the delay cell above the OTA beside it. The DAC's logic sits above the
 DAC. Until the pixel is drawn whole, `ip/kaudet_pixel.sp` carries the wires between the cells
-as loads to VSS, from the cells' sizes and pin positions in the drawing of commit 4b6f139 and
-this plan. Positions are in um from kaudet_cfb's bottom left corner. The drawing of the R22
-rules put every INN pin on its cell's bottom edge, as this plan has it, and the DAC's at its
-left end (x 0.8 in its own frame), which shortens the INN bus to about 370 um. We keep the
-514 um load until the pixel is drawn whole.
+as loads to VSS, from this plan and the cells' sizes and pin positions. The table gives them
+as drawn by the R22 rules, in um from kaudet_cfb's bottom left corner. The loads below were
+estimated on the drawing before (commit 4b6f139), whose DAC had its INN pin 130 um further
+right: the INN bus is now about 380 um long, and we keep the 514 um load as an upper bound
+until the pixel is drawn whole.
 
-| cell | x of left edge | width × height | INN pin (x) | OUT pin |
+| cell | x of left edge | width × height | INN pin (x) | OUT pin (x) |
 |---|---|---|---|---|
 | kaudet_det | −20 | not drawn | drain at −20 | |
-| kaudet_cfb | 0 | 37.6 × 17.1 | 5.1 | top edge, x 3.2 |
-| kaudet_ota | 42.6 | 310.9 × 182.6 | 71.4 | top edge, x 47.6 |
-| kaudet_dac | 358.5 | 798.9 × 400.7 | 490.6 | |
-| kaudet_bias | 1162.4 | 381.3 × 18.6 | | |
+| kaudet_cfb | 0 | 44.7 × 13.7 | 1.6 | top edge, 41.7 |
+| kaudet_ota | 49.7 | 302.1 × 186.0 | 70.5 | top edge, 65.1 |
+| kaudet_dac | 356.8 | 795.8 × 400.8 | 357.6 | |
+| kaudet_bias | 1157.6 | 381.3 × 18.6 | | |
 
 INN runs as one Metal3 bus 1 um below the row, with a VSS track on each side, from the
 detector's drain to the DAC's INN pin, and rises 1 um to each cell's pin on its bottom edge.

@@ -338,3 +338,12 @@ corner named, in the block's own bench under `benches/`.
    Fix: `scripts/gen_steps.py` writes a window of t_d - 100 ns to t_d + 50 ns for each of the
    specification's supplies, picked in the deck by `.if` on vdd, and the figure script fails
    a run whose PHI_R rises outside it. A crossing needs its own entry (R17's rule).
+46. **The span bench's operating points fail on most seeds** (CI run of 6c3a15c on a clean
+   clone, tt seeds: 8 of the first 10 fell to ngspice's transient operating point after gmin
+   and source stepping failed, and ran past 20 minutes, where a seed took about 4 minutes
+   before). The first sweep's point converges on some seeds, and each later `dc` starts again
+   from nothing. Cause not found: the changes since the last good run are vh's pMOS follower
+   (R20) and the redrawn OTA, Cf and DAC (R22). Tried on seed 2's deck: a node set for vh
+   alone (no help), gminsteps and srcsteps of 200 (no help), node sets for INN, OUT and vh
+   (the first point converged, the second sweep's first point still failed gmin stepping).
+   The last is kept in the deck. Open.
