@@ -122,6 +122,28 @@ that the row does not name.
 | core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
 | core: reset pedestal on OUT, OTA in the loop (the architecture's budget for Cf and switch) | −1 to 1 mV | −0.26 mV | −0.20 mV | −0.34 mV | cfb_sw | extracted | met |
 
+The table above predates issue 12 (the comparator's clocking, vh's follower, the wires
+between the cells, the loaded loop benches and the redrawn core). A whole CI run of those
+changes (6c3a15c, clean clone) did not finish in this session: the span bench's operating
+points failed on most seeds (`doc/failures.md`, 46). The figures of those changes so far come
+from single runs, each named here.
+
+| figure | limit | tt | ss_cold | ff_hot | run | netlist |
+|---|---|---|---|---|---|---|
+| residual dark step | ≤ 40 mV | 11.3 mV | 9.0 mV | 12.5 mV | `signoff sim ... pixel`, 4c5b461's decks | mixed |
+| OUT − VREF before PHI_R falls (R19) | −0.5 to 0.5 mV | −0.005 mV | +0.086 mV | −0.088 mV | the same | mixed |
+| VREF's static current after DONE (R20) | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.44 nA | the same | mixed |
+| VDET's static current (replica and detector) | | 25.4 nA | 25.1 nA | 25.7 nA | the same | mixed |
+| dark current before trim, worst of three, and input-referred | | −396 pA, −1.63 mV | −405 pA, −1.50 mV | −429 pA, −1.82 mV | the same | mixed |
+| dark current after trim, worst of three, and input-referred | | 12.9 pA, 0.053 mV | 11.3 pA, 0.042 mV | 12.8 pA, 0.054 mV | the same | mixed |
+| Cf from the run's 500 pA frames; R_det of the deck's fixture | | 101.7 fF; 4.12 Mohm | 111.7 fF; 3.71 Mohm | 91.9 fF; 4.25 Mohm | the same | mixed |
+| signal step | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | the same | mixed |
+| calibration time | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | the same | mixed |
+| drawn core: DRC, LVS | 0, match | 0, match | | | `signoff run signoff/kaudet_core.toml`, SIGNOFF PASS, 6c3a15c in CI's clean clone | layout |
+| core: integrator phase margin, lowest of three loops, comparator on OUT (R23) | ≥ 55° | 57.2° | 59.1° | 56.0° | the same | extracted |
+| core: reset pedestal | −1 to 1 mV | −0.21 mV | −0.27 mV | +0.13 mV | the same | extracted |
+| core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | the same | extracted |
+
 In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN (22 min 23 s) and `signoff
 run signoff/kaudet_core.toml`, beside it, ended SIGNOFF PASS (5 min 58 s); the tests passed,
 and CI took 22 min 35 s in all on 8 cores (a second run, on a clean clone of 0399453, gave the
