@@ -17,8 +17,9 @@ PERIOD = 100e-6
 FIRST_RISE = 50e-6
 CMP_WINDOW = 60e-9
 CMP_STEP = 1e-9
-# PHI_R's rising delay after CLK (s) by supply, from the pixel bench: tt on the extracted
-# core (pre-run of 18:00), ss_cold and ff_hot on the schematic (cmp branch runs)
+# PHI_R's rising delay after CLK (s) by supply: tt from a pixel run on the extracted core,
+# ss_cold and ff_hot from pixel runs on the schematic; the extracted runs of 4c5b461 rose
+# inside each window
 TD_RISE = [(1.08, 0.794e-6), (1.20, 0.561e-6), (1.32, 0.351e-6)]
 PRE_BEFORE = 100e-9
 PRE_AFTER = 50e-9
