@@ -47,6 +47,11 @@ Cq q 0 20f
 * .control below
 Vstep stp 0 PWL(0 0 1 0)
 Rstep stp 0 1k
+* The SR latch starts with q low, held so only while the operating point is found. Without
+* it an ss_cold seed at 0 C found the latch's balanced point (qi and qib at 0.53 V), which
+* fell over just before the first edge and stopped the run; a .nodeset was lost in gmin
+* stepping (doc/failures.md, 47).
+.ic v(xc.qi)=0 v(xc.qib)={vdd}
 
 .control
 set num_threads=1

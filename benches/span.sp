@@ -15,8 +15,17 @@ Vddd vddd_s 0 {vddd}
 Rddd vddd_s VDDD 1
 Vref vref_s 0 0.37
 Rref vref_s VREF 1k
-* VDET at VREF through 1 kohm; the source is also the ammeter of the detector's current
-Vdet vdet_s 0 0.37
+* One DC sweep of the index k (source Vk) walks every condition in turn, so each point
+* starts from the one before and only k = 0 needs a fresh operating point (doc/failures.md, 46):
+*   k = 0, 1, 2    VDET = VREF - 0.5, + 0, + 0.5 mV   (R_det; k = 1 gives vos and the dump's
+*                  current at code 0)
+*   k = 3 to 15    every pMOS group's line from 0 to VDDD in 12 steps (code +31.5 at k = 15)
+*   k = 15 to 27   back to 0
+*   k = 27 to 39   every nMOS group's line from 0 to VDDD (code -31.5 at k = 39)
+Vk k 0 0
+* VDET at VREF through 1 kohm; Vdet is the ammeter of the detector's current
+Bdet vdet_b 0 V = 0.37 + pwl(v(k), -1,-0.5m, 0,-0.5m, 1,0, 2,0.5m, 3,0, 40,0)
+Vdet vdet_b vdet_s 0
 Rdet vdet_s VDET 1k
 Ibias 0 IBIAS 1u
 Ribias IBIAS 0 1G
@@ -24,9 +33,9 @@ Ribias IBIAS 0 1G
 Vphi phi 0 {vddd}
 Vclk clk 0 0
 * DAC control lines: every pMOS group on one node, every nMOS group on another
-Vsp sp_s 0 0
+Bsp sp_s 0 V = pwl(v(k), -1,0, 3,0, 15,{vddd}, 27,0, 40,0)
 Rsp sp_s spa 1k
-Vsn sn_s 0 0
+Bsn sn_s 0 V = pwl(v(k), -1,0, 27,0, 39,{vddd}, 40,{vddd})
 Rsn sn_s sna 1k
 
 Xbias IBIAS ib_ota ib_dac irep VDDA 0 kaudet_bias
@@ -38,81 +47,42 @@ Xdac INN dump ib_dac IBIAS spa spa spa spa spa spa sna sna sna sna sna sna VDDA 
 Vdump dump VREF 0
 Xcmp OUT VREF clk q VDDA 0 kaudet_cmp
 XCout OUT 0 cap_cmim w=18.26u l=18.26u
-* Starting guesses for each sweep's first operating point: the reset loop at VREF and vh at
-* its level. With vh's pMOS follower and the redrawn core most seeds' first points failed
-* gmin and source stepping and fell to ngspice's slow transient operating point
-* (doc/failures.md, 46). A guess moves no converged point.
+* Starting guesses for the sweep's first operating point: the reset loop at VREF and vh at
+* its level (doc/failures.md, 46). A guess moves no converged point.
 .nodeset v(INN)=0.37 v(OUT)=0.37 v(xdac.vh)=0.78
 
-.option gmin=1e-15 reltol=1e-5 abstol=1e-16
+* abstol 10 fA, a thousandth of the 10 pA scale of the smallest figure (R_det's 0.25 nA
+* change, the dark current); at 0.1 fA most seeds' points failed Newton and gmin stepping
+* (doc/failures.md, 46)
+.option gmin=1e-15 reltol=1e-5 abstol=1e-14
 .control
 set num_threads=1
-* DC sweeps, not separate ops: each point starts from the last, where a fresh op after
-* moving VDET by 0.5 mV lost its way in gmin stepping (a tt seed in CI).
-* each sweep makes a new plot: carry values across as variables
-* a sweep that stopped short leaves fewer points: runs_ok = 0, and no figure is printed
-set runs_ok = 1
-dc vdet 0.3695 0.3705 0.0005
-* the lines below read its three points, so a short one ends the run here
-if length(v(inn)) lt 3
-  echo "span: the VDET sweep stopped short, so the deck prints no figure"
+dc vk 0 39 1
+* a sweep that stopped short leaves fewer points, and the deck prints no figure (R24)
+if length(v(inn)) lt 40
+  echo "span: the sweep stopped short, so the deck prints no figure"
   quit 1
 end
-let vos = v(inn)[1] - v(vref)[1]
-let vdd_det = v(inn)[1] - v(vdet)[1]
-let idump0 = i(vdump)[1]
-let vl = v(vddd)[1]
+let vos_mv = (v(inn)[1] - v(vref)[1])*1e3
 let rdet = 1e-3 / abs(i(vdet)[0] - i(vdet)[2])
-let stp = vl / 12
-set vos_v = $&vos
-set vdd_det_v = $&vdd_det
-set idump0_v = $&idump0
-set vl_v = $&vl
-set rdet_v = $&rdet
-set stp_v = $&stp
-* code +31.5: every pMOS group to INN, swept up to the logic supply of this corner
-dc vsp 0 $vl_v $stp_v
-let n = length(v(spa))
-if abs(v(sp_s)[n-1] - $vl_v) < 1e-4
-  let ifs_p = abs(i(vdump)[n-1] - ($idump0_v))
-  set ifs_p_v = $&ifs_p
-else
-  echo "span: the positive full-scale sweep stopped short"
-  set runs_ok = 0
-  set ifs_p_v = 0
-end
-alter vsp dc = 0
-* code -31.5: every nMOS group to INN
-dc vsn 0 $vl_v $stp_v
-let n = length(v(sna))
-if abs(v(sn_s)[n-1] - $vl_v) < 1e-4
-  let ifs_n = abs(i(vdump)[n-1] - ($idump0_v))
-else
-  echo "span: the negative full-scale sweep stopped short"
-  set runs_ok = 0
-  let ifs_n = 0
-end
-let ifs_p = ($ifs_p_v)
-let idark = ($vdd_det_v) / ($rdet_v)
+let idump0 = i(vdump)[1]
+let ifs_p = abs(i(vdump)[15] - idump0)
+let ifs_n = abs(i(vdump)[39] - idump0)
+let idark = (v(inn)[1] - v(vdet)[1]) / rdet
 if idark > 0
   let dark_fs = idark / ifs_p
 else
   let dark_fs = idark / ifs_n
 end
-let vos_mv = ($vos_v) * 1e3
-let rdet_mohm = ($rdet_v) * 1e-6
+let rdet_mohm = rdet * 1e-6
 let ifs_p_pa = ifs_p * 1e12
 let ifs_n_pa = ifs_n * 1e12
 let idark_pa = idark * 1e12
-if $runs_ok eq 1
-  echo "vos_mv = $&vos_mv"
-  echo "rdet_mohm = $&rdet_mohm"
-  echo "ifs_p_pa = $&ifs_p_pa"
-  echo "ifs_n_pa = $&ifs_n_pa"
-  echo "idark_pa = $&idark_pa"
-  echo "dark_fs = $&dark_fs"
-else
-  echo "span: a sweep stopped short, so the deck prints no figure"
-end
+echo "vos_mv = $&vos_mv"
+echo "rdet_mohm = $&rdet_mohm"
+echo "ifs_p_pa = $&ifs_p_pa"
+echo "ifs_n_pa = $&ifs_n_pa"
+echo "idark_pa = $&idark_pa"
+echo "dark_fs = $&dark_fs"
 .endc
 .end

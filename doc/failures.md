@@ -346,4 +346,17 @@ corner named, in the block's own bench under `benches/`.
    (R20) and the redrawn OTA, Cf and DAC (R22). Tried on seed 2's deck: a node set for vh
    alone (no help), gminsteps and srcsteps of 200 (no help), node sets for INN, OUT and vh
    (the first point converged, the second sweep's first point still failed gmin stepping).
-   The last is kept in the deck. Open.
+   The CI run of 97b0095 then ran 78 min, 12 of 20 span seeds stopped by signoff's time-out.
+   Cause: the deck's abstol of 0.1 fA: with it, seed 2's one-sweep deck still fell to the
+   transient operating point; with 10 fA and nothing else changed it converged at every
+   point (other values were not tried). Fix: one DC
+   sweep of an index source walks VDET's three points, the pMOS lines up and down and the
+   nMOS lines up (B-sources on the index), so only its first point starts from nothing, and
+   abstol is 10 fA, a thousandth of the smallest figure's scale. Seed 2 ran in 132 s with no
+   transient operating point.
+47. **A cmp seed stopped just before its first edge** (CI run of 97b0095, cmp bench at ss_cold,
+   0 °C, seed 9 and one more: 'timestep too small' at 9.99968 us, trouble at xnov.clkb). Cause:
+   the decision run's operating point put the SR latch at its balanced point (qi 0.529 V, qib
+   0.541 V), which fell over just before the clock edge. A .nodeset of qi low was lost in
+   gmin stepping (qi still 0.529 V). Fix: `.ic` holds qi low and qib high while the operating
+   point is found, and only then; seed 9 now runs (offset 0.160 mV, decided_ok 1).
