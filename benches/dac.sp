@@ -77,7 +77,7 @@ set num_threads=1
 * into a transient as the operating point and reports success, long before the servos
 * settle. Here such a point fails, sim_status says so, and the point is redone (R24).
 optran 0 1 1 0 10u 0
-* One operating point a code. A point counts only when vh and gn stand clear of collapse and
+* Checks of every point, swept or not. A point counts only when vh and gn stand clear of collapse and
 * the unitless cell carries under 5 pA. A wrong point seen at ss_cold and in a tt seed showed
 * tens of pA there. Otherwise, and when op fails outright, the point is redone with gmin at
 * 1e-14, then 1e-13. A code that fails all three tries adds to op_failed and the run prints no
@@ -90,11 +90,50 @@ let idd = vector(65)*0 + 1
 let bias = vector(5)*0 + 1
 let retries = 0
 let bad = 0
+* First one DC sweep over k, each point starting from the last: 122 s against 175 s for the
+* operating points at tt, levels within 0.02 pA (doc/failures.md, 48). A point that fails
+* the checks below is taken again by the operating points that follow.
+let okk = vector(65)*0
+let swept = 0
+dc vidx 0 64 1
+if $sim_status = 0
+  if length(i(vinn)) = 65
+    let j = 0
+    while j < 65
+      if v(xdac.vh)[j] >= v(dump)[j] + 0.1
+        if v(xleak.vh)[j] >= v(dump2)[j] + 0.1
+          if v(xdac.gn)[j] >= 0.1
+            if v(xleak.gn)[j] >= 0.1
+              if abs(i(vinn2)[j]) <= 5e-12
+                let okk[j] = 1
+                let swept = swept + 1
+                let lev[j] = i(vinn)[j]
+                let dmp[j] = -i(vdump)[j]
+                let lk[j] = i(vinn2)[j]
+                let idd[j] = -i(vdac)[j]
+                if j = 63
+                  let bias[0] = v(xdac.vh)[j]
+                  let bias[1] = v(xdac.vsp)[j]
+                  let bias[2] = v(xdac.vsn)[j]
+                  let bias[3] = v(ib_dac)[j]
+                  let bias[4] = v(xdac.gn)[j]
+                end
+              end
+            end
+          end
+        end
+      end
+      let j = j + 1
+    end
+  end
+end
+destroy
+alter vidx dc = 0
 let k = 0
 while k < 65
   alter vidx dc = $&k
   let tries = 0
-  let ok = 0
+  let ok = okk[k]
   while ok = 0
     op
 * a failed op sets sim_status and leaves an empty plot, so ok stays 0
@@ -144,6 +183,7 @@ while k < 65
   option gmin=1e-15
   let k = k + 1
 end
+echo "swept_points = $&swept"
 echo "op_retries = $&retries"
 echo "op_failed = $&bad"
 * no other figures, and nothing computed, from a run with a code that failed three times

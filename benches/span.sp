@@ -54,7 +54,8 @@ XCout OUT 0 cap_cmim w=18.26u l=18.26u
 * abstol 10 fA, a thousandth of the 10 pA scale of the smallest figure (R_det's 0.25 nA
 * change, the dark current); at 0.1 fA most seeds' points failed Newton and gmin stepping
 * (doc/failures.md, 46)
-.option gmin=1e-15 reltol=1e-5 abstol=1e-14
+* KLU: 169 s -> 38 s on tt seed 1, figures within 0.1% (doc/failures.md, 48)
+.option gmin=1e-15 reltol=1e-5 abstol=1e-14 klu
 .control
 set num_threads=1
 dc vk 0 39 1
