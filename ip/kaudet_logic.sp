@@ -1,42 +1,33 @@
-* kaudet_logic: simulation view of the SAR logic (rtl/kaudet_sar.sv), on VDDD.
-* Not a listed cell: benches .include it (through the top kaudet_pixel), e.g.
-*   .include $ROOT/ip/kaudet_logic.sp
-* Inside: a kit sg13g2_buf_1 on each input, adc_bridge, d_cosim of the compiled RTL
-* (Icarus), dac_bridge, and a kit sg13g2_buf_1 (transistors) driving every output.
-* Build first: iverilog -g2012 -o build/rtl/kaudet_sar.vvp rtl/kaudet_sar.sv
-* signoff finds this d_cosim model in the included file, substitutes $ROOT, copies the
-* .vvp into each run folder (as cosim0) and points sim_args there. It also supplies the
-* kit's sg13g2_buf_1 subcircuit by itself (no [spice] include: that would define it twice).
-* Icarus runs one instance per ngspice process: one kaudet_logic per deck.
-* delay = 10 ns from an input event to the outputs (XSPICE default 1 ns): nothing against the
-* 9 us between SCLK and the next integration. (A 200 ns delay was tried against ngspice's
-* 'timestep too small' stops and did not help: doc/failures.md, 16.)
+* kaudet_logic: simulation view of the SAR logic, on VDDD
+* signoff substitutes $ROOT, copies the compiled .vvp into each run folder and supplies the
+* kit's sg13g2_buf_1 itself, so this file includes no kit netlist, which would define it twice.
+* Icarus runs one instance per ngspice process, so a deck holds one kaudet_logic.
+* 10 ns delay, against 9 us from SCLK to integration
+* A 200 ns delay did not help against 'timestep too small' stops (doc/failures.md, 16).
 .model kaudet_sar_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kaudet_sar.vvp"]
 + delay=10n
 
 .subckt kaudet_logic sclk rst_n cmp sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh done sat
 + code5 code4 code3 code2 code1 code0 VDDD VSS
 
-* Input stage: one kit sg13g2_buf_1 per input (the real gate load and threshold that the
-* comparator, nov and the bench see), then the bridge on its rail-to-rail output.
+* input buffers, the real gate load and threshold
 Xi_sclk b_sclk sclk VDDD VSS sg13g2_buf_1
 Xi_rst_n b_rst_n rst_n VDDD VSS sg13g2_buf_1
 Xi_cmp b_cmp cmp VDDD VSS sg13g2_buf_1
-* Bridge to digital: one threshold, 0.55 V (in_low = in_high), so that no input ever
-* passes through an unknown state (Verilog takes 0->x->1 as two rising edges); 0.55 V is
-* near VDDD/2 at every corner (0.54 to 0.66 V) and the buffered inputs swing rail to rail
-* in well under 1 ns. 100 ps delay: about one gate delay of the input stage.
+* to digital, one threshold at 0.55 V, 100 ps
+* One threshold, so that no input passes through x, which Verilog takes as a second rising
+* edge. 0.55 V lies near VDDD/2 at every corner, and the buffered inputs swing rail to rail
+* in well under 1 ns.
 Aadc [b_sclk b_rst_n b_cmp] [d_sclk d_rst_n d_cmp] kaudet_logic_adc
 .model kaudet_logic_adc adc_bridge in_low=0.55 in_high=0.55 rise_delay=100p fall_delay=100p
 
-* The RTL in Icarus. Port order of module kaudet_sar: inputs rst_n sclk cmp, outputs
-* sp[5:0] sn[5:0] done sat code[5:0]; one input list, one output list, MSB first.
+* the RTL in Icarus
+* d_cosim maps each list to the module's ports in declaration order, vectors MSB first.
 Asar [d_rst_n d_sclk d_cmp]
 + [d_sp4 d_sp3 d_sp2 d_sp1 d_sp0 d_sph d_sn4 d_sn3 d_sn2 d_sn1 d_sn0 d_snh
 +  d_done d_sat d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] kaudet_sar_vvp
 
-* Digital to analog at VDDD level, 0.5 ns edges (a gate's own edge); the buffers below
-* make the real edges that the pins and the DAC switches see.
+* to analog, 0.5 ns edges
 Adac [d_sp4 d_sp3 d_sp2 d_sp1 d_sp0 d_sph d_sn4 d_sn3 d_sn2 d_sn1 d_sn0 d_snh
 +     d_done d_sat d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 +    [a_sp4 a_sp3 a_sp2 a_sp1 a_sp0 a_sph a_sn4 a_sn3 a_sn2 a_sn1 a_sn0 a_snh
@@ -44,8 +35,7 @@ Adac [d_sp4 d_sp3 d_sp2 d_sp1 d_sp0 d_sph d_sn4 d_sn3 d_sn2 d_sn1 d_sn0 d_snh
 .model kaudet_logic_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=0.5n t_fall=0.5n input_load=1f
 
-* Kit standard cells (transistors) drive every output: sg13g2_buf_1, 1.12/0.74 um output
-* devices, enough for one DAC switch gate pair (< 10 fF) or a 10 fF pin load in < 1 ns.
+* kit buffers on every output, 10 fF in under 1 ns
 Xb_sp4 sp4 a_sp4 VDDD VSS sg13g2_buf_1
 Xb_sp3 sp3 a_sp3 VDDD VSS sg13g2_buf_1
 Xb_sp2 sp2 a_sp2 VDDD VSS sg13g2_buf_1

@@ -1,25 +1,24 @@
 #!/usr/bin/env python3
-"""Writes the cancelling DAC's netlist, ip/kaudet_dac.sp, and its two bench variants.
+"""Write the cancelling DAC's netlist, ip/kaudet_dac.sp, and its two bench variants.
 
-Run from the project root after editing. The arrays are regular (31 units and a half cell a
-side, each device its own mismatch draw), so a script writes them. Two variants for the benches go to
-benches/kaudet_dac_variants.inc: kaudet_dac_nounits (the units left out, for the
-code-dependent leakage) and kaudet_dac_loops (each source servo's gate brought out, for the
-loop gains). All three come from the same function and differ only where it says."""
+The arrays are regular, with each device its own mismatch draw, so a script writes them. The
+variants in benches/kaudet_dac_variants.inc leave the units out or open the source servos'
+loops, and differ from the cell only where dac() says. Run it from the project root as
+python3 scripts/gen_dac.py after an edit."""
 import sys
 
-# pMOS unit and reference element (um): a unit is one device of six elements' length
+# pMOS element (um), a unit is one device six elements long
 WP, LP, SP = 1.0, 18.0, 6
-# nMOS element (um): a unit is eight of them in series
+# nMOS element (um), a unit is eight in series
 WN, LN, SN = 0.5, 28.0, 8
 PP = 173                      # pMOS reference elements in parallel
 PN = 124                      # nMOS reference elements in parallel
 WS, LS = 0.15, 0.13           # nMOS steering switch
 GROUPS = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1), ("h", 1)]
-# Wire loads of the bench variants (fF), from the extraction of the drawn kaudet_dac at
-# tt: each net's capacitance to the nets it couples to most, the rest to VSS. The bias nets
-# and vh are from the redrawn DAC of the R22 layout; vh's share on the switch gate lines is
-# put to VSS. The unit drains, inn, dump, vsp and vsn to VSS are from the drawing before.
+# bench variants' wire loads (fF), from the drawn kaudet_dac's extraction at tt
+# Each net keeps its capacitance to the nets it couples to most and the rest goes to VSS. The
+# bias nets and vh come from the R22 redraw, with vh's share on the switch gate lines put to
+# VSS. The unit drains, inn, dump, vsp and vsn to VSS come from the drawing before.
 LOADS = [("ib_dac", "VDDA", 3346), ("ib_dac", "VSS", 560), ("gn", "VSS", 3342),
          ("gn", "VDDA", 382), ("gn", "gnm", 157), ("xp", "ib_dac", 102), ("xp", "vsp", 31),
          ("xp", "VDDA", 47), ("xp", "VSS", 40), ("vsp", "VDDA", 202), ("vsp", "ib_dac", 125),
@@ -45,58 +44,53 @@ def dac(name, units=True, loops=False, wires=True):
     gsp, gsn = ("gsp", "gsn") if loops else ("xp", "xn")
     L = [f".subckt {name} {ports}"]
     a = L.append
-    a("* ---- bias: w=1u l=40u elements at 25 nA each, long for matched copies")
-    a("* The gate diodes run at 2 uA: ib_dac and gn carry every unit's gate, some tens of pF,")
-    a("* and must reach their levels within 50 us of a 1 us supply ramp.")
-    a("* gate diode on ib_dac, 2 uA from kaudet_bias")
+    a("* ---- bias, w=1u l=40u elements for matched copies")
+    a("* The gate diodes run at 2 uA, because ib_dac and gn carry every unit's gate, some tens")
+    a("* of pF, and must settle within 50 us of a 1 us supply ramp.")
+    a("* gate diode on ib_dac")
     a(mos("XMPG", "ib_dac", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 80))
-    a("* 2 uA to the nMOS gate diode")
+    a("* copy to the nMOS gate diode")
     a(mos("XMPC1", "gn", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 80))
     a("* copy to the nMOS reference drain")
     a(mos("XMPC2", "xn", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40))
-    a("* 200 nA to the switch gate level: after a supply ramp it charges the on switches'")
-    a("* gate lines, 1 pF on the drawn cell, within a few us")
+    a("* vh source, 200 nA, charges 1 pF of gate lines in a few us")
     a(mos("XMPC3", "vh", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 8))
     a("* nMOS gate diode, self-cascode with 4u/10u tops")
     a(mos("XMNGB", "gnm", "gn", "VSS", "VSS", "lv_nmos", 1, 40, 80))
     a(mos("XMNGT", "gn", "gn", "gnm", "VSS", "lv_nmos", 4, 10, 80))
-    a("* 25 nA sink from the pMOS reference drain: nine of kaudet_bias's w=1u l=20u elements in")
-    a("* series on its IBIAS diode. On IBIAS it is there as soon as the supply; taken from gn")
-    a("* it came up 15 us late, and MPR drove xp up meanwhile. Nine, not the ratio's ten: ten")
-    a("* gave a positive full scale of 725 pA against the negative half's 795 at tt.")
+    a("* xp sink, 25 nA, nine kaudet_bias elements in series")
+    a("* We mirror it from IBIAS, which is there as soon as the supply, as from gn it came up")
+    a("* 15 us late. Nine, not the ratio's ten, because ten gave 725 pA of positive full scale")
+    a("* against the negative half's 795 at tt.")
     for k in range(9):
         d = "xp" if k == 8 else f"xs{k + 1}"
         s_ = "VSS" if k == 0 else f"xs{k}"
         a(mos(f"XMNC{k + 1}", d, "IBIAS", s_, "VSS", "lv_nmos", 1, 20))
-    a("* ---- pMOS reference and source servo")
+    a("* ---- pMOS reference and source servo (design notes)")
     a(f"* {PP} elements, {PP * WP * LP:g} um^2")
     a(mos("XMPR", "xp", "ib_dac", "vsp", "VDDA", "lv_pmos", WP, LP, PP))
-    a("* servo, weak, V_SG ~ 0.67 V")
-    a("* l = 40 um: at 20 um the loop crossed at 72 kHz with 50 degrees, at 60 um its")
-    a("* gate on xp slowed the start-up.")
+    a("* servo, V_SG about 0.67 V")
+    a("* l=40u, as 20u gave 50 degrees and 60u slowed the start-up")
     a(mos("XMSP", "vsp", gsp, "VDDA", "VDDA", "lv_pmos", 0.3, 40))
-    a("* No pole capacitor on xp: its own 0.5 pF (MSP's gate, MPR's drains, wiring) is the")
-    a("* dominant pole. With 0.3 pF more the drawn cell's xp overshot at start-up and the")
-    a("* full scale took 60 us to settle.")
+    a("* We put no pole capacitor on xp, whose own 0.5 pF is the dominant pole. With 0.3 pF more")
+    a("* the drawn cell's xp overshot at start-up and the full scale took 60 us to settle.")
     a("* ---- nMOS reference and source servo")
     a(f"* {PN} elements, {PN * WN * LN:g} um^2")
     a(mos("XMNR", "xn", "gn", "vsn", "VSS", "lv_nmos", WN, LN, PN))
-    a("* servo, weak: V_GS ~ 0.5 V")
+    a("* servo, V_GS about 0.5 V")
     a(mos("XMSN", "vsn", gsn, "VSS", "VSS", "lv_nmos", 0.3, 60))
     a("* dominant pole, 0.3 pF")
-    a("* To VDDA, so the servo starts fully on and MNR's large current brings xn down.")
+    a("* It goes to VDDA, so that the servo starts fully on and MNR's current brings xn down.")
     a("XCN VDDA xn cap_cmim w=14.1u l=14.1u")
-    a("* ---- switch gate level vh = dump + V_SG of a pMOS follower at 200 nA")
-    a("* An on-switch sits 0.35 to 0.45 V over its channel instead of a volt, so its gate")
-    a("* tunnelling into inn stays in the fA range (review R12).")
-    a("* Follower, gate on dump: its 200 nA goes to VSS, not into VREF (review R20).")
-    a("* 2u/0.5u in the VDDA well: V_SG 0.35 / 0.41 / 0.45 V at ff_hot / tt / ss_cold")
+    a("* ---- switch gate level vh (R12, design notes)")
+    a("* follower, gate on dump, 200 nA to VSS (R20)")
+    a("* 2u/0.5u in the VDDA well, V_SG 0.35 to 0.45 V")
     a(mos("XMFH", "VSS", "dump", "vh", "VDDA", "lv_pmos", 2, 0.5))
-    a("* vh reservoir for the gate drivers' charge, 0.2 pF")
+    a("* vh reservoir, 0.2 pF")
     a("XCH vh VSS cap_cmim w=11.5u l=11.5u")
     if units:
-        a(f"* ---- pMOS source array: unit w={WP:g}u l={LP * SP:g}u, {WP * LP * SP:g} um^2")
-        a(f"* 25 nA over {PP} x {SP}, LSB centred in 23 to 28 pA over the corners")
+        a(f"* ---- pMOS source array, unit w={WP:g}u l={LP * SP:g}u, {WP * LP * SP:g} um^2")
+        a(f"* LSB 25 nA over {PP} x {SP}")
         for g, n in GROUPS:
             if g == "h":
                 a("* group ph, half: two unit devices in series")
@@ -106,9 +100,9 @@ def dac(name, units=True, loops=False, wires=True):
             a(f"* group p{g}, {n}")
             for u in range(n):
                 a(mos(f"XMP{g}_{u}", f"dp{g}", "ib_dac", "vsp", "VDDA", "lv_pmos", WP, SP * LP))
-        a(f"* ---- nMOS sink array: unit {SN} elements w={WN:g}u l={LN:g}u in series, "
+        a(f"* ---- nMOS sink array, unit {SN} elements w={WN:g}u l={LN:g}u in series, "
           f"{SN * WN * LN:g} um^2")
-        a(f"* 25 nA over {PN} x {SN}, LSB centred in 23 to 28 pA over the corners")
+        a(f"* LSB 25 nA over {PN} x {SN}")
         for g, n in GROUPS:
             count, series = (1, 2 * SN) if g == "h" else (n, SN)
             a(f"* group n{g}" + (", half: 16 in series" if g == "h" else f", {n}"))
@@ -127,16 +121,17 @@ def dac(name, units=True, loops=False, wires=True):
             a(mos(f"XS{t.upper()}I{g}", "inn", f"g{t}{g}i", f"d{t}{g}", "VSS", "lv_nmos", WS, LS))
             a(mos(f"XS{t.upper()}D{g}", "dump", f"g{t}{g}d", f"d{t}{g}", "VSS", "lv_nmos", WS, LS))
     a("* ---- gate drivers")
-    a("* control complement on VDDD, kit inv_1 devices")
+    a("* complements on VDDD, kit inv_1 devices")
     for g, n in GROUPS:
         for t in ("p", "n"):
             a(mos(f"XIN{t}{g}", f"s{t}{g}b", f"s{t}{g}", "VSS", "VSS", "lv_nmos", 0.74, 0.13))
             a(mos(f"XIP{t}{g}", f"s{t}{g}b", f"s{t}{g}", "VDDD", "VDDD", "lv_pmos", 1.12, 0.13))
     a("* inverters on vh")
-    a("* Thick-oxide pull-downs: a thin-oxide nMOS at V_GS = 0 leaks 1 to 3 nA at ff_hot")
-    a("* whatever its length, and twelve of them would drain vh's current.")
-    a("* pull-down: smallest thick-oxide device; pull-up: narrow, long, little charge from vh")
-    a("* inn switch gate is vh when the line is 1, dump switch gate when it is 0")
+    a("* The pull-downs are thick-oxide, as a thin-oxide nMOS at V_GS = 0 leaks 1 to 3 nA at")
+    a("* ff_hot whatever its length, and twelve of them would drain vh's current.")
+    a("* pull-down, smallest thick-oxide device")
+    a("* pull-up, narrow and long, little charge from vh")
+    a("* inn switch gate at vh when its line is 1")
     for g, n in GROUPS:
         for t in ("p", "n"):
             for sw, inp in (("i", f"s{t}{g}b"), ("d", f"s{t}{g}")):
@@ -153,13 +148,13 @@ def dac(name, units=True, loops=False, wires=True):
 
 def main():
     root = sys.argv[1] if len(sys.argv) > 1 else "."
-    head = ["* kaudet_dac: sign-magnitude steered current DAC, LSB 25 pA",
-            "* Generated by scripts/gen_dac.py: edit the script, not this file."]
+    head = ["* kaudet_dac: sign-magnitude steered current DAC",
+            "* Written by scripts/gen_dac.py. Edit the script, not this file."]
     with open(f"{root}/ip/kaudet_dac.sp", "w") as f:
         # drawn: the extraction carries the wiring, so the cell has no wire loads
         f.write("\n".join(head + dac("kaudet_dac", wires=False)) + "\n")
-    var = ["* kaudet_dac bench variants: the units left out, and the servo loops opened",
-           "* Generated by scripts/gen_dac.py with ip/kaudet_dac.sp: edit the script."]
+    var = ["* kaudet_dac bench variants, units left out and servo loops opened",
+           "* Written by scripts/gen_dac.py with ip/kaudet_dac.sp. Edit the script."]
     var += dac("kaudet_dac_nounits", units=False)
     var += dac("kaudet_dac_loops", loops=True)
     with open(f"{root}/benches/kaudet_dac_variants.inc", "w") as f:
