@@ -1,6 +1,4 @@
-* cfb_inn: static current into INN at the integrating operating point, split by block:
-* OTA inn pin and kaudet_cfb inn pin each through a 0 V ammeter; DC loop held by a 1 GH bench
-* inductor OUT->INN; phi low (integrating). gmin 1e-15. Stand-ins as in pm.sp.
+* cfb_inn: static current into INN by block, integrating
 .option gmin=1e-15
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -8,12 +6,15 @@ Vref vr0 0 0.375
 Rref vr0 vref 1k
 Vdet vdet 0 0.375
 Ib ibias 0 1u
+* OTA and cfb inn pins through ammeters, phi low
 Xota vref inn_o out 0 ibias vdda vddd 0 kaudet_ota
 Vao inn inn_o 0
 Xcfb inn_c out 0 vref vddd 0 kaudet_cfb
 Vac inn inn_c 0
+* DC loop, bench inductor
 Ldc out inn 1e9
 Var inn inn_r 0
+* stand-ins as in pm.sp
 XRdet inn_r vdet 0 rhigh w=0.5u l=135u b=9
 XCdac inn 0 cparasitic c=0.3p
 XCL out 0 cap_cmim w=18.2u l=18.2u

@@ -1,24 +1,24 @@
-* dac bench: all 64 codes of kaudet_dac with the half cell on, then all off
+* dac bench: all 64 codes of kaudet_dac, then all off
 .include $ROOT/benches/kaudet_dac_variants.inc
-* noopiter: straight to gmin stepping. The direct solve never converged on the drawn cell and
-* took a third of the run (at tt 4.5 min before, 3.0 after, every figure the same).
+* noopiter goes straight to gmin stepping. The direct solve never converged on the drawn cell
+* and took a third of the run (at tt 4.5 min before, 3.0 after, every figure the same).
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15 noopiter
 Vdda vdda 0 {vdd}
 Vdac vddac 0 {vdd}
 Vddd vddd 0 {vddd}
-* IBIAS from the column
+* IBIAS, column stand-in
 Ibias vdda ibias 1u
-* OTA bias pin and replica mirror stand-ins
+* OTA bias and replica stand-ins
 Vota ota_s 0 {vdd-0.5}
 Rota ota_s ib_ota 10k
 Vrep rep_s 0 {vdd-0.4}
 Rrep rep_s irep 10k
-* inn 1 mV above VREF, as the OTA's offset leaves it
+* inn 1 mV above VREF
 Vinn inn_s 0 0.371
 Rinn inn_s inn 1k
 Vdump dump_s 0 0.370
 Rdump dump_s dump 1k
-* code index k: level -31.5 + k LSB; k = 64 turns every group to dump
+* code index k, level -31.5 + k LSB, k = 64 all to dump
 Vidx idx 0 0
 Bk kr 0 V = floor(v(idx) + 0.5)
 Ben en 0 V = v(kr) > 63.5 ? 0 : 1
@@ -56,10 +56,9 @@ Rn0 sn0_s sn0 1k
 Rnh snh_s snh 1k
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
 Xdac inn dump ib_dac ibias sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vddac vddd 0 kaudet_dac
-* Code-dependent leakage: the same cell with its units left out (kaudet_dac_nounits, written
-* by scripts/gen_dac.py beside kaudet_dac), on its own bias and inn, driven by the same
-* lines. What reaches its inn is everything but the units' currents: the switches' gate
-* tunnelling on and off, junctions, drivers. Its spread over the codes is code_leak_pa.
+* code-dependent leakage, unitless copy on the same lines
+* What reaches its inn is everything but the units' currents, so its spread over the codes
+* is code_leak_pa.
 Ibias2 vdda ibias2 1u
 Vota2 ota2_s 0 {vdd-0.5}
 Rota2 ota2_s ib_ota2 10k
@@ -73,15 +72,16 @@ Xbias2 ibias2 ib_ota2 ib_dac2 irep2 vdda 0 kaudet_bias
 Xleak inn2 dump2 ib_dac2 ibias2 sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vdda vddd 0 kaudet_dac_nounits
 .control
 set num_threads=1
-* No transient fallback: after gmin and source stepping, ngspice 45 takes the state 10 us
-* into a transient as the operating point and reports success, long before the servos
-* settle. Here such a point fails, sim_status says so, and the point is redone (R24).
+* no transient fallback (R24)
+* After gmin and source stepping, ngspice 45 takes the state 10 us into a transient as the
+* operating point and reports success, long before the servos settle. We make such a point
+* fail, so that sim_status says so and the point is redone.
 optran 0 1 1 0 10u 0
-* One operating point a code. A point counts only when vh and gn stand clear of collapse and
-* the unitless cell carries under 5 pA. A wrong point seen at ss_cold and in a tt seed showed
-* tens of pA there. Otherwise, and when op fails outright, the point is redone with gmin at
-* 1e-14, then 1e-13. A code that fails all three tries adds to op_failed and the run prints no
-* other figures, so a true leak above 5 pA also ends there.
+* one operating point a code
+* A point counts only when vh and gn stand clear of collapse and the unitless cell carries
+* under 5 pA, since a wrong point at ss_cold and in a tt seed showed tens of pA there.
+* Otherwise, or when op fails, we redo it with gmin at 1e-14, then 1e-13. A code that fails
+* all three tries adds to op_failed and stops the figures, so a true leak above 5 pA does too.
 * levels start at 1 A, which no point gives
 let lev = vector(65)*0 + 1
 let dmp = vector(65)*0 + 1
@@ -97,7 +97,7 @@ while k < 65
   let ok = 0
   while ok = 0
     op
-* a failed op sets sim_status and leaves an empty plot, so ok stays 0
+* a failed op leaves ok at 0
     if $sim_status = 0
       if v(xdac.vh) >= v(dump) + 0.1
         if v(xleak.vh) >= v(dump2) + 0.1
@@ -146,7 +146,7 @@ while k < 65
 end
 echo "op_retries = $&retries"
 echo "op_failed = $&bad"
-* no other figures, and nothing computed, from a run with a code that failed three times
+* no figures after a code that failed three times
 if bad = 0
   let vh = bias[0]
   let vsp = bias[1]
@@ -209,7 +209,7 @@ if bad = 0
   let off_pa = lev[64]*1e12
   let code_leak_pa = (lkmax - lkmin)*1e12
   let idd_ua = idd[63]*1e6
-* dump current over every code and all off, drawn from VREF when positive (R20)
+* dump current, every code and all off (R20)
   let dmax = 0
   let j = 0
   while j < 65
@@ -242,7 +242,7 @@ if bad = 0
   echo "gn_v = $&gn"
   echo "dump_max_na = $&dump_max_na"
   echo "dump_off_pa = $&dump_off_pa"
-* one figure a code, k as in the sweep: level -31.5 + k LSB
+* dump current a code, k as in the sweep
   let j = 0
   while j < 64
     let d = dmp[j]*1e12

@@ -1,5 +1,4 @@
-* dac_noise: current noise into inn at both full-scale codes, 100 Hz to 5.6 kHz
-* inn is held at 0.371 V and its current read through a noiseless CCVS (1 V per pA).
+* dac_noise: DAC current noise into inn at both full-scale codes
 .option sparse gmin=1e-15
 Vdda vdda 0 {vdd}
 Vdac vddac 0 {vdd}
@@ -10,6 +9,7 @@ Rota ota_s ib_ota 10k
 Vrep rep_s 0 {vdd-0.4}
 Rrep rep_s irep 10k
 Vinn inn_s 0 0.371
+* inn held, its current read 1 V per pA
 Vsense inn_s inn 0
 Hout out 0 Vsense 1e12
 Vdump dump_s 0 0.370

@@ -1,10 +1,6 @@
-* dac_tran (block characterisation deck): start-up and settling of kaudet_dac with kaudet_bias.
-* Supplies ramp 0 -> vdd in 10 us; IBIAS 1 uA switched on with the ramp. inn held at 0.371 V,
-* dump at 0.370 V (sources through 1 kohm). Code +15.5 LSB (sp3..sp0, sph) until 100 us, then
-* +16.5 LSB (sp4, sph) until 150 us, then -16.5 LSB (sn4, snh). Edges 1 ns through 1 kohm.
-* vh (the switch gate level) is read before each code change, at its lowest and highest
-* within 10 us after, and when it is last more than 1 mV from its level 49.9 us later.
+* dac_tran: start-up and code steps of kaudet_dac, a characterisation deck
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15 method=gear
+* supplies and IBIAS ramp in 10 us
 Vdda vdda 0 pwl(0 0 10u {vdd})
 Vdac vddac 0 pwl(0 0 10u {vdd})
 Vddd vddd 0 pwl(0 0 10u {vddd})
@@ -17,6 +13,7 @@ Vinn inn_s 0 0.371
 Rinn inn_s inn 1k
 Vdump dump_s 0 0.370
 Rdump dump_s dump 1k
+* +15.5 LSB, +16.5 LSB from 100 us, -16.5 LSB from 150 us
 Vlo lo_s 0 pwl(0 0 10u {vddd} 100u {vddd} 100.001u 0)
 Vhi hi_s 0 pwl(0 0 100u 0 100.001u {vddd} 150u {vddd} 150.001u 0)
 Vph ph_s 0 pwl(0 0 10u {vddd} 150u {vddd} 150.001u 0)
@@ -31,7 +28,7 @@ Xdac inn dump ib_dac ibias hi lo lo lo lo ph nn 0 0 0 0 nn vddac vddd 0 kaudet_d
 set num_threads=1
 save i(vinn) v(xdac.xp) v(xdac.xn) v(xdac.vsp) v(xdac.vsn) v(ib_dac) v(xdac.gn) v(xdac.vh)
 tran 20n 200u 0 50n
-* a run short of its stop time prints its end time alone (R24)
+* a short run prints its end time alone (R24)
 let n = length(time)
 let t_end_us = time[n-1]*1e6
 echo "t_end_us = $&t_end_us"
@@ -45,6 +42,7 @@ end
 if reached = 1
   let ipa = i(vinn)*1e12
   let vh = v(xdac.vh)
+* vh before each step, its dip, rise and settling
   foreach te 100 150
     let t0 = $te*1e-6
     let v0 = 0

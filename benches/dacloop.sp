@@ -1,11 +1,4 @@
-* dacloop: loop gains of the DAC's two source servos (MSP and MSN loops)
-* Each loop is opened at its servo's gate in kaudet_dac_loops, which scripts/gen_dac.py
-* writes from the same netlist as kaudet_dac with the gates of MSP and MSN brought out as
-* gsp and gsn. Tian's double injection at each break: a 0 V source from the drive point
-* (xp, xn) to the gate, and a current source into the drive point.
-* Both loops are injected in the same analysis, voltage at both breaks and then current at
-* both, so each loop's figures include any coupling from the other loop's injection.
-* T = (Tv*Ti - 1)/(Tv + Ti + 2) with Tv = -v(x)/v(y) and Ti = i_x/i_y.
+* dacloop: loop gains of the DAC's two source servos
 .include $ROOT/benches/kaudet_dac_variants.inc
 .option gmin=1e-15 reltol=1e-4 abstol=1e-15
 Vdda vdda 0 {vdd}
@@ -19,22 +12,26 @@ Vinn inn_s 0 0.371
 Rinn inn_s inn 1k
 Vdump dump_s 0 0.370
 Rdump dump_s dump 1k
-* code +31.5 LSB (every unit flows at every code)
+* code +31.5 LSB
 Vhi hi_s 0 {vddd}
 Rhi hi_s hi 1k
 Rlo lo 0 1k
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias
+* servo gates brought out as gsp and gsn
 Xdac inn dump ib_dac ibias hi hi hi hi hi hi lo lo lo lo lo lo vdda vddd 0
 + xp gsp xn gsn kaudet_dac_loops
-* pMOS loop break
+* MSP loop break at its gate, Tian's double injection
 Vip gsp xp dc 0 ac 1
 Iip 0 xp dc 0 ac 0
-* nMOS loop break
+* MSN loop break
 Vin gsn xn dc 0 ac 1
 Iin 0 xn dc 0 ac 0
 .control
 set num_threads=1
+* Both loops are injected in the same analysis, so each loop's figures include any coupling
+* from the other loop's injection.
 ac dec 40 0.1 1e8
+* T = (Tv*Ti - 1)/(Tv + Ti + 2)
 let tvp = -v(xp)/v(gsp)
 let tvn = -v(xn)/v(gsn)
 alter @vip[acmag] = 0
@@ -56,8 +53,8 @@ meas ac ugf_p when mp=0 cross=last
 meas ac ugf_n when mn=0 cross=last
 meas ac ph_p find php when mp=0 cross=last
 meas ac ph_n find phn when mn=0 cross=last
-* A failed meas leaves its name undefined and an if on it false, so the figures are printed
-* only when all six measures are found. Without them the row has no pm_deg and fails.
+* A failed meas leaves its name undefined and an if on it false. We print figures only when
+* all six are found, so that without them the row has no pm_deg and fails.
 let found = 0
 if tp_dc_db > -1e6
   let found = found + 1
@@ -80,7 +77,7 @@ end
 if found = 6
   let pm_p_deg = 180 + ph_p
   let pm_n_deg = 180 + ph_n
-* phase unwrapped into (-180, 180]: a margin above 180 means the phase had wrapped
+* margin unwrapped into (-180, 180]
   if pm_p_deg > 180
     let pm_p_deg = pm_p_deg - 360
   end

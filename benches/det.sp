@@ -1,17 +1,16 @@
-* det bench: kaudet_det fed by kaudet_bias from a 1 uA IBIAS.
-* ANT and VDET are both held at VREF = 0.37 V (V_DS = 0); R_det is the small-signal channel
-* resistance there (1 Hz AC on ANT), the detector's V_GS is v(xdet.g) - v(VDET).
-* Stand-ins (stated): the OTA's bias pin as a source at VDDA - 0.5 V through 10 kohm; the DAC's
-* reference diode as a source at VDDA - 0.35 V through 10 kohm.
+* det bench: R_det of kaudet_det at V_DS = 0
 .option gmin=1e-15
 Vdda vdda 0 {vdd}
 Vddet vddet 0 {vdd}
 Ibias vdda ibias 1u
+* OTA bias pin stand-in
 Vota ota_s 0 {vdd-0.5}
 Rota ota_s ib_ota 10k
+* DAC reference diode stand-in
 Vdacr dac_s 0 {vdd-0.35}
 Rdacr dac_s ib_dac 10k
 Vref vref 0 0.37
+* ANT and VDET at VREF, 1 Hz AC on ANT
 Vant ant vref dc 0 ac 1
 Vdet vdet vref 0
 Xbias ibias ib_ota ib_dac irep vdda 0 kaudet_bias

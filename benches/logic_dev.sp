@@ -1,16 +1,4 @@
-* logic_dev: the SAR logic's simulation view (ip/kaudet_logic.sp) with kaudet_nov making
-* SCLK from the bench's CLK, and a made-up dark current (block characterisation deck).
-* The bench stands in for the analog pixel: cmp = 1 while the target current T (in LSB,
-* from the PWL source vt, volts = LSB) exceeds the DAC's current,
-*   dac = sum(sp_i 2^i) + sph/2 - sum(sn_i 2^i) - snh/2,
-* filtered by 20 kohm / 50 pF (1 us) so that cmp settles long before the next SCLK edge.
-* Cases, one each 1000 us (the last runs to 6200 us): RST_N low from the case's start to +130 us, then released;
-* CLK rises at +20, +120, ... us; SCLK t_d later; DONE expected at the 7th SCLK edge.
-*   0: T = +13.3 -> code 1 01101     1: T = -20.7 -> code 0 10100
-*   2: T = +45   -> 1 11111, sat      3: T = -45   -> 0 11111, sat
-*   4: T = +0.2  -> 1 00000           5: T = +25.6, RST_N low again at +450..+470 us
-*      (mid-search), then the search runs anew -> 1 11001
-* Loads: 10 fF on every output (the pins' and the DAC switches' stand-in).
+* logic_dev: the SAR logic's simulation view against a made-up dark current
 .include $ROOT/ip/kaudet_logic.sp
 
 Vdd vddd 0 {vddd}
@@ -20,25 +8,30 @@ Cclk clk 0 20f
 Xnov clk phi sclk cmpclk vddd 0 kaudet_nov
 Cphi phi 0 40f
 
-* RST_N through 1 kohm, 2 ns edges
+* RST_N through 1 kohm, released 130 us into each 1000 us case
+* case 5 resets again mid-search, at 5450 to 5470 us
 Vrst rsts 0 PWL(0 0 130u 0 130.002u {vddd} 1000u {vddd} 1000.002u 0 1130u 0 1130.002u {vddd}
 + 2000u {vddd} 2000.002u 0 2130u 0 2130.002u {vddd} 3000u {vddd} 3000.002u 0 3130u 0 3130.002u {vddd}
 + 4000u {vddd} 4000.002u 0 4130u 0 4130.002u {vddd} 5000u {vddd} 5000.002u 0 5130u 0 5130.002u {vddd}
 + 5450u {vddd} 5450.002u 0 5470u 0 5470.002u {vddd})
 Rrst rsts rst_n 1k
 
-* target dark current, LSB (changes while RST_N is low)
+* target dark current T, 1 V a LSB, changed while RST_N is low
 Vt vt 0 PWL(0 13.3 1050u 13.3 1050.1u -20.7 2050u -20.7 2050.1u 45 3050u 45 3050.1u -45
 + 4050u -45 4050.1u 0.2 5050u 0.2 5050.1u 25.6)
+* the DAC's current in LSB
 Bdac vdac 0 V = (16*v(sp4)+8*v(sp3)+4*v(sp2)+2*v(sp1)+v(sp0)+0.5*v(sph)
 + -16*v(sn4)-8*v(sn3)-4*v(sn2)-2*v(sn1)-v(sn0)-0.5*v(snh))/v(vddd)
-* smooth comparison (tanh over 0.05 LSB): no discontinuity for the solver
+* cmp = 1 while T exceeds the DAC
+* tanh over 0.05 LSB, so that the solver meets no discontinuity
 Bcmp cmpr 0 V = v(vddd)*(0.5 + 0.5*tanh(40*(v(vt) - v(vdac))))
+* 1 us filter, settled long before the next SCLK edge
 Rcmp cmpr cmp 20k
 Ccmp cmp 0 50p
 
 Xlogic sclk rst_n cmp sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh done sat
 + code5 code4 code3 code2 code1 code0 vddd 0 kaudet_logic
+* 10 fF on every output
 Cl1 sp4 0 10f
 Cl2 sp3 0 10f
 Cl3 sp2 0 10f
@@ -70,7 +63,7 @@ let th = vh/2
 let nfail = 0
 let ncase = 6
 let k = 0
-* expected: sign, magnitude, sat, for each case
+* expected sign, magnitude and sat a case
 let esign = 0*vector(6)
 let emag = 0*vector(6)
 let esat = 0*vector(6)
@@ -120,7 +113,7 @@ while k < ncase
   echo "case $&k: sign $&sg mag $&mg done $&dn sat $&st dac_lsb $&vdac_end t_done_after_release_us $&tdone_us bad $&bad"
   let k = k + 1
 end
-* DONE low and the DAC off while RST_N is low (mid-search reset of case 5, and case 1's reset)
+* DONE low and the DAC off while RST_N is low
 meas tran vd_rst find v(done) at=1100u
 meas tran dac_rst find v(vdac) at=1100u
 meas tran dac_mid find v(vdac) at=5460u

@@ -1,12 +1,6 @@
-* noise: current noise the readout adds at INN, 100 Hz to 5.6 kHz, at each DAC full scale
-* An estimate from .noise: ngspice has no periodic noise and its devices are silent in a
-* transient. Each copy is held at DC by a 1 GH inductor from OUT to INN, an open in the band
-* (0.6 Tohm at 100 Hz against Cf's 16 Gohm).
-* Copy A, with the real detector, gives g_ds0 (AC current through VDET at 100 Hz). Copy B has
-* the detector replaced by a noiseless 1/g_ds0 and gives the readout's own noise at INN.
-* detector_fa = sqrt(4 k T g_ds0 (5600 - 100 Hz)), the channel's thermal noise at V_DS = 0
-* (the thesis "Design and realisation of a terahertz sensor", section 2.1.3, the EKV model).
-* ratio = readout_fa / detector_fa, the worse of codes +31.5 and -31.5 LSB.
+* noise: readout current noise at INN against the detector's, an estimate from .noise
+* ngspice has no periodic noise and its devices are silent in a transient, so we estimate
+* the clocked circuit's noise from .noise with the switch open.
 
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s VDDA 1
@@ -26,7 +20,7 @@ Rsp sp_s spa 1k
 Vsn sn_s 0 0
 Rsn sn_s sna 1k
 
-* ---- copy A: with the real detector ----
+* ---- copy A, the real detector, for g_ds0
 Vdeta vdeta_s 0 0.37 ac 1
 Rdeta vdeta_s VDETA 1k
 Xbiasa IBIAS iba_ota iba_dac irepa VDDA 0 kaudet_bias
@@ -36,10 +30,11 @@ Xcfba INNA OUTA phi VREF VDDD 0 kaudet_cfb
 Xdaca INNA VREF iba_dac IBIAS spa spa spa spa spa spa sna sna sna sna sna sna VDDA VDDD 0 kaudet_dac
 Xcmpa OUTA VREF clk qa VDDA 0 kaudet_cmp
 XCouta OUTA 0 cap_cmim w=18.26u l=18.26u
+* DC loop, an open in the band (0.6 Tohm at 100 Hz against Cf's 16 Gohm)
 La OUTA INNA 1G
 
-* ---- copy B: the detector replaced by a noiseless resistor ----
-* copy B has its own IBIAS source so that the two copies share no bias noise
+* ---- copy B, a noiseless 1/g_ds0 for the detector
+* own IBIAS, so the copies share no bias noise
 Ibiasb 0 IBIASB 1u
 Ribiasb IBIASB 0 1G noisy=0
 Vdetb VDETB 0 0.37
@@ -53,14 +48,14 @@ Xcmpb OUTB VREF clk qb VDDA 0 kaudet_cmp
 XCoutb OUTB 0 cap_cmim w=18.26u l=18.26u
 Lb OUTB INNB 1G
 Iinb 0 INNB dc 0 ac 0
-* the absolute temperature of this corner, for 4kTg
+* this corner's absolute temperature, for 4kTg
 Btk tk 0 V = temper + 273.15
 Rtk tk 0 1G noisy=0
 
 .option sparse
 .control
 set num_threads=1
-* g_ds0 of the detector: AC current through VDET at 100 Hz
+* g_ds0, AC current through VDET at 100 Hz
 ac lin 1 100 100
 let gv = mean(mag(i(vdeta)))
 set g_v = $&gv
@@ -72,24 +67,26 @@ let vl = v(vddd)
 set vl_v = $&vl
 let tkv = v(tk)
 set tk_v = $&tkv
-* code +31.5: every pMOS group to INN
+* code +31.5 LSB
 alter vsp dc = $vl_v
 alter vsn dc = 0
 noise v(outb) iinb dec 50 100 5.6k
 let rp = inoise_total
 set rp_v = $&rp
-* code -31.5: every nMOS group to INN
+* code -31.5 LSB
 alter vsp dc = 0
 alter vsn dc = $vl_v
 noise v(outb) iinb dec 50 100 5.6k
 let rn = inoise_total
 let rp = ($rp_v)
 let kb = 1.380649e-23
+* detector thermal noise at V_DS = 0 (EKV, thesis section 2.1.3)
 let det = sqrt(4 * kb * ($tk_v) * ($g_v) * 5500)
 let readout = rp
 if rn > rp
   let readout = rn
 end
+* the worse code
 let ratio = readout / det
 let readout_fa = readout * 1e15
 let detector_fa = det * 1e15

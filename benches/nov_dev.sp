@@ -1,7 +1,6 @@
-* nov_dev: kaudet_nov delay from CLK to phi and sclk, both edges (block characterisation deck)
-* t_d with the real loads of PHI_R and SCLK; the pixel bench checks the same delay per frame.
+* nov_dev: kaudet_nov's delay t_d with its real loads, a characterisation deck
 
-* supply and clock, as in the pixel bench
+* supply and clock as in the pixel bench
 Vdd vddd_s 0 {vddd}
 Rdd vddd_s vddd 1
 Vclk clks 0 PULSE(0 {vddd} 20u 2n 2n 10u 100u)
@@ -11,14 +10,13 @@ Xn clk phi sclk cmpclk vddd 0 kaudet_nov
 * cmpclk drives the comparator's clock inverter and its wire
 XWcmp cmpclk 0 cparasitic c=15f
 
-* phi drives the reset switch and its dummy (kaudet_cfb) with Cf across it, INN and OUT
-* held near VREF through 1 kohm
+* phi load, kaudet_cfb with INN and OUT near VREF
 Vref vref_s 0 0.37
 Rref vref_s vref 1k
 Rinn vref inn 1k
 Rout vref out 1k
 Xcfb inn out phi vref vddd 0 kaudet_cfb
-* sclk drives the logic's input buffer (kaudet_logic); 2 fF of bridge input and wire after it
+* sclk load, the logic's input buffer and 2 fF
 Xsclk sclk_b sclk vddd 0 sg13g2_buf_1
 XWsclk sclk_b 0 cparasitic c=2f
 
@@ -38,7 +36,7 @@ let td_rise_us = (tpr - tcr)*1e6
 let td_fall_us = (tpf - tcf)*1e6
 let tds_rise_us = (tsr - tcr)*1e6
 let tds_fall_us = (tsf - tcf)*1e6
-* supply current of the cell and its loads' inverters
+* supply current, cell and load inverters
 meas tran iavg avg i(Vdd) from=100u to=200u
 let idd_ua = -iavg*1e6
 echo "td_rise_us = $&td_rise_us"

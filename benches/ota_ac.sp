@@ -1,16 +1,15 @@
 * ota_ac: kaudet_ota open-loop gain, GBW, systematic offset and supply current
-* DC loop closed by a 1 GH inductor (unity feedback, OUT = INN at DC); INN is AC-grounded by 1 F,
-* so the AC response v(out)/v(inp) is the open-loop gain. VREF 0.375 V through 1 kohm.
-* Load at OUT: 100 fF (Cf stand-in) + 20 fF (comparator) + 0.5 pF, all cap_cmim.
-* IBIAS: the bench's 1 uA sink stands in for kaudet_bias.
 Vdd vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vref vr 0 dc 0.375 ac 1
 Rref vr inp 1k
+* kaudet_bias stand-in
 Ib ibias 0 dc 1u
 Xota inp inn out 0 ibias vdda vddd 0 kaudet_ota
+* unity feedback at DC, INN grounded for AC
 Lfb out inn 1e9
 Cac inn 0 1
+* load, 0.5 pF, Cf and the comparator
 XCL out 0 cap_cmim w=18.2u l=18.2u
 XCF out 0 cap_cmim w=8.1u l=8.1u
 XCC out 0 cap_cmim w=3.6u l=3.6u

@@ -1,4 +1,4 @@
-* ota_op: operating point of every kaudet_ota device (block characterisation deck)
+* ota_op: operating point of every kaudet_ota device, a characterisation deck
 Vdd vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vref vr 0 dc 0.375

@@ -1,24 +1,19 @@
 * ota_release: how far releasing the OTA's extra Cc moves the integrator's start
-* Two integrators side by side. A is the pixel's: the OTA's phi is PHI_R. B keeps its extra Cc
-* in all the time, so it has no release. Frame 1 drives OUT to the rail with 1 nA (a first
-* calibration frame), so Cx comes back at the next reset with the largest jump; frame 2 is dark.
-* B's slower loop leaves INN a little further from VREF while OUT drifts on the input pair's
-* gate current, and the detector takes that back: we compare the two ramps extrapolated to the
-* release, not the raw levels.
 .option method=gear reltol=1e-4
 .include $ROOT/ip/kaudet_cmp.sp
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vref vr0 0 0.375
 Vdet vdet 0 0.375
-* PHI_R: high 0 to 10 us and 100 to 110 us, 2 ns edges through 50 ohm
+* PHI_R high 0 to 10 us and 100 to 110 us, 2 ns edges through 50 ohm
 Vphi phi0 0 PULSE(0 {vddd} 0 2n 2n 10u 100u)
 Rphi phi0 phi 50
-* self-mixing current out of INN in frame 1, across the detector stand-in
+* 1 nA in frame 1 drives OUT to the rail, for Cx's largest jump
+* frame 2 dark
 Isiga inna vdet PWL(0 0 10.1u 0 10.6u 1n 99.5u 1n 100u 0)
 Isigb innb vdet PWL(0 0 10.1u 0 10.6u 1n 99.5u 1n 100u 0)
 
-* ---- A: extra Cc switched by PHI_R ----
+* ---- A, extra Cc switched by PHI_R as in the pixel
 Rrefa vr0 vrefa 1k
 Iba ibiasa 0 1u
 Xotaa vrefa inna outa phi ibiasa vdda vddd 0 kaudet_ota
@@ -31,7 +26,7 @@ XCdaca inna 0 cparasitic c=0.3p
 XCLa outa 0 cap_cmim w=18.2u l=18.2u
 Xcmpa outa vrefa 0 qa vdda 0 kaudet_cmp
 
-* ---- B: extra Cc always in ----
+* ---- B, extra Cc always in, no release
 Rrefb vr0 vrefb 1k
 Ibb ibiasb 0 1u
 Xotab vrefb innb outb vddd ibiasb vdda vddd 0 kaudet_ota
@@ -49,6 +44,8 @@ tran 5n 130u
 meas tran a_r1 find v(outa) at=9.9u
 meas tran a_r2 find v(outa) at=109.9u
 * frame 2 ramps, 10 and 20 us after the release
+* B's slower loop leaves INN a little further from VREF, and the detector takes that back, so
+* we compare the two ramps extrapolated to the release and not the raw levels.
 meas tran a10 find v(outa) at=120u
 meas tran b10 find v(outb) at=120u
 meas tran a20 find v(outa) at=130u

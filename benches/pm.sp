@@ -1,21 +1,19 @@
-* pm: the integrator's loop gain, broken at OUT, integrating (OUT at VREF and VREF + 0.45 V) and in reset
-* Tian's double injection: T = (Tv Ti - 1)/(Tv + Ti + 2)
-* The integrating copies hold their DC point with a 1 GH bench inductor from OUT to INN, an
-* open above 1 Hz and no part of the pixel; in the third a 0.45 V source in series with it
-* sets OUT at the end of a signal frame.
+* pm: the integrator's loop gain broken at OUT, integrating and in reset
 .include $ROOT/ip/kaudet_cmp.sp
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vref vr0 0 0.375
 Vdet vdet 0 0.375
 
-* ---- integrating: PHI_R low at the switch and the OTA ----
+* ---- integrating, PHI_R low
 Rref1 vr0 vref1 1k
 Ib1 ibias1 0 1u
 Xota1 vref1 inn1 x1 0 ibias1 vdda vddd 0 kaudet_ota
+* break at OUT, Tian's double injection
 Vi1 y1 x1 dc 0 ac 1
 Ii1 0 x1 dc 0 ac 0
 Xcfb1 inn1 y1 0 vref1 vddd 0 kaudet_cfb
+* DC point, bench inductor, open above 1 Hz
 Ldc1 y1 inn1 1e9
 * detector stand-in, ~4 Mohm
 XRdet1 inn1 vdet 0 rhigh w=0.5u l=135u b=9
@@ -25,7 +23,7 @@ XCdac1 inn1 0 cparasitic c=0.3p
 XCL1 y1 0 cap_cmim w=18.2u l=18.2u
 Xcmp1 y1 vref1 0 q1 vdda 0 kaudet_cmp
 
-* ---- reset: PHI_R high at the switch and the OTA ----
+* ---- reset, PHI_R high
 Rref2 vr0 vref2 1k
 Ib2 ibias2 0 1u
 Xota2 vref2 inn2 x2 vddd ibias2 vdda vddd 0 kaudet_ota
@@ -37,13 +35,14 @@ XCdac2 inn2 0 cparasitic c=0.3p
 XCL2 y2 0 cap_cmim w=18.2u l=18.2u
 Xcmp2 y2 vref2 0 q2 vdda 0 kaudet_cmp
 
-* ---- integrating, OUT at VREF + 0.45 V ----
+* ---- integrating, OUT at VREF + 0.45 V
 Rref3 vr0 vref3 1k
 Ib3 ibias3 0 1u
 Xota3 vref3 inn3 x3 0 ibias3 vdda vddd 0 kaudet_ota
 Vi3 y3 x3 dc 0 ac 1
 Ii3 0 x3 dc 0 ac 0
 Xcfb3 inn3 y3 0 vref3 vddd 0 kaudet_cfb
+* OUT at the end of a signal frame
 Ldc3 y3 sh3 1e9
 Vsh3 sh3 inn3 0.45
 XRdet3 inn3 vdet 0 rhigh w=0.5u l=135u b=9
@@ -73,6 +72,7 @@ ac dec 40 1 1e9
 let ti1 = (1 + i(vi1))/(-i(vi1))
 let ti2 = (1 + i(vi2))/(-i(vi2))
 let ti3 = (1 + i(vi3))/(-i(vi3))
+* T = (Tv Ti - 1)/(Tv + Ti + 2)
 let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
 let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
 let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
@@ -82,7 +82,7 @@ let m3 = db(t3)
 let p1 = 180*ph(t1)/pi
 let p2 = 180*ph(t2)/pi
 let p3 = 180*ph(t3)/pi
-* the last 0 dB crossing: below ~100 Hz the detector's 4 Mohm keeps |T| near 1
+* the last 0 dB crossing, as the detector keeps |T| near 1 below 100 Hz
 meas ac ugf_int when m1=0 cross=last
 meas ac ugf_rst when m2=0 cross=last
 meas ac ph_int find p1 when m1=0 cross=last
@@ -91,7 +91,7 @@ meas ac ugf_hi when m3=0 cross=last
 meas ac ph_hi find p3 when m3=0 cross=last
 * meas prints ugf_int, ugf_rst, a0_db and fu_hz itself
 meas ac a0_db find ac1.a1db at=1
-* 5 kHz: inside the frame's band and a decade under the mirror's pole (R11 needs f_u there)
+* f_u at 5 kHz, in the frame's band and under the mirror's pole (R11)
 meas ac fu_hz find ac1.gbw at=5e3
 let pm_int_deg = 180 + ph_int
 let pm_rst_deg = 180 + ph_rst
@@ -106,7 +106,7 @@ if pm_int_hi_deg < pm_deg
   let pm_deg = pm_int_hi_deg
   let ugf_hz = ugf_hi
 end
-* OUT's level in the third copy, to show it sits at the end of a signal frame
+* OUT's level in the third copy
 let out_hi_mv = (op1.v(y3) - op1.v(vref3))*1000
 echo "pm_deg = $&pm_deg"
 echo "pm_int_deg = $&pm_int_deg"

@@ -1,17 +1,15 @@
-* startup: the pixel's analog front end from a supply ramp of 1 us, then of 1 ms
-* Two copies of the front end, wired as in ip/kaudet_pixel.sp with the reset switch closed
-* (PHI_R high), at +31.5 and -31.5 LSB. The DAC's current into ANT is read by a 0 V source;
-* its settled value is the one at the end of each run.
+* startup: the pixel's analog front end from supply ramps of 1 us and 1 ms
 .option gmin=1e-15 reltol=1e-4 method=gear
 .param tramp=1u
 .include $ROOT/ip/kaudet_cmp.sp
+* front end wired as in ip/kaudet_pixel.sp, DAC output brought out
 .subckt startup_front VDDA VDDD VREF VDET IBIAS ANT dacout OUT PHI sp sn VSS
 Xbias IBIAS ib_ota ib_dac irep VDDA VSS kaudet_bias
 Xdet ANT VDET irep VDDA VSS kaudet_det
 Xota VREF ANT OUT PHI ib_ota VDDA VDDD VSS kaudet_ota
 Xcfb ANT OUT PHI VREF VDDD VSS kaudet_cfb
 Xdac dacout VREF ib_dac IBIAS sp sp sp sp sp sp sn sn sn sn sn sn VDDA VDDD VSS kaudet_dac
-* OUT load: 0.5 pF and the comparator, clock low
+* OUT load, 0.5 pF and the comparator, clock low
 XCL OUT VSS cap_cmim w=18.2u l=18.2u
 Xcmp OUT VREF VSS q VDDA VSS kaudet_cmp
 .ends startup_front
@@ -27,9 +25,11 @@ Ibiasp 0 ibiasp PWL(0 0 {tramp} 1u)
 Ribiasp ibiasp 0 1G
 Ibiasn 0 ibiasn PWL(0 0 {tramp} 1u)
 Ribiasn ibiasn 0 1G
+* reset switch closed
 Rphi vddd phi 1k
 Rhi vddd hi 1k
 Rlo lo 0 1k
+* copies at +31.5 and -31.5 LSB, DAC current read at ANT
 Xsp vdda vddd vref vdet ibiasp antp dacp outp phi hi lo 0 startup_front
 Vmp antp dacp 0
 Xsn vdda vddd vref vdet ibiasn antn dacn outn phi lo hi 0 startup_front
@@ -39,14 +39,14 @@ set num_threads=1
 let all_ok = 1
 let stopped = 0
 let rails = 0.1
-* runs 1 and 2: 1 us ramp, 150 us; runs 3 and 4: 1 ms ramp, 1.15 ms (p and n copies)
+* 1 us ramp for 150 us, then 1 ms ramp for 1.15 ms
 foreach idx 1 2 3 4
   if $idx = 1
     alterparam tramp = 1u
     reset
     save i(vmp) i(vmn) v(outp) v(outn) v(vdda)
     let tstop = 150u
-* 0.1 us steps: with vh's pMOS follower a 0.23 us step stopped the tt run (doc/failures.md, 39)
+* 0.1 us steps, as a 0.23 us step with vh's follower stopped the tt run (doc/failures.md, 39)
     tran 0.1u $&tstop 0 0.1u
     wrdata startup_1us.txt i(vmp) i(vmn) v(outp) v(outn)
   end
@@ -97,7 +97,7 @@ foreach idx 1 2 3 4
   end
   let ifin = iv[n-1]
   let vtop = v(vdda)[n-1] - rails
-* last time the DAC current is more than 5% off its settled value, and OUT outside the rails
+* last times with the DAC current 5% off its final value, and OUT at a rail
   let tdac = 0
   let tout = 0
   let k = n - 1
@@ -124,10 +124,10 @@ foreach idx 1 2 3 4
   end
   let tdac_us = (tdac - tr)*1e6
   let tout_us = (tout - tr)*1e6
-* the p copy sources into ANT (i(vmp) < 0) and the n copy sinks, so a wrong sign reads below 0
+* signed so that a wrong sign reads below 0
   let fs_pa = polarity*ifin*1e12
   let out_v = ov[n-1]
-* a full scale between 600 and 1000 pA, reached within 50 us of the ramp's end
+* full scale 600 to 1000 pA within 50 us of the ramp's end
   let ok_dac = 0
   if tdac_us <= 50
     if fs_pa > 600
