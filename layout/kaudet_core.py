@@ -1,5 +1,4 @@
-# KAUDET drawn core (OTA, Cf and switch, DAC, bias) from the kit's PCells
-# Run: klayout -zz -r layout/kaudet_core.py -rd out=build/layout (make layout)
+# KAUDET drawn core from the kit's PCells (make layout)
 import os
 import pya
 
@@ -12,7 +11,7 @@ L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1"
      "TopMetal1": (126, 0), "Substrate": (40, 0), "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2),
      "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25)}
 
-# tracks: Metal3 horizontal, Metal2 vertical stubs
+# Metal3 tracks, Metal2 vertical stubs
 M2W, M3W = 0.20, 0.20
 TRACK = 0.60           # Metal3 track pitch
 
@@ -26,7 +25,7 @@ class Block:
         self.tracks = {}          # net -> y of its Metal3 track
         self.span = {}            # net -> [xmin, xmax] touched on its track
         self.pins = {}            # net -> pin position
-        self.pads = set()         # edge keys: a via pad on the link, no track
+        self.pads = set()         # edge keys, a via pad on the link
 
     def layer(self, name):
         return self.ly.layer(*L[name])
@@ -75,9 +74,10 @@ class Block:
         self.pads.add(key)
 
     def finish_tracks(self, groups, right=False):
-        """Join the tracks of one net with a Metal2 link, then draw them. groups: (x0, nets)
-        in the circuit's order, each net's link 0.8 um further from the devices than the last;
-        every net with tracks in more than one row must be in a group; "|" leaves a gap."""
+        """Join the tracks of one net with a Metal2 link, then draw them. groups holds
+        (x0, nets) in the circuit's order, each net's link 0.8 um further from the devices than
+        the last, and "|" leaves a gap. Every net with tracks in more than one row must be in a
+        group."""
         nets = {}
         for key in list(self.span) + list(self.pads):
             nets.setdefault(key.split("/")[0], set()).add(key)
@@ -100,7 +100,7 @@ class Block:
             self.box("Metal2", x - M2W / 2, min(ys) - 0.1, x + M2W / 2, max(ys) + 0.1)
             for ya, yb in zip(ys, ys[1:]):
                 if yb - ya < 1.0:
-                    # adjacent tracks of one net: one pad over both vias, no notch
+                    # adjacent tracks of one net, one pad, no notch
                     for m in ("Metal2", "Metal3"):
                         self.box(m, x - 0.2, ya - 0.2, x + 0.2, yb + 0.2)
             for key in keys:
@@ -235,10 +235,10 @@ def capacitor(b, x, y, side, top_net, bottom_net, flip=False):
 
 def cfb(ly):
     b = Block(ly, "kaudet_cfb")
-    # below the row: mid, then INN between its VSS shields, its pin on the bottom edge
+    # below the row, mid, then INN between VSS shields
     for i, key in enumerate(["mid/r", "VSS/s1", "inn/r", "VSS/s2"]):
         b.track(key, -1.0 - i * TRACK)
-    # above: phases beside the devices, the inverters' supplies between them and vref, out
+    # above, phases, supplies, vref and out
     for i, key in enumerate(["phid/rg", "phib/rg", "phi/rg", "VDDD/u", "VSS/u", "vref/u",
                              "out/u"]):
         b.track(key, 5.0 + i * TRACK)
@@ -246,7 +246,7 @@ def cfb(ly):
           "phib": "phib/rg", "phid": "phid/rg", "VSS": "VSS/u", "VDDD": "VDDD/u"}
     # Cf, top plate on inn, its stack on INN's track
     capacitor(b, 0.0, 0.8, 8.1, "inn/r", "out/u", flip=True)
-    # the devices on inn in their own guard ring: dummy, inner switch, mid clamp
+    # devices on inn, own guard ring
     x0 = x = 11.5
     for nets, w, l, ng in [
             (("inn", "phib", "inn"), 0.42, 0.13, 1),   # MD injection dummy
@@ -256,7 +256,7 @@ def cfb(ly):
         x = right + 1.6
     b.ring(x0 - 1.2, -0.6, right + 1.2, 1.9, "VSS/s1", None)
     x = right + 3.6
-    # MS1 outer switch, wide; out on its outer columns, up to out's track
+    # MS1 outer switch, out on its outer columns
     x = mos(b, "nmos", x, 0.0, 6, 0.13, 2, ("mid", "phid", "out"), keys=sd).right + 1.6
     for nets in [("phib", "phi", "VSS"),        # MINN
                  ("phid", "phib", "VSS")]:      # MI2N
@@ -283,7 +283,7 @@ def cfb(ly):
     ytop = 9.9
     for net in ("out", "vref", "phi"):
         b.edge(f"{net}/top", ytop)
-    # links right of the row: quiet nets first, the phase link outermost
+    # links right of the row, phase link outermost
     b.finish_tracks([(x, ["VSS", "vref", "out"]), (x + 2 * 0.8 + 2.8, ["phi"])], right=True)
     b.pin("inn/pin", xpin)
     for net in ("out", "vref", "phi"):
@@ -342,10 +342,9 @@ def well(b, x1, y1, x2, y2):
 
 def ota(ly):
     b = Block(ly, "kaudet_ota")
-    # Input pair at the bottom, upside down, so that its gates and INN's track are below it
-    # and INN's pin is on the bottom edge: ABBA with a dummy at each end, in its own well on
-    # tail, inside a p+ guard ring. INN runs between VSS shields; only inp and the dummies'
-    # tail lie between it and the pair.
+    # input pair ABBA with end dummies, own well on tail, p+ guard ring
+    # We draw it upside down at the bottom, so that its gates and INN's track lie below it and
+    # INN's pin is on the bottom edge. Only inp and the dummies' tail lie between INN and the pair.
     yp = 5.8
     for i, key in enumerate(["tail/tg", "inp/tg", "VSS/t1", "inn/tg", "VSS/t2"]):
         b.track(key, yp - 2.2 - i * TRACK)
@@ -388,9 +387,9 @@ def ota(ly):
     y = row("n2", ["pm", "fa", "o1", "fb", "ncas", "nx", "VDDA", "o1s", "out", "VSS", "phib",
                    "phid", "cx", "cz", "trk", "trs", "nb"],
             ["ncas", "o1", "o1s", "phi", "phib", "phid", "trk", "trs", "nb", "nx"], 8.4)
-    # Phase-driven devices first, beside the links, so that the phase tracks stay short beside
-    # pm and out: at the rows' far ends they set a reset pedestal of 1.05 mV at tt and 3.2 mV
-    # at ff_hot (cfb_sw on the extraction; -0.26 and -0.34 mV here).
+    # Phase-driven devices come first, beside the links, so that the phase tracks stay short
+    # beside pm and out. At the rows' far ends they set a reset pedestal of 1.05 mV at tt and
+    # 3.2 mV at ff_hot on the extraction (doc/failures.md, 36).
     x = place(b, "nmos", 0.0, y, "n2", [
         (0.3, 0.13, 1, ("phib", "phi", "VSS")),  # MIN
         (0.3, 0.13, 1, ("phid", "phib", "VSS")),  # MI2N
@@ -410,7 +409,7 @@ def ota(ly):
         (4.2, 20, 1, ("nb", "nb", "VSS")),       # MNB1
         (2.1, 20, 1, ("nx", "nx", "VSS"))],      # MNB2B
         tie="VSS")
-    # pMOS on VDDA: bias, tail, load, mirror pair with a dummy at each end, mirror node cap
+    # pMOS on VDDA, bias, tail, load, mirror pair, mirror cap
     y = row("p", ["ibias", "nb", "ncas", "tail", "out", "trk", "sa", "sb", "VDDA", "cx", "cz"],
             ["ibias", "pm", "phib", "phid", "VDDA"], 10.0)
     x = place(b, "pmos", 0.0, y, "p", [
@@ -454,8 +453,8 @@ def ota(ly):
     ytop = top + 0.8
     for net in ("out", "phi", "inp"):
         b.edge(f"{net}/top", ytop)
-    # Phase links nearest the devices, 2.8 um clear of the others; then the output side,
-    # VSS, the input side's quiet nodes, the supply and biases, inp outermost.
+    # phase links nearest the devices, 2.8 um clear of the others
+    # output side, VSS, input side, supply and biases, inp outermost
     b.finish_tracks([(-2.0, ["phi", "phib", "phid"]),
                      (-6.4, ["VDDD", "out", "cx", "cz", "trk", "trs", "o1s", "o1", "VSS",
                              "pm", "fa", "fb", "tail", "sa", "sb", "VDDA", "ibias", "nb",
@@ -672,7 +671,7 @@ def section(b, name, kind, y, x0, devices, tie):
     top = rows(b, name, base - lift, sd, g, height + lift)
     x = place(b, kind, x0, base, name, devices, tie=tie)
     if strip:
-        # tie strip along the row: long devices reach no tie at their ends
+        # tie strip along the row, as long devices reach no tie at their ends
         tkind = "ntap1" if kind == "pmos" else "ptap1"
         b.pcell(tkind, x0, base - 1.9, w=f"{round(x - x0 - 3.0, 2)}u", l="1u")
         b.drop(f"{tie}/{name}", x0 + 0.5, base - 1.4)
@@ -684,14 +683,14 @@ def section(b, name, kind, y, x0, devices, tie):
 def dac(ly):
     b = Block(ly, "kaudet_dac")
     order = centroid()
-    # pMOS source array: one device a unit, reference rows of six fingers
+    # pMOS source array, reference rows of six fingers
     lp = LP * SP
     p = Column(b, "pmos", 0.0, 0.0, "ib_dac", "vsp",
                ["dp4", "dp3", "dp2", "dp1", "dp0", "ph_0", "xp"], "VDDA", left=["dph"])
     p.xr = lp + 2.5
     p.array(order, 1, WP, lp, lp, WP + 1.3, "dp", ("ph_0", "dph"), PP, 6, WP, LP, 36)
     well(b, -3.0, -0.5, p.xr - 1.0, p.y)
-    # nMOS sink array: eight elements in series a unit, reference rows of eight fingers
+    # nMOS sink array, reference rows of eight fingers
     x0 = p.xr + 7 * 0.8 + 8.0
     ln = SN * (LN + 0.68 + 0.6)
     n = Column(b, "nmos", x0, 0.0, "gn", "vsn",
@@ -700,7 +699,7 @@ def dac(ly):
     n.array(order, SN, WN, LN, ln, WN + 1.3, "dn", ("nh_0_7", "dnh"), PN, 8, WN, LN, 48)
     # switches, drivers and bias above the arrays, clear of the array buses
     xs = x0 + 3.0
-    # 1.7 um, not 2.0: at 2.0 vh's via on its far link landed on gn's gate diode track
+    # 1.7 um, as at 2.0 vh's via on its far link landed on gn's gate diode track
     y = max(p.y, n.y) + 1.7
     xsec = 0.0
 
@@ -710,10 +709,9 @@ def dac(ly):
         y, right = section(b, *args)
         xsec = max(xsec, right)
 
-    # Steering switches: the twelve INN switches at the left in their own guard ring, INN on
-    # its track between VSS shields below them, then the dump switches, each with a tie.
+    # steering switches, INN's twelve in their own guard ring, then the dump's
     # INN's switch gates come first above the row, so that no other gate line crosses INN's
-    # ring; the dump switches' lines start right of it.
+    # ring.
     bits = [gg for gg, _ in GROUPS] + ["h"]
     to_inn = [(WS, LS, 1, ("inn", f"g{t}{g}i", f"d{t}{g}")) for g in bits for t in ("p", "n")]
     to_dump = [(WS, LS, 1, ("dump", f"g{t}{g}d", f"d{t}{g}")) for g in bits for t in ("p", "n")]
@@ -727,8 +725,7 @@ def dac(ly):
     b.ring(xs - 1.2, base - 0.6, right + 1.2, base + 1.3, "VSS/sw", None)
     x = place(b, "nmos", right + 3.6, base, "sw", to_dump, tie="VSS")
     xsec = max(xsec, x)
-    # INN from its switches to its pin at the bottom-left corner: left over the arrays' top,
-    # then down the pMOS array's left side on Metal2 between two VSS lines
+    # INN to its pin at the bottom-left corner, between two VSS lines
     xv, ypin = -4.8, -1.0
     yi = b.tracks["inn/sw"]
     b.cover("inn/sw", xv, xv)
@@ -754,7 +751,7 @@ def dac(ly):
     stack("hp", "pmos", y, xs, hp, "VDDA")
     stack("in", "nmos", y, xs, iv_n, "VSS")
     stack("ip", "pmos", y, xs, iv_p, "VDDD")
-    # xp's sink: nine elements in series on IBIAS, in two rows
+    # xp's sink, nine in series on IBIAS, two rows
     chain = [(1, 20, 1, ("xp" if k == 8 else f"xs{k + 1}", "IBIAS",
                          "VSS" if k == 0 else f"xs{k}")) for k in range(9)]   # MNC1 to MNC9
     stack("nc", "nmos", y, xs, chain[:5], "VSS")
@@ -807,9 +804,8 @@ def dac(ly):
             b.via("Metal2", "Metal3", x, yt)
             sp = b.span.setdefault(key, [x, x])
             sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
-    # switch lines and dump on the top edge; IBIAS (on a track over the top, above their
-    # pads) and ib_dac (on the first gate diode's track) out to the right edge,
-    # facing kaudet_bias
+    # switch lines and dump on the top edge
+    # IBIAS and ib_dac on the right edge, facing kaudet_bias
     lines = [f"s{t}{g}" for g in bits for t in ("p", "n")]
     high = max(b.tracks.values())
     xright = b.cell.dbbox().right + 1.0
@@ -818,10 +814,10 @@ def dac(ly):
     b.track("IBIAS/edge", high + 1.4)
     b.cover("IBIAS/edge", xright, xright)
     b.cover("ib_dac/g0", xright, xright)
-    # Links right of the sections, clear of the arrays' buses; the nets that reach the gate
-    # diodes link between the nMOS array's buses and the diodes. Links right of everything
-    # gave every switch gate line 0.4 pF, which vh's 25 nA charged too slowly after a supply
-    # ramp. Quiet nets nearest the sections, then the switch gate lines, then the logic's.
+    # links right of the sections, quiet nets first, then gate lines, then logic
+    # The nets that reach the gate diodes link between the nMOS array's buses and the diodes.
+    # Links right of everything gave every switch gate line 0.4 pF, which vh's 25 nA charged
+    # too slowly after a supply ramp.
     far = {key.split("/")[0] for key, (x1, x2) in b.span.items()
            if x2 > xd - 1.0 and not key.endswith("/edge")}
     assert far == {"VDDA", "ib_dac", "gn", "gnm", "VSS", "vh", "dump"}, far
@@ -843,15 +839,15 @@ def dac(ly):
 
 def bias(ly):
     b = Block(ly, "kaudet_bias")
-    # IBIAS diode, the OTA's 1:1 and the DAC's 2:1 copies, interleaved, one element a finger;
-    # a tie every two elements (LU.b: four 20 um elements between ties were too far)
+    # IBIAS diode and the OTA's and DAC's copies, interleaved
+    # a tie every two elements, as four 20 um elements between ties broke LU.b
     sd = ["IBIAS", "ib_ota", "ib_dac", "VSS"]
     base = 1.6 + len(sd) * TRACK
     top = rows(b, "m", base, sd, ["IBIAS"], 1.0)
     interdigit(b, "nmos", 0.0, base, "m", 1, 20, "TACTBCTCBTCATACTBCTCBTCAT",
                {"A": ("IBIAS", "IBIAS", "VSS"), "B": ("ib_ota", "IBIAS", "VSS"),
                 "C": ("ib_dac", "IBIAS", "VSS")}, "VSS")
-    # 1/40 copy for the replica: ten elements in series
+    # replica copy, ten in series
     chain = []
     for k in range(10):
         d = "irep" if k == 9 else f"nr{k + 1}"
@@ -861,7 +857,7 @@ def bias(ly):
     b.finish_tracks([(-2.0, ["VSS", "IBIAS", "ib_dac", "ib_ota", "irep"])])
     for net in ["IBIAS", "ib_ota", "ib_dac", "irep", "VSS"]:
         b.port(net)
-    # VDDA is a pin of the cell with nothing on it here: a labelled Metal3 stub
+    # VDDA pin, a labelled Metal3 stub with nothing on it
     b.box("Metal3", -2.0, top + 1.0, 2.0, top + 1.2)
     b.box("Metal3.pin", -2.0, top + 1.0, -1.6, top + 1.2)
     b.cell.shapes(b.layer("Metal3.pin")).insert(pya.DText("VDDA", -1.8, top + 1.1))

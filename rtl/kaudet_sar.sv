@@ -1,37 +1,19 @@
 `timescale 1ns/1ps
-// kaudet_sar: start-up successive-approximation search of the KAUDET dark-current DAC.
+// kaudet_sar: start-up search of the KAUDET dark-current DAC code.
 //
-// Sign-magnitude code: sign (1 = pMOS source array, 0 = nMOS sink array), a 5-bit
-// binary magnitude and a half-LSB cell. One decision per SCLK rising edge (SCLK is CLK
-// delayed by t_d, so cmp holds the decision the comparator latched at the end of the
-// integration that the edge closes).
-//
-//   release of rst_n  DAC off, nothing decided
-//   edge 1            arms the search only: the frame it ends was partly integrated
-//                     with the old code (second review)
-//   edge 2            sign = cmp (that frame was integrated with the DAC off);
-//                     trial magnitude 10000 in that polarity
-//   edges 3..7        magnitude bits 4..0: keep the trial bit if cmp still equals sign,
-//                     else clear it; set the next trial bit
-//   edge 7            also: half cell on, done = 1, sat = 1 if the magnitude is 31
-// Six decisions in all (at most eight allowed). The code holds until rst_n falls; rst_n
-// low at any time, mid-search too, resets everything (DAC off, done = sat = 0).
-//
-// cmp = 1 means OUT > VREF: net current was drawn out of the integrator input, so the
-// DAC must source it (sign 1). Keeping a bit while cmp == sign adds current in the same
-// direction.
-//
-// Port order matters to the simulation view (ip/kaudet_logic.sp): d_cosim maps its input
-// list to the inputs in declaration order, its output list to the outputs in declaration
-// order, each vector most significant bit first.
+// After rst_n is released and one SCLK edge has armed the search, the module takes one
+// comparator decision per SCLK rising edge and sets a sign-magnitude code, the sign from a
+// frame integrated with the DAC off and then the five magnitude bits from the top down. At the last decision it turns the half-LSB cell on
+// and raises done, and the code holds until rst_n falls again (doc/design-notes.md).
+// The simulation view maps the ports by declaration order, so keep that order.
 module kaudet_sar (
     input  logic       rst_n,   // asynchronous reset, active low
-    input  logic       sclk,    // logic clock: CLK delayed by t_d
+    input  logic       sclk,    // logic clock, CLK delayed by t_d
     input  logic       cmp,     // comparator decision, 1 = OUT above VREF
     output logic [5:0] sp,      // {mag, half} to the pMOS source array when sign = 1
     output logic [5:0] sn,      // {mag, half} to the nMOS sink array when sign = 0
     output logic       done,    // search finished, code final
-    output logic       sat,     // magnitude ended at 31: dark current beyond the span
+    output logic       sat,     // magnitude at 31, beyond the span
     output logic [5:0] code     // {sign, mag}
 );
 
@@ -88,12 +70,12 @@ module kaudet_sar (
                         trial <= trial >> 1;
                     end
                 end
-                default: ;  // HOLD: the code holds until rst_n falls
+                default: ;  // HOLD until rst_n falls
             endcase
         end
     end
 
-    // DAC switches: only the sign's array is steered to INN; all off before the sign.
+    // only the sign's array to INN, none before the sign
     assign sp   = (on &&  sign) ? {mag, half} : 6'd0;
     assign sn   = (on && !sign) ? {mag, half} : 6'd0;
     assign code = {sign, mag};

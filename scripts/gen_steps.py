@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
-"""Write the pixel bench's step-limit sources into OUTDIR/steps.inc (make build).
+"""Write the pixel bench's step-limit sources into OUTDIR/steps.inc.
 
-The comparator regenerates just after CLK rises, and is precharged when PHI_R rises t_d
-later. PWL sources with a corner every nanosecond keep ngspice's steps short there, so that
-Newton's iteration does not step across the flip or into the precharge (doc/failures.md, 16,
-42 and 44). The precharge window sits around the delay cell's rising t_d at the supply of
-each of the specification's corners; a window over the whole t_d range doubled the run. A
-crossing at another condition needs its own entry, and the figure script fails a run whose
-PHI_R edges miss the window. The sources drive only their own resistors.
+PWL sources with a corner every nanosecond keep ngspice's steps short where the comparator
+regenerates and where it is precharged, since a long step there stops the run
+(doc/failures.md, 16, 42 and 44). The precharge window sits around the delay cell's rising
+t_d at each corner's supply, because a window over the whole t_d range doubled the run. A
+crossing at another supply needs its own entry in TD_RISE, and the figure script fails a
+run whose PHI_R edges miss the window.
 """
 import os
 import sys
@@ -17,9 +16,9 @@ PERIOD = 100e-6
 FIRST_RISE = 50e-6
 CMP_WINDOW = 60e-9
 CMP_STEP = 1e-9
-# PHI_R's rising delay after CLK (s) by supply: tt from a pixel run on the extracted core,
-# ss_cold and ff_hot from pixel runs on the schematic; the extracted runs of 4c5b461 rose
-# inside each window
+# PHI_R's rising delay after CLK (s) by supply
+# tt is from a pixel run on the extracted core, ss_cold and ff_hot from runs on the
+# schematic. The extracted runs of 4c5b461 rose inside each window.
 TD_RISE = [(1.08, 0.794e-6), (1.20, 0.561e-6), (1.32, 0.351e-6)]
 PRE_BEFORE = 100e-9
 PRE_AFTER = 50e-9

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Figures of the KAUDET pixel bench (benches/pixel.sp), read from the waveforms it writes.
+"""Figures of the KAUDET pixel bench, read from the pixel.dat that benches/pixel.sp writes.
 
-The deck writes pixel.dat into its run folder ($SIGNOFF_DIR under signoff, or the folder given
-as the first argument). We find the events of the bench's sequence, check that PHI_R follows
-CLK once per edge and that the radiation covers the signal frames alone, and print each figure
-as 'name = number'. A missing input or event, or a failed check, exits 1 with a message.
+We find the events of the bench's sequence, check that PHI_R follows CLK once per edge and
+that the radiation covers the signal frames alone, and print each figure as 'name = number'.
+A missing input or event, or a failed check, exits 1 with a message.
 """
 import os
 import sys
@@ -13,24 +12,24 @@ import numpy as np
 
 import gen_steps
 
-# time before an edge at which OUT is read (s): after any slow movement, before the edge itself
+# OUT read this long before an edge (s)
 GUARD = 20e-9
 SIGNAL_TARGET_V = 0.45
 # the bench's radiation current in the signal frames (A)
 SIGNAL_CURRENT = 500e-12
 # the side fixture's V_DS either side of 0 (V), as benches/pixel.sp sets it
 RDET_PROBE_V = 0.5e-3
-# sign frame: OUT's slope is fitted from SLOPE_SKIP after PHI_R falls until OUT has moved
-# SLOPE_SPAN or comes within SLOPE_RAIL of a rail, before it clips
+# sign frame slope fit, from SLOPE_SKIP after PHI_R falls until OUT has moved SLOPE_SPAN or
+# comes within SLOPE_RAIL of a rail
 SLOPE_SKIP = 2e-6
 SLOPE_SPAN = 0.2
 SLOPE_RAIL = 0.1
-# the deck's transient stop time; ngspice writes what it has when it stops early
+# the deck's stop time, as ngspice writes what it has when it stops early
 BENCH_END = 2760e-6
 # the delay cell's budget for t_d (architecture section 3)
 TD_MIN = 0.2e-6
 TD_MAX = 1e-6
-# radiation gate levels: fully on over a signal window, off over every other window read
+# radiation gate levels, on over a signal window and off elsewhere
 RAD_ON = 0.99
 RAD_OFF = 0.01
 
@@ -247,7 +246,7 @@ def figures(w):
         return start, end
 
     def step(win):
-        # OUT before PHI_R falls (pedestal included) to OUT before CLK rises (the decision)
+        # PHI_R falling to CLK rising, pedestal included
         start, end = win
         return value_at(t, out, end - GUARD) - value_at(t, out, start - GUARD)
 
@@ -314,8 +313,8 @@ def figures(w):
     figs = [
         # first dark frame after DONE, worst calibration
         ("dark_step_mv", abs(worst_abs([c["dark"] for c in cals])) * 1e3),
-        # dark current before trim (sign frame, DAC off) and after (first dark frame), signed
-        # as the signal, through Cf and R_det below
+        # dark current before trim (sign frame) and after (first dark frame), signed as the
+        # signal
         ("dark_before_pa", worst_abs([c["before_a"] for c in cals]) * 1e12),
         ("dark_after_pa", worst_abs([c["after_a"] for c in cals]) * 1e12),
         ("dark_before_in_mv", worst_abs([c["before_a"] for c in cals]) * rdet * 1e3),

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
-"""Draw doc/figures/pixel_tt.png from a pixel bench run: OUT, RST_N, DONE and the DAC code over time.
+"""Draw doc/figures/pixel_tt.png, OUT, RST_N, DONE and the DAC code of a pixel bench run.
 
-Usage: pixel_plot.py RUN_FOLDER OUTPUT.png
-RUN_FOLDER holds the pixel.dat that benches/pixel.sp wrote and the cells.spice it simulated (a
-signoff run folder). The figure's title names the run folder, the corner and which cells were
-extracted layouts; the others are schematics.
+The title names the run folder, the corner and which cells were extracted layouts.
 """
 import os
 import sys

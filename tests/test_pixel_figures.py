@@ -1,8 +1,7 @@
 """Known-answer tests of scripts/pixel_figures.py on a made-up pixel run.
 
-The made-up run follows the pixel bench's sequence: CLK rises at 50 us + k * 100 us, PHI_R and
-SCLK follow it by t_d (0.50 us after CLK rises, 0.43 us after it falls), RST_N is released at 52, 1052 and 2049.9 us, DONE rises at
-the 7th SCLK edge after each release, OUT ramps over each integration window by a set step.
+The made-up run follows the pixel bench's sequence, and OUT ramps over each integration window
+by a set step.
 """
 import os
 import shutil
@@ -32,7 +31,7 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
     """Write a wrdata-style file. steps maps a window's CLK-rise end time (us) to its OUT step;
     glitch (t0, t1) inverts PHI_R over that interval; settle lists (us, V) offsets of OUT from
     VREF over the last microsecond before a PHI_R fall; OUT clips at clip."""
-    # a 0.1 us grid, and points 1 ns either side of each CLK and PHI_R edge
+    # 0.1 us grid, and points 1 ns either side of each edge
     edges = [50e-6 + k * 100e-6 + d for k in range(28) for d in (0, td[0], 10e-6, 10e-6 + td[1])]
     t = np.unique(np.concatenate([np.arange(0, end + 0.05e-6, 0.1e-6)] +
                                  [np.array(edges) + d for d in (-1e-9, 1e-9)]))
@@ -74,7 +73,7 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
         "v(VDET)": np.ones_like(t) * VREF, "v(VREF)": np.ones_like(t) * VREF,
         "v(ANT)": np.ones_like(t) * VREF, "i(Vdda)": -np.ones_like(t) * power_a, "v(radon)": radon,
         "i(Vref)": np.ones_like(t) * iref, "i(Vdet)": np.ones_like(t) * idet,
-        # the R_det fixture: current into ANT is minus the branch current, leak common to both
+        # R_det fixture, current into ANT is minus the branch current
         "i(Vrdp)": -np.ones_like(t) * (0.5e-3 / rdet + leak),
         "i(Vrdn)": -np.ones_like(t) * (-0.5e-3 / rdet + leak),
     }
@@ -85,8 +84,9 @@ def make_run(path, steps, codes, done_at, power_a=20e-6, rad=RAD, drop=None,
     return path
 
 
-# signs as in the pixel bench: the +1.5 mV offset steps OUT down before the sign decision and
-# ends at a negative code, the -1.5 mV and -1.0 mV offsets the other way
+# signs as in the pixel bench
+# The +1.5 mV offset steps OUT down before the sign decision and ends at a negative code, the
+# -1.5 mV and -1.0 mV offsets the other way.
 STEPS = {250: -0.300, 850: 0.012, 950: 0.472, 1250: 0.310, 1850: -0.020, 1950: 0.410,
          2150: 0.050, 2750: 0.007}
 CODES = [((750.6e-6, 955e-6), -15), ((1750.6e-6, 2045e-6), 14), ((2650.6e-6, 2760e-6), 10)]
@@ -109,13 +109,13 @@ def test_known_answer(tmp_path):
     # Cf from the signal frames: 500 pA over 89.57 us gave 0.445 V on average
     assert f["cf_ff"] == pytest.approx(500e-12 * 89.57e-6 / 0.445 * 1e15, rel=0.002)
     assert f["rdet_mohm"] == pytest.approx(4.0, rel=1e-3)
-    # before trim: the sign frames' slopes; equal windows, so I = step / 0.445 V * 500 pA
+    # before trim, the sign frames' slopes over equal windows, I = step / 0.445 V * 500 pA
     assert f["before1_pa"] == pytest.approx(-300 / 0.445 * 0.5, rel=0.01)
     assert f["before2_pa"] == pytest.approx(310 / 0.445 * 0.5, rel=0.01)
     assert f["before3_pa"] == pytest.approx(50 / 0.445 * 0.5, rel=0.01)
     assert f["dark_before_pa"] == pytest.approx(310 / 0.445 * 0.5, rel=0.01)
     assert f["dark_before_in_mv"] == pytest.approx(310 / 0.445 * 0.5e-12 * 4e6 * 1e3, rel=0.01)
-    # after trim: the dark steps the same way
+    # after trim, the dark steps the same way
     assert f["after1_pa"] == pytest.approx(12 / 0.445 * 0.5, rel=0.01)
     assert f["dark_after_pa"] == pytest.approx(-20 / 0.445 * 0.5, rel=0.01)
     assert f["dark_after_in_mv"] == pytest.approx(-20 / 0.445 * 0.5e-12 * 4e6 * 1e3, rel=0.01)
@@ -123,7 +123,7 @@ def test_known_answer(tmp_path):
     assert f["vdet_na"] == pytest.approx(26.0, rel=1e-3)
     assert f["reset_settle_mv"] == pytest.approx(0.0, abs=1e-9)
     assert f["t_done_us"] == pytest.approx(698.5, abs=0.2)
-    # signal frames: 0.472 - 0.012 = 0.460 and 0.410 + 0.020 = 0.430; 0.430 is farther from 0.45
+    # signal frames 0.472 - 0.012 = 0.460 and 0.410 + 0.020 = 0.430, the latter farther from 0.45
     assert f["signal1_v"] == pytest.approx(0.460, abs=1e-3)
     assert f["signal2_v"] == pytest.approx(0.430, abs=1e-3)
     assert f["signal_step_v"] == pytest.approx(0.430, abs=1e-3)
@@ -142,7 +142,7 @@ def test_worst_picked_in_both_orders():
 
 
 def test_clipped_sign_frame_keeps_its_slope(tmp_path):
-    # -0.45 V over the window would end at -0.08 V; OUT clips at 7 mV 73 us in
+    # -0.45 V over the window would end at -0.08 V, so OUT clips at 7 mV 73 us in
     f = run_figs(tmp_path, steps={**STEPS, 250: -0.450}, clip=0.007)
     assert f["before1_pa"] == pytest.approx(-450 / 0.445 * 0.5, rel=0.01)
 
@@ -154,7 +154,7 @@ def test_clipped_from_the_start_fails(tmp_path):
 
 
 def test_reset_settle_worst_in_both_orders(tmp_path):
-    # PHI_R falls at 60.43 + k * 100 us: a frame of calibration 1, calibration 2's dark frame
+    # PHI_R falls at 60.43 + k * 100 us, in calibration 1 and in calibration 2's dark frame
     a = run_figs(tmp_path, settle=[(360.43, 0.3e-3), (1760.43, -0.6e-3)])
     b = run_figs(tmp_path, settle=[(360.43, -0.6e-3), (1760.43, 0.3e-3)])
     assert a["reset_settle_mv"] == pytest.approx(-0.6, rel=1e-3)
@@ -162,7 +162,7 @@ def test_reset_settle_worst_in_both_orders(tmp_path):
 
 
 def test_settle_outside_the_calibration_is_left_out(tmp_path):
-    # 960.43 us: the first frame while RST_N is low, before the second release
+    # 960.43 us, the first frame while RST_N is low
     f = run_figs(tmp_path, settle=[(960.43, 5e-3)])
     assert f["reset_settle_mv"] == pytest.approx(0.0, abs=1e-9)
 
@@ -218,7 +218,7 @@ def test_main_prints_figures(tmp_path, capsys):
 
 
 def test_radiation_off_before_the_window_ends_fails(tmp_path):
-    # the first bench: off at 948 us, 2 us before CLK rises
+    # the first bench, off at 948 us, 2 us before CLK rises
     with pytest.raises(pf.FigureError, match="inside the signal window"):
         run_figs(tmp_path, rad=[(852e-6, 948e-6), (1852e-6, 1948e-6)])
 
@@ -234,7 +234,7 @@ def test_radiation_in_a_dark_frame_fails(tmp_path):
 
 
 def test_radiation_switching_outside_a_reset_fails(tmp_path):
-    # off at 961 us: after PHI_R falls, in a frame that no figure reads
+    # off at 961 us, after PHI_R falls, in a frame that no figure reads
     with pytest.raises(pf.FigureError, match="outside a reset"):
         run_figs(tmp_path, rad=[(852e-6, 961e-6), (1852e-6, 1952e-6)])
 
@@ -252,7 +252,7 @@ def test_double_phi_edge_fails(tmp_path):
 
 
 def test_phi_pulse_while_the_supply_ramps_is_left_out(tmp_path):
-    # seen at ss_cold: PHI_R follows the supply up and falls back before CLK first rises
+    # seen at ss_cold, PHI_R follows the supply up and falls back before CLK first rises
     f = run_figs(tmp_path, glitch=(5.0e-6, 5.7e-6))
     assert f["td_min_us"] == pytest.approx(0.43, abs=2e-3)
 
@@ -274,7 +274,7 @@ def test_phi_delay_out_of_budget_fails(tmp_path):
 
 
 def test_stopped_run_fails(tmp_path):
-    # a 'timestep too small' stop: ngspice writes the waveforms up to the stop
+    # a 'timestep too small' stop, waveforms up to the stop
     with pytest.raises(pf.FigureError, match="the simulation stopped"):
         run_figs(tmp_path, end=250.4e-6)
 
