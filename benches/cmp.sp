@@ -55,7 +55,9 @@ Rstep stp 0 1k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 rshunt=1e12
+* reltol 1e-5: at 1e-4 two ff seeds at 0 C stopped in the latch's regeneration at the third
+* edge (doc/failures.md, 47)
+option method=gear reltol=1e-5 rshunt=1e12
 save clk cmpclk phi q vdda vdd#branch inp inm
 * a run that stops early (timestep too small) leaves a short plot: runs_ok = 0, no figure
 set runs_ok = 1
@@ -83,7 +85,10 @@ end
 alter @vstep[pwl] = sv
 
 * part 1: offset by bisection, one rising edge per run (CLK rises at 10 us, q read at
-* 11.5 us); the loop's vectors live in the const plot, each run's plot is dropped after use
+* 10.15 us); the loop's vectors live in the const plot, each run's plot is dropped after use
+* We read q 150 ns after the edge, when the SR latch holds the decision and before the
+* precharge (t_d >= 0.2 us later): reading at 11.5 us cost 1,100 short steps a run through
+* the delay cell's switching, most of the 55 s a run took (doc/failures.md, 48).
 alter @vd[pwl] = [ 0 0 1 0 ]
 let lo = -10m
 let hi = 10m
@@ -91,9 +96,9 @@ let n = 0
 while n lt 16
   let x = (lo + hi)/2
   alter vofs dc = x
-  tran 1n 11.5u 0 0.5u
+  tran 1n 10.15u 0 0.5u
   let tend = time[length(time) - 1]
-  if tend lt 11.4999e-6
+  if tend lt 10.1499e-6
     echo "cmp: bisection run stopped at $&tend s"
     set runs_ok = 0
   end

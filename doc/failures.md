@@ -359,4 +359,22 @@ corner named, in the block's own bench under `benches/`.
    the decision run's operating point put the SR latch at its balanced point (qi 0.529 V, qib
    0.541 V), which fell over just before the clock edge. A .nodeset of qi low was lost in
    gmin stepping (qi still 0.529 V). Fix: `.ic` holds qi low and qib high while the operating
-   point is found, and only then; seed 9 now runs (offset 0.160 mV, decided_ok 1).
+   point is found, and only then; seed 9 now runs (offset 0.160 mV, decided_ok 1). The CI run
+   of c887ded then stopped two ff_hot seeds at 0 C (5 and 16) at 210.018 us, in the third
+   decision's regeneration, and seed 5 stopped there again when run alone. Tried on seed 5:
+   itl4 = 100 (stopped), and reltol 1e-5, trapezoidal integration or chgtol 1e-16 (each ran).
+   A second run at reltol 1e-5 inside the deck after a stop gave figures, but signoff voids a
+   run whose log holds an ngspice error, as it should. Fix: reltol 1e-5 for the whole deck.
+   All 103 cmp runs of CI ran (`signoff sim signoff/kaudet.toml cmp`, 28 s a run on
+   average); the tt seeds' offsets moved by at most 3 uV.
+48. **CI took 37 min 17 s against its 30** (.ci/run on a clean clone of c887ded, 283 core
+   minutes on 8 cores). Run time by bench: cmp 95 min (103 runs), dac 71 (23), pixel 58 (3),
+   span 49 (20). Causes: each cmp bisection run went on to 11.5 us, through 1,100 short steps
+   over the delay cell's switching, to read q; the span bench ran on ngspice's default
+   solver; the dac bench solved each code from nothing. Fixes, each with the figures
+   unchanged: the bisection reads q at 10.15 us, when the latch holds the decision and before
+   the precharge (tt: 55 -> 24 s a run, offset the same to 5 digits); KLU in the span bench
+   (tt seed 1: 169 -> 38 s); one DC sweep over the codes first in the dac bench, with an
+   operating point only for a code whose point fails the checks (tt: 175 -> 126 s, every
+   figure the same). KLU in the dac bench was slower (its sweep and its operating points
+   both past 290 s, stopped).
