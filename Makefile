@@ -66,3 +66,10 @@ signoff: deps build
 
 clean:
 	rm -rf build
+
+# the logic's Icarus bench and reset test; the stock OpenROAD flow on it, in build/flow
+.PHONY: logic flow
+logic:
+	bash tb/run.sh
+flow:
+	bash flow/run.sh
