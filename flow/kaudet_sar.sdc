@@ -11,13 +11,14 @@ set_clock_uncertainty 0.1 [get_clocks sclk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# ports
+# buffered inputs, 10 fF loads
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The comparator's latch settles cmp t_d (at least 200 ns) before SCLK rises and holds it a
-# frame, and the bench moves RST_N away from SCLK's edges. 2 ns budgets on a 10 ns clock are
-# far tighter than that, and they keep recovery and removal on rst_n timed.
+# cmp settles within 50 ns of CLK rising, at least 150 ns before SCLK, and holds for a frame.
+# We time rst_n's recovery and removal with the same 2 ns budgets. Synthesis recodes the state
+# machine one-hot, so a release inside that window could leave it in no state at all. RST_N
+# must be released away from SCLK's edges, as the pixel bench does.
 set inputs [list [get_ports cmp] [get_ports rst_n]]
 set_input_delay -clock sclk -max 2.0 $inputs
 set_input_delay -clock sclk -min 0.0 $inputs

@@ -14,19 +14,33 @@ rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
 
+orfs() {
+  make -C "$FLOW_HOME" --no-print-directory \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" KAUDET_ROOT="$root" \
+    NUM_CORES="$cores" "$@"
+}
+# the flow's own value of a variable, for the report
+orfs_value() {
+  orfs -s "print-$1" | sed -n "s/^$1: //p"
+}
+
 # finish, not lvs: make lvs fails as installed
-make -C "$FLOW_HOME" --no-print-directory \
-  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" KAUDET_ROOT="$root" \
-  NUM_CORES="$cores" finish > "$work/flow.log" 2>&1 || {
+orfs finish > "$work/flow.log" 2>&1 || {
   echo "flow: ORFS stopped, last lines of $work/flow.log:" >&2
   tail -n 30 "$work/flow.log" >&2
   exit 1
 }
+corners=$(orfs_value CORNERS)
+slow_libs=$(orfs_value SLOW_LIB_FILES)
+fast_libs=$(orfs_value FAST_LIB_FILES)
+if [ "$corners" != "slow fast" ] || [ -z "$slow_libs" ] || [ -z "$fast_libs" ]; then
+  echo "flow: corners or Liberty files not read from the flow" >&2
+  exit 1
+fi
 
 results="$work/results/ihp-sg13g2/kaudet_sar/base"
-reports="$work/reports/ihp-sg13g2/kaudet_sar/base"
 logs="$work/logs/ihp-sg13g2/kaudet_sar/base"
-RESULTS_DIR="$results" PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2" \
+RESULTS_DIR="$results" CORNERS="$corners" SLOW_LIB_FILES="$slow_libs" FAST_LIB_FILES="$fast_libs" \
   openroad -exit -no_init -threads "$cores" "$root/flow/report.tcl" > "$work/report.log" 2>&1 || {
   echo "flow: the final report stopped, see $work/report.log" >&2
   tail -n 20 "$work/report.log" >&2
