@@ -4,7 +4,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work="$root/build/flow"
 cores=${FLOW_CORES:-2}
-: "${FLOW_HOME:?FLOW_HOME is not set}"
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no ORFS in $FLOW_HOME" >&2; exit 1; }
 for tool in yosys openroad klayout make python3; do
   command -v "$tool" >/dev/null || { echo "flow: missing tool $tool" >&2; exit 1; }
 done
