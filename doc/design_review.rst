@@ -236,5 +236,15 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F16
      - The pixel bench took 34 min a corner beside the other runs on the extracted core (40 min 6 s of CI on a1bd983), and the comparator's precharge windows over the whole t_d range would have doubled it
      - minor
-     - KLU and a 1 us maximum step (21.5 to 14.1 min at tt, figures within 0.01 mV), and the precharge windows placed from t_d read in a short pre-run (doc/failures.md, 38 and 44)
+     - KLU and a 1 us maximum step (21.5 to 14.1 min at tt, figures within 0.01 mV), and precharge windows around the rising t_d at each corner's supply, from a table in ``scripts/gen_steps.py`` (doc/failures.md, 38 and 44)
+     - ``.ci/run``, which prints each configuration's time
+   * - F17
+     - Synthesis re-encoded the SAR's state one-hot (the flow's netlist): IDLE to ARMED flipped two flops, so a release of RST_N inside an SCLK edge's recovery window could leave no state flop set, and the search would never start and DONE never rise until the next reset (read from the netlist, not simulated at gate level)
+     - serious
+     - ``(* fsm_encoding = "none" *)`` on the state register keeps the binary code as written, so that edge flips one flop and a late release leaves IDLE or ARMED, one frame apart at most (two state flops in the flow's netlist, 16 in all)
+     - The ``flow`` bench's netlist, read once after the change (two state flops); no CI check reads the encoding, and RTL simulation cannot show a recovery-window release
+   * - F18
+     - CI of c887ded took 37 min 17 s against its 30 (283 core minutes): cmp 95, dac 71, pixel 58 and span 49 minutes of run time
+     - minor
+     - The cmp bisection reads q before the precharge, the span bench runs on KLU, the dac bench sweeps the codes before any operating point; every figure the same (doc/failures.md, 48)
      - ``.ci/run``, which prints each configuration's time

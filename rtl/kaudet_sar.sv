@@ -3,8 +3,9 @@
 //
 // After rst_n is released and one SCLK edge has armed the search, the module takes one
 // comparator decision per SCLK rising edge and sets a sign-magnitude code, the sign from a
-// frame integrated with the DAC off and then the five magnitude bits from the top down. At the last decision it turns the half-LSB cell on
-// and raises done, and the code holds until rst_n falls again (doc/design-notes.md).
+// frame integrated with the DAC off and then the five magnitude bits from the top down. At
+// the last decision it turns the half-LSB cell on and raises done, and the code holds until
+// rst_n falls again (doc/design-notes.md).
 // The simulation view maps the ports by declaration order, so keep that order.
 module kaudet_sar (
     input  logic       rst_n,   // asynchronous reset, active low
@@ -24,6 +25,10 @@ module kaudet_sar (
         HOLD   = 2'd3    // done: code holds
     } state_t;
 
+    // Binary as written, so that IDLE to ARMED flips one flop. Synthesis had re-encoded it
+    // one-hot, where a release of rst_n inside an SCLK edge's recovery window could leave no
+    // state flop set and the search stuck until the next reset (doc/design_review.rst, F17).
+    (* fsm_encoding = "none" *)
     state_t     state;
     logic       sign;
     logic [4:0] mag;      // magnitude, trial bit included

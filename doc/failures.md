@@ -373,7 +373,8 @@ corner named, in the block's own bench under `benches/`.
    over the delay cell's switching, to read q; the span bench ran on ngspice's default
    solver; the dac bench solved each code from nothing. Fixes, each with the figures
    unchanged: the bisection reads q at 10.15 us, when the latch holds the decision and before
-   the precharge (tt: 55 -> 24 s a run, offset the same to 5 digits); KLU in the span bench
+   the precharge (tt: 55 -> 24 s a run, offset the same to 5 digits; 28 s on average over
+   CI's 103 runs with note 47's reltol); KLU in the span bench
    (tt seed 1: 169 -> 38 s); one DC sweep over the codes first in the dac bench, with an
    operating point only for a code whose point fails the checks (tt: 175 -> 126 s, every
    figure the same). KLU in the dac bench was slower (its sweep and its operating points
