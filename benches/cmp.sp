@@ -1,47 +1,29 @@
-* cmp: kaudet_cmp decision, decision time, input offset and kick (the project's bench)
-* Sources with real impedances and edges:
-*   CLK: bench pulse, 50 ohm, 2 ns edges, 100 us period, high 10 us (rising at 10, 110, 210 us);
-*   20 fF on the CLK line (its wire and the other loads on CLK).
-*   The comparator's clock comes from CLK through kaudet_nov's gate, as in the pixel: high from
-*   CLK rising until PHI_R rises t_d later. PHI_R carries 20 fF (the reset switches' gates and
-*   their wire), SCLK 5 fF (the logic's input buffer).
-*   inm = VREF (0.375 V, middle of 0.35 to 0.4 V) through 1 kohm, as in the pixel.
-*   inp = the integrator's OUT: an OTA stand-in, VREF + vd + vofs through 10 kohm (the OTA's
-*   closed-loop output resistance at a few MHz, estimated), loaded by 0.5 pF (kit-capacitor
-*   stand-in for the pixel's OUT load).
-*   q loaded by 20 fF (the logic's input buffer and its wire).
-* Part 1, offset_mv: bisection over 16 single-edge runs with a static input vofs (vd = 0),
-* from +-10 mV to 0.3 uV: q = 1 moves the upper bound down. A run keeps its mismatch draw
-* across the runs. offset_mv is signed: the inp - inm at which q flips.
-* Part 2, decided_ok: vofs = the offset just found (so that with mismatch, too, the test
-* is of 1 mV beyond the cell's own trip point), vd = +1 mV before the first rising edge,
-* flipping sign 20 ns after each rising edge: the comparator sees +1, -1, +1 mV before its
-* three edges and the opposite sign for the rest of each evaluation and at each precharge.
-* q must read 1, 0, 1 at 1 us after each edge (after the precharge, since t_d is at most
-* 1 us) and still 1 us before the next edge. A cell that decides on the falling edge or the
-* wrong level, or follows the input while it evaluates, fails.
-* t_dec_ns: CLK rising (50%) to q (50%), the worse of the 1 mV falling and rising
-* decisions (1000 if q never gets there); idd_ua: average VDDA current over one frame.
-* Part 3, kick: static input 1 mV above the trip point, one frame. kick_out_eval_mv and
-* kick_ref_eval_mv: largest excursion of OUT (inp) and VREF (inm) from their level before
-* CLK rises, between the evaluating edge and the precharge edge; kick_out_pre_mv and
-* kick_ref_pre_mv: the same from their level just before the precharge edge, for 2 us after it.
-* Every run's end time is checked; when one stopped short, the deck prints no figure (R24).
+* cmp bench: kaudet_cmp clocked through kaudet_nov, as in the pixel
 Vdd vdda 0 {vdd}
 Vddd vddd 0 {vddd}
+* CLK rises at 10, 110 and 210 us, through 50 ohm
 Vclk clks 0 PULSE(0 {vddd} 10u 2n 2n 10u 100u)
 Rclk clks clk 50
+* CLK wire and its other loads
 Cclk clk 0 20f
 Xnov clk phi sclk cmpclk vddd 0 kaudet_nov
+* reset switch gates and wire
 Cphi phi 0 20f
+* logic input
 Csclk sclk 0 5f
+* VREF, mid-range
 Vref vref 0 0.375
 Rref vref inm 1k
+* OTA stand-in for OUT: VREF + vd + vofs through its closed-loop output resistance
+* vd is +1 mV before each rising edge in turn +1, -1, +1 and flips 20 ns after it, so a cell
+* that decides on the wrong edge or level, or follows the input, fails decided_ok.
 Vd vda vref PWL(0 1m 10.02u 1m 10.021u -1m 110.02u -1m 110.021u 1m)
 Vofs vdb vda 0
 Rota vdb inp 10k
+* OUT load
 Cout inp 0 0.5p
 Xc inp inm cmpclk q vdda 0 kaudet_cmp
+* logic input and wire
 Cq q 0 20f
 * step limits (numerical, no node of the cell): a PWL on its own resistor, its corners set in
 * .control below
@@ -84,8 +66,8 @@ while m lt 6
 end
 alter @vstep[pwl] = sv
 
-* part 1: offset by bisection, one rising edge per run (CLK rises at 10 us, q read at
-* 10.15 us); the loop's vectors live in the const plot, each run's plot is dropped after use
+* part 1, offset_mv: bisection over 16 single-edge runs, +-10 mV to 0.3 uV, signed inp - inm
+* at which q flips; the loop's vectors live in the const plot
 * We read q 150 ns after the edge, when the SR latch holds the decision and before the
 * precharge (t_d >= 0.2 us later): reading at 11.5 us cost 1,100 short steps a run through
 * the delay cell's switching, most of the 55 s a run took (doc/failures.md, 48).
@@ -120,7 +102,9 @@ end
 let ofs = (lo + hi)/2
 let ofs_mv = ofs*1e3
 
-* part 2: 1 mV beyond the trip point, both signs, flipped after each rising edge
+* part 2, decided_ok: 1 mV beyond the cell's own trip point, both signs
+* q must read 1, 0, 1 at 1 us after each edge and still 1 us before the next one. t_dec_ns is
+* the worse 1 mV decision time (1000 if q never gets there), idd_ua the VDDA current a frame.
 if $runs_ok eq 1
   alter vofs dc = ofs
   alter @vd[pwl] = [ 0 1m 10.02u 1m 10.021u -1m 110.02u -1m 110.021u 1m ]
@@ -161,8 +145,9 @@ if $runs_ok eq 1
   set iua_v = $&iua
 end
 
-* part 3: kick at both of the comparator's clock edges, static input 1 mV above the trip
-* point (a clean decision), one frame
+* part 3, kick at both clock edges, 1 mV above the trip point
+* The _eval figures are the largest move of OUT (inp) and VREF (inm) between the evaluating
+* and the precharge edge, the _pre figures for 2 us after the precharge edge.
 if $runs_ok eq 1
   alter @vd[pwl] = [ 0 1m 1 1m ]
   tran 1n 14u 0 0.5u

@@ -1,13 +1,6 @@
-* KAUDET span bench: dark current from the readout's offset over the DAC's full scale, one seed a run
-*
-* DC operating points of the integrator's input node with the real blocks: bias, detector, OTA,
-* Cf with its reset switch closed (PHI_R high: the OTA in unity feedback, as in the reset phase),
-* DAC, comparator as OUT's load. VDET = VREF, as in the model's seeded runs.
-*   vos_mv   = V(INN) - V(VREF) with the DAC off (the OTA's offset, with every static current into INN)
-*   rdet     = 1 mV / change of the detector current for VDET moved by +-0.5 mV
-*   ifs_p/n  = current moved from the dump to INN at code +31.5 / -31.5 (change of the dump current)
-*   dark_fs  = (V(INN) - V(VDET)) / R_det over the full scale in the direction that cancels it, signed:
-*              positive when the DAC must source (INN above VDET draws current out of INN)
+* span bench: the dark current the OTA's offset drives through R_det, over the DAC's full scale
+* Reset phase (PHI_R high) with the real blocks, VDET = VREF. dark_fs is the dark current over
+* the full scale that cancels it, positive when the DAC must source.
 
 Vdda vdda_s 0 {vdd}
 Rdda vdda_s VDDA 1
