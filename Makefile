@@ -73,3 +73,18 @@ logic:
 	bash tb/run.sh
 flow:
 	bash flow/run.sh
+
+# the datasheet's plots (doc/figures/transfer_tt.png, loop_gain_tt.png, dac_tt.png) from the
+# transfer, pm and dac runs at tt; datasheet-runs makes those runs first with signoff sim
+.PHONY: datasheet-runs datasheet-plots
+TRANSFER_RUN ?= build/signoff/kaudet.sim.transfer/spec/transfer/tt
+PM_RUN ?= build/signoff/kaudet.sim.pm/spec/pm/tt
+DAC_RUN ?= build/signoff/kaudet.sim.dac/spec/dac/tt
+datasheet-runs: deps build
+	$(SIGNOFF) sim signoff/kaudet.toml transfer --corner tt
+	$(SIGNOFF) sim signoff/kaudet.toml pm --corner tt
+	$(SIGNOFF) sim signoff/kaudet.toml dac --corner tt --samples 0
+	$(MAKE) --no-print-directory datasheet-plots
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --transfer $(TRANSFER_RUN) --pm $(PM_RUN) --dac $(DAC_RUN) \
+	  --out doc/figures

@@ -114,5 +114,9 @@ echo "pm_int_hi_deg = $&pm_int_hi_deg"
 echo "pm_rst_deg = $&pm_rst_deg"
 echo "out_hi_mv = $&out_hi_mv"
 echo "ugf_hz = $&ugf_hz"
+* loop gains for the datasheet's plot (scripts/datasheet_plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata pm_loop.dat m1 p1 m2 p2 m3 p3
 .endc
 .end
