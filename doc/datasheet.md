@@ -1,0 +1,238 @@
+# KAUDET datasheet
+
+## The design
+
+KAUDET is one readout pixel on IHP SG13G2 (1.2 V core devices) for a 300 GHz FET detector. A
+100 fF charge integrator reads the detector's self-mixing current over 90 us of each 100 us
+frame. At start-up a successive-approximation search over six frames trims a sign-magnitude
+current DAC, which cancels at the integrator input the dark current that the OTA's offset
+drives through the detector channel. The pixel then raises DONE and integrates the radiation
+alone. The blocks and their design are in the README and `doc/design-notes.md`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA | supply | analog supply |
+| VDDD | supply | supply of the search logic, the delay cell and the DAC's switch drivers |
+| VSS | supply | ground and substrate |
+| VREF | input | integrator reference and the DAC's dump, shared by a column later |
+| VDET | input | detector source, shared by a column later |
+| IBIAS | input | bias current into the pin, shared by a column later |
+| CLK | input | frame clock, high during the reset phase |
+| RST_N | input | asynchronous reset, active low, restarts the calibration whenever it falls |
+| ANT | analog | detector drain and integrator input (INN), where the antenna connects |
+| OUT | output | integrator output, rises for radiation |
+| DONE | output | calibration finished, code final |
+| SAT | output | the search ended at full magnitude, the dark current at or beyond the DAC's span |
+| CODE5 to CODE0 | output | the DAC code, CODE5 the sign (1 sources current into INN) |
+
+## Operating conditions
+
+The corners of the specification span these ranges. VDDD follows VDDA at every corner. The
+benches drive every input through a real source impedance, and the table gives what they
+apply.
+
+| Quantity | Value |
+|---|---|
+| VDDA, VDDD | 1.08 to 1.32 V, 1.2 V typical |
+| temperature | 0 to 70 °C |
+| IBIAS | 1 uA into the pin |
+| VREF | about 0.37 V through 1 kohm, at most 1 nA drawn after DONE |
+| VDET | at VREF, carrying the detector's current and the replica's 25 nA |
+| CLK | 100 us period, high for 10 us, VDDD levels, 2 ns edges through 50 ohm |
+| RST_N | VDDD levels, released at any time |
+| OUT load | 0.5 pF and the comparator |
+| digital output load | 10 fF each |
+| OUT swing | up to VREF + 0.5 V at 1.08 V |
+
+## Operation
+
+### The frame
+
+Each frame starts when CLK rises. At that edge the comparator decides OUT against VREF, at
+the end of the integration. The delay cell raises PHI_R and SCLK t_d later (0.2 to 1 us by
+the architecture's budget), which resets the integrator and clocks the logic, so the decision
+is latched before the reset and the DAC code changes inside the reset phase. CLK falls 10 us
+after it rose, and PHI_R falls t_d later, which starts the next integration. The integration
+therefore lasts 90 us less t_d, and OUT steps by about 0.9 mV for each pA into the integrator
+at tt.
+
+### Calibration
+
+The search runs on SCLK's rising edges after RST_N is released. While RST_N is low the DAC is
+off, with every unit steered to the dump.
+
+| SCLK edge after release | What the logic does |
+|---|---|
+| 1 | arms the search only, as the frame it ends was partly integrated with the old code |
+| 2 | takes the sign from the frame integrated with the DAC off, and tries magnitude 16 in that polarity |
+| 3 to 7 | decides magnitude bits 4 to 0 from the top down |
+| 7 | also turns the half-LSB cell on and raises DONE, and SAT if the magnitude ends at 31 |
+
+DONE therefore rises on the seventh SCLK edge after the release, at most 701 us later. A
+release inside an SCLK edge's recovery window arms the search on that edge or on the next one
+(review F17), so the bound holds. There are no re-tests. From the next frame on the pixel
+integrates the detector's self-mixing current alone, and the dark output left is the residual
+step in the results table.
+
+### Reset and saturation
+
+RST_N low at any time, mid-search too, turns the DAC off and clears DONE and SAT, and its
+release starts the search again from the arming edge. The code holds while RST_N stays high
+after DONE. SAT rises with DONE when the magnitude ends at 31. The dark current then lies at
+or beyond the DAC's span, and the residual step is not bounded.
+
+## Results
+
+This table is a placeholder. Every figure marked "to fill" comes from the final CI run
+(`signoff run` on `signoff/kaudet.toml` and `signoff/kaudet_core.toml`), and the lead fills it
+and names that run's commit here. A blank cell is a corner that the row does not name. The
+rows come from the locked limits (`signoff/kaudet.limits.toml`,
+`signoff/kaudet_core.limits.toml`) and from the project's own rows in `signoff/kaudet.toml`
+and `signoff/kaudet_core.toml`.
+
+In the netlist column, *extracted* means the drawn cells (OTA, Cf and switch, DAC, bias) came
+from their layout's extraction, *schematic* means transistor netlists with junction areas and
+estimated wire loads, and a row naming both used both. *Model* is the Python model, *RTL* the
+logic in Icarus, *routed* the logic after the kit's stock OpenROAD flow, and *layout* the
+drawn core's GDS.
+
+### Locked rows
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| dark_step_tt | residual dark step, 90 us, worst of the bench's calibrations | ≤ 40 mV | to fill | | | extracted, schematic | pixel |
+| dark_step | the same, every corner | ≤ 40 mV | to fill | to fill | to fill | extracted, schematic | pixel |
+| dark_step_stretch | the same, stretch | ≤ 20 mV | to fill | to fill | to fill | extracted, schematic | pixel |
+| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | to fill | to fill | to fill | model | model |
+| cal_time | DONE after RST_N release | ≤ 1000 us | to fill | to fill | to fill | extracted, schematic | pixel |
+| signal_step | output step for 500 pA after calibration | 0.3825 to 0.5175 V | to fill | to fill | to fill | extracted, schematic | pixel |
+| integrator_pm | phase margin, lowest of the integrator's loops | ≥ 55° | to fill | to fill | to fill | extracted, schematic | pm |
+| readout_noise | readout over detector noise, 100 Hz to 5.6 kHz, estimate from .noise | ≤ 0.5 | to fill | | | extracted, schematic | noise |
+| readout_noise_stretch | the same, stretch | ≤ 0.3333 | to fill | | | extracted, schematic | noise |
+| analog_power | VDDA power after calibration | ≤ 60 uW | to fill | | | extracted, schematic | pixel |
+| dac_step | largest step between adjacent DAC codes | ≤ 44 pA | to fill | to fill | to fill | extracted | dac |
+| dac_span | dark current over the DAC's full scale, mean ± 3σ of 20 seeds | −1 to 1 | to fill | | | extracted, schematic | span |
+| model_agreement | model against transistors, residual dark step | ≤ 10 mV | to fill | to fill | to fill | model, extracted, schematic | model |
+| logic_bench | failed checks of the logic's self-checking bench | 0 | to fill | | | RTL | logic |
+| logic_reset | unknown outputs after reset | 0 | to fill | | | RTL | logic |
+| flow_routed | routing and DRC violations | 0 | to fill | | | routed | flow |
+| flow_slack | worst slack at the flow's slow and fast corners, 5% derate | ≥ 0 ns | to fill | | | routed | flow |
+| DRC, LVS | drawn core | 0, match | to fill | | | layout | kaudet_core |
+| core_pm | phase margin on the extracted OTA, Cf and switch | ≥ 55° | to fill | to fill | to fill | extracted, schematic | pm |
+| core_dac_step | largest DAC step on the extracted DAC | ≤ 44 pA | to fill | to fill | to fill | extracted | dac |
+
+### Project rows
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| cmp_decides | comparator decides 1 mV, both signs | 1 | to fill | to fill | to fill | schematic | cmp |
+| cmp_offset | comparator offset σ, 20 seeds | ≤ 1.5 mV | to fill | | | schematic | cmp |
+| cmp_offset_temps | the same at 0 and 70 °C | ≤ 1.5 mV | | to fill | to fill | schematic | cmp |
+| det_resistance | detector channel resistance at V_DS = 0 | 3.0 to 6.0 Mohm | to fill | to fill | to fill | extracted, schematic | det |
+| ota_fu | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | to fill | to fill | to fill | extracted, schematic | pm |
+| ota_gain | OTA DC gain while integrating | ≥ 90 dB | to fill | to fill | to fill | extracted, schematic | pm |
+| ota_offset | OTA offset σ in the reset loop, 20 seeds | ≤ 0.6 mV | to fill | | | extracted, schematic | span |
+| dac_lsb | DAC LSB, mean step | 23 to 28 pA | to fill | to fill | to fill | extracted | dac |
+| dac_half | half cell over the LSB | 0.4 to 0.6 | to fill | to fill | to fill | extracted | dac |
+| dac_step_seeds | largest DAC step, each of 20 seeds | ≤ 44 pA | to fill | | | extracted | dac |
+| dac_code_leak | code-dependent current other than the units, from a copy of the DAC without units | ≤ 2 pA | to fill | to fill | to fill | extracted, schematic | dac |
+| dac_noise | DAC noise at the worse full scale, estimate from .noise | ≤ 20 fA/√Hz | to fill | | | extracted | dac_noise |
+| dacloop_pm | DAC source servos, lower phase margin | ≥ 45° | to fill | to fill | to fill | extracted, schematic | dacloop |
+| reset_settle | OUT − VREF before PHI_R falls | −0.5 to 0.5 mV | to fill | to fill | to fill | extracted, schematic | pixel |
+| vref_current | static current from VREF after DONE | ≤ 1 nA | to fill | to fill | to fill | extracted, schematic | pixel |
+| startup | DAC full scale and OUT settled after 1 ms and 1 us supply ramps | 1 | to fill | to fill | to fill | extracted, schematic | startup |
+| cfb_pedestal | reset pedestal on OUT | −1 to 1 mV | to fill | to fill | to fill | extracted, schematic | cfb_sw |
+
+## Curves
+
+![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](figures/pixel_tt.png)
+
+The pixel bench at tt, drawn by `scripts/pixel_plot.py`. Its title names the run and the
+cells that were extracted. The plot committed now comes from the CI run of 6ef4097, before
+issue 12's changes (README), and is to be drawn again from the final CI run.
+
+![Output step against the radiation current, integrator with its detector](figures/transfer_tt.png)
+
+The transfer bench (`benches/transfer.sp`) integrates the EKV self-mixing current of the
+pixel bench's radiation model, at 0 to 500 pA in steps of 100 pA, for one frame each. It holds
+the pixel's analog path with no DAC and no logic. The OTA, Cf and switch and the bias are
+extracted, and the detector, comparator and delay cell are schematics. The DAC is the pm
+bench's 0.3 pF load on INN with every unit at the dump, and VDET sits at VREF. Each point is
+the frame's step less the dark frame's. We ran `signoff sim signoff/kaudet.toml transfer
+--corner tt` on the decks of this branch (c9c92b3). The steps lie on a line of 0.881 mV/pA
+within 0.02 mV, and 500 pA gives 0.440 V.
+
+![Loop gain and phase of the integrator's three loops](figures/loop_gain_tt.png)
+
+The pm bench's loop gains, broken at OUT, with the OTA, Cf and switch extracted and the
+comparator on the schematic, from `signoff sim signoff/kaudet.toml pm --corner tt` on the same
+decks. The legend gives each loop's crossover and margin, read as the bench reads them.
+
+![DAC current against its level, and its DNL and INL](figures/dac_tt.png)
+
+The dac bench's 64 codes with the DAC and the bias extracted, from `signoff sim
+signoff/kaudet.toml dac --corner tt --samples 0` on the same decks. The source array's steps
+are about 1.5% larger than the sink array's at tt, so the end-point INL bows to about
+−0.23 LSB at the sign change while the DNL stays near 0.01 LSB.
+
+![The drawn core: Cf and switch, OTA, DAC, bias](figures/layout_core.png)
+
+The drawn core from `layout/kaudet_core.py` (`make layout PNG=doc/figures/layout_core.png`),
+at b6d6ee1's layout as the README says. It is a picture of the layout, not of a simulation.
+
+*Placeholder.* The model's plot of the residual dark step against the OTA offset goes here
+when the model's helper draws it.
+
+All three plots of this branch are drawn by `make datasheet-plots` from the run folders that
+`make datasheet-runs` makes.
+
+## Detector responsivity and NEP
+
+These are estimates from the EKV model of architecture section 8, not simulations. With
+x = (V_GS − V_th)/(2ηU_T), the self-mixing current is I_det = (k_n W/(4ηL)) V_rf² F², where
+F = eˣ/(1 + eˣ). The antenna's power is P_rf = V_rf²/(2 Z_ant), so the current responsivity is
+R_I = I_det/P_rf = k_n (W/L) Z_ant F²/(2η). The detector's noise is i_n = √(4kT/R_det), and
+NEP = i_n/R_I.
+
+We take the device at its bias from the kit's model. The transfer bench's run at tt prints the
+detector's V_GS and the PSP model's own figures at that point (`vgs_det`, `vth_kit`,
+`rdet_kit_mohm`, `betn_kit`, `cox_kit_ff`, `weff_um`, `leff_um`). The bench's own V_th of 0.40 V
+and η of 1.3 shape its radiation current but would give this EKV channel 56 kohm, far from the
+kit's 4.12 Mohm. So we keep η from the bench and k_n from the kit, and fit V_th so that the
+EKV's channel conductance at V_DS = 0, 2η k_n (W/L) U_T ln(1 + eˣ) F, equals the kit's.
+
+| Parameter | Value | Source |
+|---|---|---|
+| T, U_T | 300.15 K, 25.86 mV | 27 °C |
+| η | 1.3 | the pixel bench's radiation model |
+| k_n (W/L) | 11.8 mA/V² | the kit's model at the detector's bias, BETN (0.956 m²/Vs) times C_ox (1.78 fF) over W_eff L_eff (2.02 um by 0.071 um) |
+| k_n | 417 uA/V² | the same over W_eff/L_eff |
+| V_GS | 0.2805 V | the transfer bench at tt, in the frame before radiation |
+| R_det | 4.12 Mohm | the kit's g_ds at V_DS = 0 there, as the det bench reads |
+| V_th | 0.552 V | fitted as above (the PSP model's own threshold there is 0.489 V) |
+| Z_ant | 50 ohm | the antenna impedance that the thesis assumes (section 2.1.3) |
+
+| Estimate | KAUDET, tt | Thesis, Table 3.1.1 |
+|---|---|---|
+| device | 2 um by 0.13 um, V_GS 0.28 V, x = −4.0 | 4 um by 0.35 um, V_GS 0.655 V |
+| current responsivity R_I | 69 uA/W | 6.72 A/W |
+| detector noise i_n | 63 fA/√Hz | |
+| NEP | 0.92 nW/√Hz | 24.56 pW/√Hz |
+| P_rf for the bench's 500 pA | 7.3 uW | |
+
+The thesis's figures are from its own process and device in moderate inversion, where its
+NEP is lowest (section 3.1.3), and from its own power and noise conventions (section 2.1.3),
+so we quote them for scale and do not compare them one to one. Our detector sits in weak
+inversion, where R_det of 4 Mohm keeps the dark current from the OTA's offset inside the
+DAC's span. There F is close to ln(1 + eˣ), and the estimate reduces to
+R_I ≈ Z_ant/(4η² U_T R_det), whatever k_n and V_th are. Responsivity then falls as 1/R_det
+while the noise falls only as 1/√R_det, so the NEP grows as √R_det.
+
+## References
+
+- "Design and realisation of a terahertz sensor" (translated subject), a master's thesis from
+  the Smart Optical Sensors and Interfaces group of Fondazione Bruno Kessler: sections 2.1.3,
+  3.1.3 and Table 3.1.1.
+- The project's `specification.md` and `architecture.md` (sections 2, 4 and 8).
