@@ -55,6 +55,9 @@ Brad ANT rad_m I = v(radk) * v(lev) * pow(exp(v(xrad)) / (1 + exp(v(xrad))), 2)
 Vrad rad_m VDET 0
 Bx xrad 0 V = (v(xdet.g) - v(VDET) - vth_det) / (2 * eta_det * 8.617e-5 * (temper + 273.15))
 Rx xrad 0 1G
+* the run's temperature, for the datasheet's U_T
+Btemp temp_c 0 V = temper
+Rtemp temp_c 0 1G
 
 * ---- step limits, numerical, as in the pixel bench (doc/failures.md, 16, 42 and 44)
 .include $ROOT/build/pixel/steps.inc
@@ -65,7 +68,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(OUT) v(CLK) v(phi_r) v(VREF) v(ANT) v(lev) i(Vrad) v(xrad) v(xdet.g) v(VDET)
+save v(OUT) v(CLK) v(phi_r) v(VREF) v(ANT) v(lev) i(Vrad) v(xrad) v(xdet.g) v(VDET) v(temp_c)
 * radiation amplitude for 500 pA at this run's V_GS, set in frame 0
 stop when time > 140u
 tran 20n 752u 0 1u
@@ -81,6 +84,8 @@ let vgs_det = v(xdet.g)[n] - v(VDET)[n]
 let vds_det_mv = (v(ANT)[n] - v(VDET)[n])*1000
 echo "vgs_det = $&vgs_det"
 echo "vds_det_mv = $&vds_det_mv"
+let temp_c = v(temp_c)[n]
+echo "temp_c = $&temp_c"
 * PSP's own threshold, channel conductance, W/L times mobility, oxide capacitance
 let vth_kit = @n.xdet.xmd.nsg13_lv_nmos[vth]
 let rdet_kit_mohm = 1e-6 / @n.xdet.xmd.nsg13_lv_nmos[gds]

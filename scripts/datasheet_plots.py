@@ -32,6 +32,13 @@ DAC_ROWS = 65
 LOOPS = [("integrating", "m1", "p1"), ("reset", "m2", "p2"),
          ("integrating, OUT at VREF + 0.45 V", "m3", "p3")]
 DPI = 80
+# detector estimate: the pixel bench's slope factor, the thesis's antenna (section 2.1.3)
+ETA = 1.3
+Z_ANTENNA = 50.0
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+SIGNAL_CURRENT = pf.SIGNAL_CURRENT
+DETECTOR_FIGURES = ["vgs_det", "temp_c", "rdet_kit_mohm", "betn_kit", "cox_kit_ff", "weff_um", "leff_um"]
 
 
 def read_table(path, scale):
@@ -183,6 +190,71 @@ def loop_margins(w):
     return result, lowest
 
 
+def read_printed(path, names):
+    """The last 'name = number' line of each name in a run's log."""
+    if not os.path.isfile(path):
+        raise FigureError(f"no log {path}")
+    found = {}
+    with open(path) as f:
+        for line in f:
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip() in names:
+                try:
+                    found[parts[0].strip()] = float(parts[1])
+                except ValueError as e:
+                    raise FigureError(f"{path}: unreadable {line.strip()}") from e
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise FigureError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def soft_step(x):
+    return 1.0 / (1.0 + np.exp(-x))
+
+
+def ekv_conductance(x, beta, ut, eta=ETA):
+    """EKV channel conductance at V_DS = 0, 2 eta beta U_T ln(1 + e^x) e^x/(1 + e^x)."""
+    return 2 * eta * beta * ut * np.log1p(np.exp(x)) * soft_step(x)
+
+
+def detector_estimate(vgs, rdet, beta, temp_c, eta=ETA, z_antenna=Z_ANTENNA):
+    """EKV responsivity and NEP with V_th fitted so that the channel conductance is 1/rdet.
+
+    beta is k_n W/L. R_I = beta Z_ant F^2/(2 eta) with P_rf = V_rf^2/(2 Z_ant), and
+    NEP = sqrt(4kT/R_det)/R_I (architecture section 8)."""
+    if not (rdet > 0 and beta > 0 and temp_c > -273.15):
+        raise FigureError("detector figures out of range")
+    temp = temp_c + 273.15
+    ut = BOLTZMANN * temp / CHARGE
+    target = 1.0 / rdet
+    lo, hi = -60.0, 60.0
+    if not ekv_conductance(lo, beta, ut, eta) < target < ekv_conductance(hi, beta, ut, eta):
+        raise FigureError("no threshold gives the detector's conductance")
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if ekv_conductance(mid, beta, ut, eta) > target:
+            hi = mid
+        else:
+            lo = mid
+    x = 0.5 * (lo + hi)
+    responsivity = beta * z_antenna * soft_step(x) ** 2 / (2 * eta)
+    noise = np.sqrt(4 * BOLTZMANN * temp / rdet)
+    return {"x": x, "vth_fit_v": vgs - x * 2 * eta * ut, "ut_v": ut,
+            "responsivity_a_per_w": responsivity, "noise_a_rthz": noise,
+            "nep_w_rthz": noise / responsivity, "power_500pa_w": SIGNAL_CURRENT / responsivity}
+
+
+def detector_figures(folder):
+    """The estimate from the transfer run's printed figures of the kit's model."""
+    p = read_printed(os.path.join(folder, "run.log"), DETECTOR_FIGURES)
+    cox = p["cox_kit_ff"] * 1e-15 / (p["weff_um"] * 1e-6 * p["leff_um"] * 1e-6)
+    beta = p["betn_kit"] * cox
+    est = detector_estimate(p["vgs_det"], p["rdet_kit_mohm"] * 1e6, beta, p["temp_c"])
+    return {"detector_beta_a_per_v2": beta, "detector_kn_a_per_v2": beta * p["leff_um"] / p["weff_um"],
+            **{f"detector_{k}": v for k, v in est.items()}}
+
+
 def run_label(folder):
     """Corner, netlist and run folder (from build/ on) of a run, for a title."""
     corner = os.path.basename(os.path.normpath(folder))
@@ -277,6 +349,7 @@ def main(argv):
             fig, values = plot(folder)
             drawn.append((fig, os.path.join(args.out, f"{name}_{corner}.png")))
             figures.update(values)
+        figures.update(detector_figures(args.transfer))
     except (FigureError, KeyError, OSError) as e:
         print(f"datasheet_plots: error: {e}")
         return 1

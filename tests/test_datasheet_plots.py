@@ -1,4 +1,4 @@
-"""datasheet_plots: the transfer steps, the loops' margins and the DAC's DNL on known inputs."""
+"""datasheet_plots: the transfer steps, the loops' margins, the DAC's DNL and the detector estimate."""
 import os
 import shutil
 
@@ -131,6 +131,62 @@ def test_dac_no_span_fails():
         ds.dac_linearity(np.zeros(64))
 
 
+# ---- detector estimate
+def test_detector_noise_known_answer():
+    est = ds.detector_estimate(0.3, 4e6, 1e-2, 27.0)
+    assert est["noise_a_rthz"] == pytest.approx(63.435e-15, rel=1e-4)
+    assert est["ut_v"] == pytest.approx(25.865e-3, rel=1e-4)
+    assert est["nep_w_rthz"] == pytest.approx(est["noise_a_rthz"] / est["responsivity_a_per_w"])
+    assert est["power_500pa_w"] == pytest.approx(500e-12 / est["responsivity_a_per_w"])
+
+
+def test_detector_weak_inversion_limit():
+    # deep in weak inversion R_I tends to Z_ant/(4 eta^2 U_T R_det) whatever k_n and V_th
+    est = ds.detector_estimate(0.3, 4e6, 10.0, 27.0)
+    assert est["x"] < -7
+    expected = 50.0 / (4 * 1.3 ** 2 * est["ut_v"] * 4e6)
+    assert est["responsivity_a_per_w"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_detector_fit_moderate_inversion():
+    beta = 1e-5
+    est = ds.detector_estimate(0.3, 1e6, beta, 27.0)
+    assert ds.ekv_conductance(est["x"], beta, est["ut_v"]) == pytest.approx(1e-6, rel=1e-9)
+    f = 1 / (1 + np.exp(-est["x"]))
+    assert est["responsivity_a_per_w"] == pytest.approx(beta * 50.0 * f ** 2 / 2.6, rel=1e-9)
+    assert est["vth_fit_v"] == pytest.approx(0.3 - est["x"] * 2.6 * est["ut_v"], rel=1e-9)
+    # a lower resistance needs a lower threshold
+    assert ds.detector_estimate(0.3, 0.5e6, beta, 27.0)["vth_fit_v"] < est["vth_fit_v"]
+
+
+def test_detector_figures_from_log(tmp_path):
+    shutil.copy(case("datasheet_transfer_run.txt"), tmp_path / "run.log")
+    fig = ds.detector_figures(str(tmp_path))
+    # the last printed value counts, and a listing without '=' does not
+    beta = 1 * 1.5e-15 / (2e-6 * 0.1e-6)
+    assert fig["detector_beta_a_per_v2"] == pytest.approx(beta)
+    assert fig["detector_kn_a_per_v2"] == pytest.approx(beta / 20)
+    assert fig["detector_ut_v"] == pytest.approx(25.865e-3, rel=1e-4)
+    assert fig["detector_noise_a_rthz"] == pytest.approx(np.sqrt(4 * 1.380649e-23 * 300.15 / 4e6))
+
+
+@pytest.mark.parametrize("name", ["datasheet_transfer_run_garbled.txt", "datasheet_transfer_run_short.txt"])
+def test_detector_bad_log_fails(tmp_path, name):
+    shutil.copy(case(name), tmp_path / "run.log")
+    with pytest.raises(ds.FigureError):
+        ds.detector_figures(str(tmp_path))
+
+
+def test_detector_missing_log_fails(tmp_path):
+    with pytest.raises(ds.FigureError):
+        ds.detector_figures(str(tmp_path))
+
+
+def test_detector_out_of_range_fails():
+    with pytest.raises(ds.FigureError):
+        ds.detector_estimate(0.3, -4e6, 1e-2, 27.0)
+
+
 # ---- the command: all three plots or none
 def run_folders(tmp_path, transfer="datasheet_transfer.dat"):
     folders = {}
@@ -142,6 +198,7 @@ def run_folders(tmp_path, transfer="datasheet_transfer.dat"):
         shutil.copy(case(src), folder / dst)
         shutil.copy(case("cells_extracted.spice"), folder / "cells.spice")
         folders[bench] = str(folder)
+    shutil.copy(case("datasheet_transfer_run.txt"), os.path.join(folders["transfer"], "run.log"))
     return folders
 
 
@@ -158,6 +215,7 @@ def test_command_writes_three_plots(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "pm_lowest_loop = reset" in printed
     assert "transfer_gain_mv_per_pa = 0.8948" in printed
+    assert "detector_nep_w_rthz = " in printed
 
 
 def test_command_writes_nothing_on_a_bad_input(tmp_path):
