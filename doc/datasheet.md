@@ -161,8 +161,8 @@ the pixel's analog path with no DAC and no logic. The OTA, Cf and switch and the
 extracted, and the detector, comparator and delay cell are schematics. The DAC is the pm
 bench's 0.3 pF load on INN with every unit at the dump, and VDET sits at VREF. Each point is
 the frame's step less the dark frame's. We ran `signoff sim signoff/kaudet.toml transfer
---corner tt` on the decks of this branch (c9c92b3). The steps lie on a line of 0.881 mV/pA
-within 0.02 mV, and 500 pA gives 0.440 V.
+--corner tt` on the decks of 360c0c7 on this branch (`make datasheet-runs`). The steps lie on
+a line of 0.881 mV/pA within 0.02 mV, and 500 pA gives 0.440 V.
 
 ![Loop gain and phase of the integrator's three loops](figures/loop_gain_tt.png)
 
@@ -185,8 +185,10 @@ at b6d6ee1's layout as the README says. It is a picture of the layout, not of a 
 *Placeholder.* The model's plot of the residual dark step against the OTA offset goes here
 when the model's helper draws it.
 
-All three plots of this branch are drawn by `make datasheet-plots` from the run folders that
-`make datasheet-runs` makes.
+`make datasheet-plots` draws the transfer, loop and DAC plots from the run folders that `make
+datasheet-runs` makes. To draw the loop and DAC plots from the final CI run instead, we pass
+its folders as PM_RUN and DAC_RUN (for example `build/signoff/kaudet/spec/pm/tt`). CI does not
+run the transfer bench, which has no row.
 
 ## Detector responsivity and NEP
 
@@ -197,8 +199,9 @@ R_I = I_det/P_rf = k_n (W/L) Z_ant F²/(2η). The detector's noise is i_n = √(
 NEP = i_n/R_I.
 
 We take the device at its bias from the kit's model. The transfer bench's run at tt prints the
-detector's V_GS and the PSP model's own figures at that point (`vgs_det`, `vth_kit`,
-`rdet_kit_mohm`, `betn_kit`, `cox_kit_ff`, `weff_um`, `leff_um`). The bench's own V_th of 0.40 V
+detector's V_GS, the temperature and the PSP model's own figures at that point (`vgs_det`,
+`temp_c`, `vth_kit`, `rdet_kit_mohm`, `betn_kit`, `cox_kit_ff`, `weff_um`, `leff_um`), and
+`scripts/datasheet_plots.py` makes the estimate from them and prints it (`detector_*`). The bench's own V_th of 0.40 V
 and η of 1.3 shape its radiation current but would give this EKV channel 56 kohm, far from the
 kit's 4.12 Mohm. So we keep η from the bench and k_n from the kit, and fit V_th so that the
 EKV's channel conductance at V_DS = 0, 2η k_n (W/L) U_T ln(1 + eˣ) F, equals the kit's.
