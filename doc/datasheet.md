@@ -162,7 +162,9 @@ extracted, and the detector, comparator and delay cell are schematics. The DAC i
 bench's 0.3 pF load on INN with every unit at the dump, and VDET sits at VREF. Each point is
 the frame's step less the dark frame's. We ran `signoff sim signoff/kaudet.toml transfer
 --corner tt` on the decks of 360c0c7 on this branch (`make datasheet-runs`). The steps lie on
-a line of 0.881 mV/pA within 0.02 mV, and 500 pA gives 0.440 V.
+a line of 0.881 mV/pA within 0.02 mV, and 500 pA gives 0.440 V. Single runs of the same deck,
+not plotted, give 0.800 mV/pA at ss_cold and 0.976 mV/pA at ff_hot, with 0.400 V and 0.488 V
+for 500 pA.
 
 ![Loop gain and phase of the integrator's three loops](figures/loop_gain_tt.png)
 
@@ -224,6 +226,9 @@ EKV's channel conductance at V_DS = 0, 2η k_n (W/L) U_T ln(1 + eˣ) F, equals t
 | detector noise i_n | 63 fA/√Hz | |
 | NEP | 0.92 nW/√Hz | 24.56 pW/√Hz |
 | P_rf for the bench's 500 pA | 7.3 uW | |
+
+The same estimate from the transfer runs at ss_cold and ff_hot gives R_I of 84 and 58 uA/W and
+an NEP of 0.76 and 1.14 nW/√Hz.
 
 The thesis's figures are from its own process and device in moderate inversion, where its
 NEP is lowest (section 3.1.3), and from its own power and noise conventions (section 2.1.3),
