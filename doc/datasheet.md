@@ -203,10 +203,11 @@ NEP = i_n/R_I.
 We take the device at its bias from the kit's model. The transfer bench's run at tt prints the
 detector's V_GS, the temperature and the PSP model's own figures at that point (`vgs_det`,
 `temp_c`, `vth_kit`, `rdet_kit_mohm`, `betn_kit`, `cox_kit_ff`, `weff_um`, `leff_um`), and
-`scripts/datasheet_plots.py` makes the estimate from them and prints it (`detector_*`). The bench's own V_th of 0.40 V
-and η of 1.3 shape its radiation current but would give this EKV channel 56 kohm, far from the
-kit's 4.12 Mohm. So we keep η from the bench and k_n from the kit, and fit V_th so that the
-EKV's channel conductance at V_DS = 0, 2η k_n (W/L) U_T ln(1 + eˣ) F, equals the kit's.
+`scripts/datasheet_plots.py` makes the estimate from them and prints it (`detector_*`). The
+bench's own V_th of 0.40 V and η of 1.3 shape its radiation current, but with the kit's k_n
+they would give this EKV channel 56 kohm, far from the kit's 4.12 Mohm. So we keep η from the
+bench and k_n from the kit, and fit V_th so that the EKV's channel conductance at V_DS = 0,
+2η k_n (W/L) U_T ln(1 + eˣ) F, equals the kit's.
 
 | Parameter | Value | Source |
 |---|---|---|
@@ -243,4 +244,4 @@ while the noise falls only as 1/√R_det, so the NEP grows as √R_det.
 - "Design and realisation of a terahertz sensor" (translated subject), a master's thesis from
   the Smart Optical Sensors and Interfaces group of Fondazione Bruno Kessler: sections 2.1.3,
   3.1.3 and Table 3.1.1.
-- The project's `specification.md` and `architecture.md` (sections 2, 4 and 8).
+- The project's specification, and its architecture (sections 2, 4 and 8).
