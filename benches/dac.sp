@@ -77,7 +77,7 @@ set num_threads=1
 * operating point and reports success, long before the servos settle. We make such a point
 * fail, so that sim_status says so and the point is redone.
 optran 0 1 1 0 10u 0
-* checks of every point, swept or not
+* one operating point a code
 * A point counts only when vh and gn stand clear of collapse and the unitless cell carries
 * under 5 pA, since a wrong point at ss_cold and in a tt seed showed tens of pA there.
 * Otherwise, or when op fails, we redo it with gmin at 1e-14, then 1e-13. A code that fails
@@ -90,51 +90,11 @@ let idd = vector(65)*0 + 1
 let bias = vector(5)*0 + 1
 let retries = 0
 let bad = 0
-* one DC sweep over k first
-* Each point starts from the last, 122 s against 175 s for operating points alone at tt, with
-* levels within 0.02 pA (doc/failures.md, 48). A point that fails the checks gets its own
-* operating point in the loop after it.
-let okk = vector(65)*0
-let swept = 0
-dc vidx 0 64 1
-if $sim_status = 0
-  if length(i(vinn)) = 65
-    let j = 0
-    while j < 65
-      if v(xdac.vh)[j] >= v(dump)[j] + 0.1
-        if v(xleak.vh)[j] >= v(dump2)[j] + 0.1
-          if v(xdac.gn)[j] >= 0.1
-            if v(xleak.gn)[j] >= 0.1
-              if abs(i(vinn2)[j]) <= 5e-12
-                let okk[j] = 1
-                let swept = swept + 1
-                let lev[j] = i(vinn)[j]
-                let dmp[j] = -i(vdump)[j]
-                let lk[j] = i(vinn2)[j]
-                let idd[j] = -i(vdac)[j]
-                if j = 63
-                  let bias[0] = v(xdac.vh)[j]
-                  let bias[1] = v(xdac.vsp)[j]
-                  let bias[2] = v(xdac.vsn)[j]
-                  let bias[3] = v(ib_dac)[j]
-                  let bias[4] = v(xdac.gn)[j]
-                end
-              end
-            end
-          end
-        end
-      end
-      let j = j + 1
-    end
-  end
-end
-destroy
-alter vidx dc = 0
 let k = 0
 while k < 65
   alter vidx dc = $&k
   let tries = 0
-  let ok = okk[k]
+  let ok = 0
   while ok = 0
     op
 * a failed op leaves ok at 0
@@ -184,7 +144,6 @@ while k < 65
   option gmin=1e-15
   let k = k + 1
 end
-echo "swept_points = $&swept"
 echo "op_retries = $&retries"
 echo "op_failed = $&bad"
 * no figures after a code that failed three times

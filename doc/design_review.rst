@@ -246,5 +246,5 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F18
      - CI of c887ded took 37 min 17 s against its 30 (283 core minutes): cmp 95, dac 71, pixel 58 and span 49 minutes of run time
      - minor
-     - The cmp bisection reads q before the precharge, the span bench runs on KLU, the dac bench sweeps the codes before any operating point; every figure the same (doc/failures.md, 48)
+     - The cmp bisection reads q before the precharge, the offset rows at the temperature ends run the bisection alone (``cmp_trip``), and the span bench runs on KLU; every figure the same (doc/failures.md, 48). A DC sweep in the dac bench was tried and taken out again after it voided a seed
      - ``.ci/run``, which prints each configuration's time

@@ -16,9 +16,9 @@ set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # cmp settles within 50 ns of CLK rising, at least 150 ns before SCLK, and holds for a frame.
-# We time rst_n's recovery and removal with the same 2 ns budgets. Synthesis recodes the state
-# machine one-hot, so a release inside that window could leave it in no state at all. RST_N
-# must be released away from SCLK's edges, as the pixel bench does.
+# We time rst_n's recovery and removal with the same 2 ns budgets. The state register keeps
+# its binary code (rtl/kaudet_sar.sv), so a release inside that window only delays the
+# search by one frame.
 set inputs [list [get_ports cmp] [get_ports rst_n]]
 set_input_delay -clock sclk -max 2.0 $inputs
 set_input_delay -clock sclk -min 0.0 $inputs

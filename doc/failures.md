@@ -378,4 +378,11 @@ corner named, in the block's own bench under `benches/`.
    (tt seed 1: 169 -> 38 s); one DC sweep over the codes first in the dac bench, with an
    operating point only for a code whose point fails the checks (tt: 175 -> 126 s, every
    figure the same). KLU in the dac bench was slower (its sweep and its operating points
-   both past 290 s, stopped).
+   both past 290 s, stopped). The next CI run (1b54173, 41 min 34 s with helpers' runs
+   beside it, 229 core minutes) voided one dac seed: its sweep's 13th point failed gmin and
+   source stepping, and ngspice's error voids the run even where the deck goes on with an
+   operating point. Every point of the sweep had needed gmin stepping too. We took the sweep
+   out again (the operating points have run every seed of every CI run since note 37), and
+   moved the offset rows at the temperature ends (80 runs) to a `cmp_trip` bench: the cmp
+   bench's fixture and bisection in shared include files, without the decision and kick
+   runs, which only the nominal rows read.
