@@ -85,82 +85,73 @@ neighbour of these nets is a VSS track.
 
 Corners: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, resistors and capacitors worst
 case), ff_hot (ff, 1.32 V, 70 °C, best case). Every figure below is from the `.ci/run` run on
-a clean clone of commit 6ef4097 with an empty HOME (`signoff run signoff/kaudet.toml` and
-`signoff run signoff/kaudet_core.toml`, side by side; times below the table). "Netlist" says where each
-figure comes from: *extracted* means the drawn cells (OTA, Cf and switch, DAC, bias) were
-simulated from their layout's extraction; *mixed* means the drawn cells extracted and the
-rest (detector, comparator, delay cell, logic view) on the schematic; *schematic* means
-transistor netlists with junction areas and estimated wire loads. A blank cell is a corner
-that the row does not name.
+a clean clone of commit 1b54173 with an empty HOME (`signoff run signoff/kaudet.toml` and
+`signoff run signoff/kaudet_core.toml`, side by side), unless its row names another run.
+"Netlist" says where each figure comes from. *Extracted* means the drawn cells (OTA, Cf and
+switch, DAC, bias) were simulated from their layout's extraction. *Mixed* means the drawn
+cells extracted and the rest (detector, comparator, delay cell, logic view) on the
+schematic. *Schematic* means transistor netlists with junction areas and estimated wire
+loads. A blank cell is a corner that the row does not name.
 
 | figure | limit | tt | ss_cold | ff_hot | run | netlist | status |
 |---|---|---|---|---|---|---|---|
-| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 6.2 mV | 7.9 mV | 16.8 mV | pixel | mixed | met |
+| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 11.3 mV | 9.0 mV | 12.5 mV | pixel | mixed | met |
+| OUT − VREF 20 ns before each falling PHI_R edge (R19) | −0.5 to 0.5 mV | −0.005 mV | +0.086 mV | −0.088 mV | pixel | mixed | met |
+| dark current before trim, worst of three, and input-referred | | −396 pA, −1.63 mV | −405 pA, −1.50 mV | −429 pA, −1.82 mV | pixel | mixed | |
+| dark current after trim, worst of three, and input-referred | | 12.9 pA, 0.053 mV | 11.3 pA, 0.042 mV | 12.8 pA, 0.054 mV | pixel | mixed | |
+| Cf from the run's 500 pA frames, and R_det of the deck's fixture | | 101.7 fF, 4.12 Mohm | 111.7 fF, 3.71 Mohm | 91.9 fF, 4.25 Mohm | pixel | mixed | |
 | calibration time (DONE after RST_N release) | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | pixel | mixed | met |
-| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.435 V | 0.395 V | 0.482 V | pixel | mixed | met |
+| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.489 V | pixel | mixed | met |
 | VDDA power, dark frame | ≤ 60 uW | 25.4 uW | | | pixel | mixed | met |
-| integrator phase margin (worse of the two loops) | ≥ 55° | 60.9° | 61.7° | 60.7° | pm | extracted | met |
-| OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 34.3 MHz | 34.1 MHz | 33.0 MHz | pm | extracted | met |
+| VREF's static current after DONE (R20) | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.44 nA | pixel | mixed | met |
+| VDET's static current (replica and detector) | | 25.4 nA | 25.1 nA | 25.7 nA | pixel | mixed | |
+| integrator phase margin, lowest of three loops, comparator on OUT (R23) | ≥ 55° | 57.2° | 59.1° | 56.0° | pm | extracted | met |
+| OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 33.8 MHz | 33.6 MHz | 32.4 MHz | pm | extracted | met |
 | OTA DC gain | ≥ 90 dB | 95.8 dB | 97.4 dB | 93.2 dB | pm | extracted | met |
-| readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.468 | | | noise | mixed | met |
+| readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.467 | | | noise | mixed | met |
 | largest DAC step between adjacent levels | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
-| the same, each of 20 seeds | ≤ 44 pA | 26.0 to 30.1 pA | | | dac, 20 seeds | extracted | met |
+| the same, each of 20 seeds | ≤ 44 pA | 25.6 to 29.4 pA (19 seeds; one was voided, doc/failures.md, 48) | | | dac, 20 seeds | extracted | met in the final run |
 | DAC LSB (mean step) | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.4 pA | dac | extracted | met |
 | half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.540 | dac | extracted | met |
-| code-dependent current other than the units (R12) | ≤ 2 pA | 0.022 pA | 0.008 pA | 0.036 pA | dac | schematic variant without units, with the extraction's wire loads | met |
+| code-dependent current other than the units (R12) | ≤ 2 pA | 0.025 pA | 0.006 pA | 0.090 pA | dac | schematic variant without units, with the extraction's wire loads | met |
 | DAC noise at the worse full scale | ≤ 20 fA/√Hz | 21.6 fA/√Hz | | | dac_noise | extracted | unmet (pending) |
-| DAC source servos, lower phase margin | ≥ 45° | 59.7° | 60.5° | 59.7° | dacloop | schematic variant with the extraction's wire loads | met |
-| DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp (full scale's time after the 1 us ramp) | 1 | 1 (37.0 us) | 1 (37.3 us) | 1 (38.3 us) | startup | mixed | met |
-| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.24 to 0.40 | | | span, 20 seeds | mixed | met |
-| OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.35 mV | | | span, 20 seeds | mixed | met |
+| DAC source servos, lower phase margin | ≥ 45° | 54.9° | 55.5° | 55.1° | dacloop | schematic variant with the extraction's wire loads | met |
+| DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp (full scale's time after the 1 us ramp) | 1 | 1 (36.4 us) | 1 (36.8 us) | 1 (37.8 us) | startup | mixed | met |
+| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.26 to 0.29 | | | span, 20 seeds | mixed | met |
+| OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.30 mV | | | span, 20 seeds | mixed | met |
 | detector channel resistance | 3.0 to 6.0 Mohm | 4.12 | 3.71 | 4.25 | det | schematic | met |
 | comparator decides 1 mV applied before the edge, both signs | 1 | 1 | 1 | 1 | cmp | schematic | met |
-| comparator offset σ over 20 seeds | ≤ 1.5 mV | 0.80 mV | | | cmp, 20 seeds | schematic | met |
-| the same at ss and ff, 0 and 70 °C | ≤ 1.5 mV | | 0.71 to 0.95 mV over the four | | cmp, 20 seeds | schematic | met |
+| comparator offset σ over 20 seeds | ≤ 1.5 mV | 1.03 mV | | | cmp, 20 seeds | schematic | met |
+| the same at ss and ff, 0 and 70 °C | ≤ 1.5 mV | | 0.94 and 0.97 mV | 1.10 and 1.14 mV | cmp_trip, 20 seeds | schematic | met |
+| logic bench failures, reset test's unknown outputs | 0, 0 | 0, 0 | | | logic (Icarus) | RTL | met |
+| stock flow: routing and antenna violations, worst slack at slow and fast with 5% derate | 0, ≥ 0 ns | 0, 0.081 ns | | | flow (OpenROAD) | routed | met |
 | drawn core: DRC errors, LVS | 0, match | 0, match | | | kaudet_core | layout | met |
-| core: integrator phase margin | ≥ 55° | 60.9° | 61.7° | 60.7° | pm | extracted | met |
+| core: integrator phase margin | ≥ 55° | 57.2° | 59.1° | 56.0° | pm | extracted | met |
 | core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
-| core: reset pedestal on OUT, OTA in the loop (the architecture's budget for Cf and switch) | −1 to 1 mV | −0.26 mV | −0.20 mV | −0.34 mV | cfb_sw | extracted | met |
+| core: reset pedestal on OUT, OTA in the loop (the architecture's budget for Cf and switch) | −1 to 1 mV | −0.21 mV | −0.27 mV | +0.13 mV | cfb_sw | extracted | met |
 
-The table above predates issue 12 (the comparator's clocking, vh's follower, the wires
-between the cells, the loaded loop benches and the redrawn core). A whole CI run of those
-changes (6c3a15c, clean clone) did not finish in this session: the span bench's operating
-points failed on most seeds (`doc/failures.md`, 46). The figures of those changes so far come
-from single runs, each named here.
+R_det is 4.12 Mohm at tt on the det bench, but the span bench's 20 seeds at tt spread it
+from 2.41 to 6.03 Mohm (the replica's and the detector's mismatch). The spread moves each
+seed's dark current, and `dac_span` holds it seed by seed, each seed's dark current over its
+own full scale. No row holds R_det over seeds.
 
-| figure | limit | tt | ss_cold | ff_hot | run | netlist |
-|---|---|---|---|---|---|---|
-| residual dark step | ≤ 40 mV | 11.3 mV | 9.0 mV | 12.5 mV | `signoff sim ... pixel`, 4c5b461's decks | mixed |
-| OUT − VREF before PHI_R falls (R19) | −0.5 to 0.5 mV | −0.005 mV | +0.086 mV | −0.088 mV | the same | mixed |
-| VREF's static current after DONE (R20) | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.44 nA | the same | mixed |
-| VDET's static current (replica and detector) | | 25.4 nA | 25.1 nA | 25.7 nA | the same | mixed |
-| dark current before trim, worst of three, and input-referred | | −396 pA, −1.63 mV | −405 pA, −1.50 mV | −429 pA, −1.82 mV | the same | mixed |
-| dark current after trim, worst of three, and input-referred | | 12.9 pA, 0.053 mV | 11.3 pA, 0.042 mV | 12.8 pA, 0.054 mV | the same | mixed |
-| Cf from the run's 500 pA frames; R_det of the deck's fixture | | 101.7 fF; 4.12 Mohm | 111.7 fF; 3.71 Mohm | 91.9 fF; 4.25 Mohm | the same | mixed |
-| signal step | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | the same | mixed |
-| calibration time | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | the same | mixed |
-| drawn core: DRC, LVS | 0, match | 0, match | | | `signoff run signoff/kaudet_core.toml`, SIGNOFF PASS, 6c3a15c in CI's clean clone | layout |
-| core: integrator phase margin, lowest of three loops, comparator on OUT (R23) | ≥ 55° | 57.2° | 59.1° | 56.0° | the same | extracted |
-| core: reset pedestal | −1 to 1 mV | −0.21 mV | −0.27 mV | +0.13 mV | the same | extracted |
-| core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | the same | extracted |
-
-In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN (22 min 23 s) and `signoff
-run signoff/kaudet_core.toml`, beside it, ended SIGNOFF PASS (5 min 58 s); the tests passed,
-and CI took 22 min 35 s in all on 8 cores (a second run, on a clean clone of 0399453, gave the
-same figures in 25 min 17 s). Only SIGNOFF PASS is signed off. Open in
-`signoff/pending`: dac_noise, one cmp seed at a crossing, and the model's, logic's and
-flow's rows, which are not built yet (issue 7). Both planted faults were caught:
-`tests/faults/cmp_clock_level.patch` (the comparator clocked on the wrong level) by
-`cmp_decides`, and the layout slip `tests/faults/ota_switch_row_end.patch` (the Cx switch's
-pMOS half appended at the end of the OTA's pMOS row; DRC and LVS pass) by `cfb_pedestal`,
-2.47 mV at ff_hot on the extraction.
-The crossings are in `doc/crossings.md`, every review finding in `doc/design_review.rst`,
-and the design failures met so far in `doc/failures.md`.
+In that run `signoff run signoff/kaudet.toml` took 41 min 16 s and `signoff run
+signoff/kaudet_core.toml`, beside it, 24 min 1 s, with helpers' runs on the same machine
+(229 core minutes of CI's own). It ended SIGNOFF FAIL on one voided dac seed, which the
+changes after it mend (doc/failures.md, 48), and SIGNOFF PASS for the core. Only SIGNOFF PASS
+is signed off. Open in `signoff/pending`: dac_noise, and the model's rows, which are not
+built yet (issue 7). The planted faults were caught: `tests/faults/cmp_clock_level.patch`
+(the comparator clocked on the wrong level) by `cmp_decides`, the logic slip
+`tests/faults/sar_keep_inverted.patch` (the keep test inverted) by `logic_bench`, and the
+layout slip `tests/faults/ota_switch_row_end.patch` (the Cx switch's pMOS half appended at
+the end of the OTA's pMOS row; DRC and LVS pass) by `cfb_pedestal`. The crossings are in
+`doc/crossings.md`, every review finding in `doc/design_review.rst`, the design failures met
+so far in `doc/failures.md`, and the design's reasons in `doc/design-notes.md`.
 
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](doc/figures/pixel_tt.png)
 
 `doc/figures/pixel_tt.png` is drawn by `scripts/pixel_plot.py` from the pixel bench at tt
-of that CI run of 6ef4097 (`build/signoff/kaudet/spec/pixel/tt`, the same deck that `make pixel` runs),
+of that CI run of 1b54173 (`build/signoff/kaudet/spec/pixel/tt`, the same deck that `make pixel` runs),
 mixed netlist; its title names the cells that were extracted.
 
 ![The drawn core: Cf and switch, OTA, DAC, bias](doc/figures/layout_core.png)
@@ -172,8 +163,9 @@ each at its own scale, kaudet_cfb, kaudet_ota, kaudet_dac and kaudet_bias as dra
 ## Set-up and the two commands
 
 The project needs, on the machine: `signoff` (the project's sign-off command), ngspice 45
-with XSPICE and the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCells, Python 3
-with pip, make, and the kit under `$PDK_ROOT/ihp-sg13g2`. Python packages are in
+with XSPICE and the kit's OSDI models, Icarus Verilog, KLayout with the kit's PCells, Yosys
+with read_slang and OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, else
+`/opt/orfs/flow`), Python 3 with pip, make, and the kit under `$PDK_ROOT/ihp-sg13g2`. Python packages are in
 `requirements.txt` and are installed by both targets.
 
     make pixel    # the main job: the whole pixel at tt (drawn cells extracted), figures printed, doc/figures/pixel_tt.png
@@ -196,10 +188,16 @@ that failed stands in `signoff/pending`.
 
 ## Files
 
-- `ip/` one block a file; `rtl/` the search logic; `layout/kaudet_core.py` the drawn core;
-  `benches/` plain ngspice decks (the signoff benches pixel, pm, noise, dac, dac_noise,
-  dacloop, startup, span, cmp, det, and the blocks' own characterisation decks named in
-  `doc/failures.md`); `scripts/` the pixel bench's figure script, its plot, its step limits
-  and the DAC generator; `tests/` pytest for the scripts, inputs in `tests/cases/`, and the
-  planted faults in `tests/faults/`; `signoff/` the configurations, the locked limits and the
-  pending list; `crossings/` the configuration of the crossings, run outside CI.
+- `ip/` one block a file; `rtl/` the search logic; `layout/kaudet_core.py` the drawn core.
+- `benches/` plain ngspice decks: the signoff benches pixel, pm, noise, dac, dac_noise,
+  dacloop, startup, span, cmp, cmp_trip and det, the datasheet's transfer deck, and the
+  blocks' own characterisation decks named in `doc/failures.md`.
+- `tb/` the logic's Icarus bench and reset test; `flow/` the stock OpenROAD flow on the logic.
+- `scripts/` the pixel bench's figure script, its plot, its step limits, the DAC generator
+  and the datasheet's plots.
+- `tests/` pytest for the scripts, inputs in `tests/cases/`, and the planted faults in
+  `tests/faults/`.
+- `signoff/` the configurations, the locked limits and the pending list; `crossings/` the
+  configuration of the crossings, run outside CI.
+- `doc/` the datasheet, the design notes, the review table, the failures, the crossings and
+  the figures.
