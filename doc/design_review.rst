@@ -248,3 +248,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - minor
      - The cmp bisection reads q before the precharge, the offset rows at the temperature ends run the bisection alone (``cmp_trip``), and the span bench runs on KLU; every figure the same (doc/failures.md, 48). A DC sweep in the dac bench was tried and taken out again after it voided a seed
      - ``.ci/run``, which prints each configuration's time
+   * - F19
+     - The datasheet's EKV estimate at tt gives a current responsivity of 69 uA/W and an NEP of 0.92 nW/√Hz, against 6.72 A/W and 24.56 pW/√Hz in the terahertz sensor thesis's Table 3.1.1 (its own device in moderate inversion); 500 pA needs about 7.3 uW at the antenna
+     - serious
+     - None in this issue. R_det of 4 Mohm (R1) puts the detector in weak inversion, where R_I ≈ Z_ant/(4η² U_T R_det) and the NEP grows as √R_det; a lower R_det needs a wider DAC span or a smaller offset, which is a change of the architecture for its own review
+     - ``doc/datasheet.md``, detector responsivity and NEP (estimate from the transfer bench's bias, not a simulation of radiation)

@@ -57,7 +57,8 @@ The pixel bench ran at ff_low_hot alone, as the specification's practice asks, i
 - The cmp bench stopped ('timestep too small') for four of its 20 seeds at ss_hot, ff_cold
   and ff_wcs_hot. We gave the bench step limits around each rising edge
   (`doc/failures.md`, 19) and kept the case as the row `cmp_offset_temps` (ss and ff
-  devices at 0 and 70 C, 20 seeds).
+  devices at 0 and 70 C, 20 seeds). The row runs on the `cmp_trip` bench since
+  `doc/failures.md`, 48, the same fixture and bisection without the decision runs.
 - On the drawn OTA before 77eee99 the pedestal was 1.05 mV at tt and 3.2 mV at ff_hot, from
   the phase lines beside pm and out (`doc/failures.md`, 36); the rows above on the
   extraction are after that change, and the row `cfb_pedestal` now holds it in CI.

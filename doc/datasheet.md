@@ -129,7 +129,7 @@ drawn core's GDS.
 |---|---|---|---|---|---|---|---|
 | cmp_decides | comparator decides 1 mV, both signs | 1 | to fill | to fill | to fill | schematic | cmp |
 | cmp_offset | comparator offset σ, 20 seeds | ≤ 1.5 mV | to fill | | | schematic | cmp |
-| cmp_offset_temps | the same at 0 and 70 °C | ≤ 1.5 mV | | to fill | to fill | schematic | cmp |
+| cmp_offset_temps | the same at 0 and 70 °C | ≤ 1.5 mV | | to fill | to fill | schematic | cmp_trip |
 | det_resistance | detector channel resistance at V_DS = 0 | 3.0 to 6.0 Mohm | to fill | to fill | to fill | extracted, schematic | det |
 | ota_fu | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | to fill | to fill | to fill | extracted, schematic | pm |
 | ota_gain | OTA DC gain while integrating | ≥ 90 dB | to fill | to fill | to fill | extracted, schematic | pm |
