@@ -172,7 +172,7 @@ with read_slang and OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, else
     make test     # the measurement scripts' tests (what CI runs after signoff)
 
 `make pixel` builds the logic, the pixel bench's step limits and the drawn core's GDS
-(`make layout`), runs the pixel bench at tt (19 min 1 s on the extracted core in a fresh clone of a782dff with an empty HOME, exit 0, same figures as CI), draws
+(`make layout`), runs the pixel bench at tt (16 min 32 s on the extracted core in a fresh clone of a40d94e with an empty HOME, exit 0, the same figures as CI's run of 1b54173), draws
 its figure, and then names the rows that missed and exits with signoff's status.
 
 CI (`.ci/run`) installs what it uses, builds the logic and the layout from source, runs
