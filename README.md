@@ -85,7 +85,7 @@ neighbour of these nets is a VSS track.
 
 Corners: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, resistors and capacitors worst
 case), ff_hot (ff, 1.32 V, 70 °C, best case). Every figure below is from the `.ci/run` run on
-a clean clone of commit 1b54173 with an empty HOME (`signoff run signoff/kaudet.toml` and
+a clean clone of commit e7a524e with an empty HOME (`signoff run signoff/kaudet.toml` and
 `signoff run signoff/kaudet_core.toml`, side by side), unless its row names another run.
 "Netlist" says where each figure comes from. *Extracted* means the drawn cells (OTA, Cf and
 switch, DAC, bias) were simulated from their layout's extraction. *Mixed* means the drawn
@@ -101,7 +101,7 @@ loads. A blank cell is a corner that the row does not name.
 | dark current after trim, worst of three, and input-referred | | 12.9 pA, 0.053 mV | 11.3 pA, 0.042 mV | 12.8 pA, 0.054 mV | pixel | mixed | |
 | Cf from the run's 500 pA frames, and R_det of the deck's fixture | | 101.7 fF, 4.12 Mohm | 111.7 fF, 3.71 Mohm | 91.9 fF, 4.25 Mohm | pixel | mixed | |
 | calibration time (DONE after RST_N release) | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | pixel | mixed | met |
-| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.489 V | pixel | mixed | met |
+| signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | pixel | mixed | met |
 | VDDA power, dark frame | ≤ 60 uW | 25.4 uW | | | pixel | mixed | met |
 | VREF's static current after DONE (R20) | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.44 nA | pixel | mixed | met |
 | VDET's static current (replica and detector) | | 25.4 nA | 25.1 nA | 25.7 nA | pixel | mixed | |
@@ -110,7 +110,7 @@ loads. A blank cell is a corner that the row does not name.
 | OTA DC gain | ≥ 90 dB | 95.8 dB | 97.4 dB | 93.2 dB | pm | extracted | met |
 | readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.467 | | | noise | mixed | met |
 | largest DAC step between adjacent levels | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
-| the same, each of 20 seeds | ≤ 44 pA | 25.6 to 29.4 pA (19 seeds; one was voided, doc/failures.md, 48) | | | dac, 20 seeds | extracted | met in the final run |
+| the same, each of 20 seeds | ≤ 44 pA | 25.6 to 29.4 pA | | | dac, 20 seeds | extracted | met |
 | DAC LSB (mean step) | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.4 pA | dac | extracted | met |
 | half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.540 | dac | extracted | met |
 | code-dependent current other than the units (R12) | ≤ 2 pA | 0.025 pA | 0.006 pA | 0.090 pA | dac | schematic variant without units, with the extraction's wire loads | met |
@@ -135,12 +135,13 @@ from 2.41 to 6.03 Mohm (the replica's and the detector's mismatch). The spread m
 seed's dark current, and `dac_span` holds it seed by seed, each seed's dark current over its
 own full scale. No row holds R_det over seeds.
 
-In that run `signoff run signoff/kaudet.toml` took 41 min 16 s and `signoff run
-signoff/kaudet_core.toml`, beside it, 24 min 1 s, with helpers' runs on the same machine
-(229 core minutes of CI's own). It ended SIGNOFF FAIL on one voided dac seed, which the
-changes after it mend (doc/failures.md, 48), and SIGNOFF PASS for the core. Only SIGNOFF PASS
-is signed off. Open in `signoff/pending`: dac_noise, and the model's rows, which are not
-built yet (issue 7). The planted faults were caught: `tests/faults/cmp_clock_level.patch`
+In that run `signoff run signoff/kaudet.toml` took 30 min 13 s and ended SIGNOFF OPEN, and
+`signoff run signoff/kaudet_core.toml`, beside it, 8 min 20 s and ended SIGNOFF PASS. CI took
+30 min 33 s in all on 8 cores (172 core minutes of its own), with a helper's model runs on
+three of the cores beside it. Only SIGNOFF PASS is signed off. Open in `signoff/pending` are
+dac_noise and the model's rows. The model and its command bench exist on the branch `model`
+but are not merged yet, since its 60 seeded runs and three whole-pixel comparisons would add
+about 100 core minutes to CI (doc/sweeps.md on that branch). The planted faults were caught: `tests/faults/cmp_clock_level.patch`
 (the comparator clocked on the wrong level) by `cmp_decides`, the logic slip
 `tests/faults/sar_keep_inverted.patch` (the keep test inverted) by `logic_bench`, and the
 layout slip `tests/faults/ota_switch_row_end.patch` (the Cx switch's pMOS half appended at
@@ -151,7 +152,7 @@ so far in `doc/failures.md`, and the design's reasons in `doc/design-notes.md`.
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](doc/figures/pixel_tt.png)
 
 `doc/figures/pixel_tt.png` is drawn by `scripts/pixel_plot.py` from the pixel bench at tt
-of that CI run of 1b54173 (`build/signoff/kaudet/spec/pixel/tt`, the same deck that `make pixel` runs),
+of the CI run of 1b54173 (`build/signoff/kaudet/spec/pixel/tt`, the same deck that `make pixel` runs),
 mixed netlist; its title names the cells that were extracted.
 
 ![The drawn core: Cf and switch, OTA, DAC, bias](doc/figures/layout_core.png)

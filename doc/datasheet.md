@@ -85,10 +85,10 @@ or beyond the DAC's span, and the residual step is not bounded.
 
 ## Results
 
-This table is a placeholder. Every figure marked "to fill" comes from the final CI run
-(`signoff run` on `signoff/kaudet.toml` and `signoff/kaudet_core.toml`), and the lead fills it
-and names that run's commit here. A blank cell is a corner that the row does not name. The
-rows come from the locked limits (`signoff/kaudet.limits.toml`,
+Every figure below is from the `.ci/run` run on a clean clone of commit e7a524e with an empty
+HOME (`signoff run` on `signoff/kaudet.toml` and `signoff/kaudet_core.toml`). A blank cell is
+a corner that the row does not name. The rows come from the locked limits
+(`signoff/kaudet.limits.toml`,
 `signoff/kaudet_core.limits.toml`) and from the project's own rows in `signoff/kaudet.toml`
 and `signoff/kaudet_core.toml`.
 
@@ -102,56 +102,56 @@ drawn core's GDS.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| dark_step_tt | residual dark step, 90 us, worst of the bench's calibrations | ≤ 40 mV | to fill | | | extracted, schematic | pixel |
-| dark_step | the same, every corner | ≤ 40 mV | to fill | to fill | to fill | extracted, schematic | pixel |
-| dark_step_stretch | the same, stretch | ≤ 20 mV | to fill | to fill | to fill | extracted, schematic | pixel |
-| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | to fill | to fill | to fill | model | model |
-| cal_time | DONE after RST_N release | ≤ 1000 us | to fill | to fill | to fill | extracted, schematic | pixel |
-| signal_step | output step for 500 pA after calibration | 0.3825 to 0.5175 V | to fill | to fill | to fill | extracted, schematic | pixel |
-| integrator_pm | phase margin, lowest of the integrator's loops | ≥ 55° | to fill | to fill | to fill | extracted, schematic | pm |
-| readout_noise | readout over detector noise, 100 Hz to 5.6 kHz, estimate from .noise | ≤ 0.5 | to fill | | | extracted, schematic | noise |
-| readout_noise_stretch | the same, stretch | ≤ 0.3333 | to fill | | | extracted, schematic | noise |
-| analog_power | VDDA power after calibration | ≤ 60 uW | to fill | | | extracted, schematic | pixel |
-| dac_step | largest step between adjacent DAC codes | ≤ 44 pA | to fill | to fill | to fill | extracted | dac |
-| dac_span | dark current over the DAC's full scale, mean ± 3σ of 20 seeds | −1 to 1 | to fill | | | extracted, schematic | span |
-| model_agreement | model against transistors, residual dark step | ≤ 10 mV | to fill | to fill | to fill | model, extracted, schematic | model |
-| logic_bench | failed checks of the logic's self-checking bench | 0 | to fill | | | RTL | logic |
-| logic_reset | unknown outputs after reset | 0 | to fill | | | RTL | logic |
-| flow_routed | routing and DRC violations | 0 | to fill | | | routed | flow |
-| flow_slack | worst slack at the flow's slow and fast corners, 5% derate | ≥ 0 ns | to fill | | | routed | flow |
-| DRC, LVS | drawn core | 0, match | to fill | | | layout | kaudet_core |
-| core_pm | phase margin on the extracted OTA, Cf and switch | ≥ 55° | to fill | to fill | to fill | extracted, schematic | pm |
-| core_dac_step | largest DAC step on the extracted DAC | ≤ 44 pA | to fill | to fill | to fill | extracted | dac |
+| dark_step_tt | residual dark step, 90 us, worst of the bench's calibrations | ≤ 40 mV | 11.3 mV | | | extracted, schematic | pixel |
+| dark_step | the same, every corner | ≤ 40 mV | 11.3 mV | 9.0 mV | 12.5 mV | extracted, schematic | pixel |
+| dark_step_stretch | the same, stretch | ≤ 20 mV | 11.3 mV | 9.0 mV | 12.5 mV | extracted, schematic | pixel |
+| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | not built (branch model) | not built | not built | model | model |
+| cal_time | DONE after RST_N release | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | extracted, schematic | pixel |
+| signal_step | output step for 500 pA after calibration | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | extracted, schematic | pixel |
+| integrator_pm | phase margin, lowest of the integrator's loops | ≥ 55° | 57.2° | 59.1° | 56.0° | extracted, schematic | pm |
+| readout_noise | readout over detector noise, 100 Hz to 5.6 kHz, estimate from .noise | ≤ 0.5 | 0.467 | | | extracted, schematic | noise |
+| readout_noise_stretch | the same, stretch | ≤ 0.3333 | 0.467 | | | extracted, schematic | noise |
+| analog_power | VDDA power after calibration | ≤ 60 uW | 25.4 uW | | | extracted, schematic | pixel |
+| dac_step | largest step between adjacent DAC codes | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | extracted | dac |
+| dac_span | dark current over the DAC's full scale, mean ± 3σ of 20 seeds | −1 to 1 | −0.26 to 0.29 (mean ± 3σ) | | | extracted, schematic | span |
+| model_agreement | model against transistors, residual dark step | ≤ 10 mV | not built (branch model) | not built | not built | model, extracted, schematic | model |
+| logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL | logic |
+| logic_reset | unknown outputs after reset | 0 | 0 | | | RTL | logic |
+| flow_routed | routing and DRC violations | 0 | 0 | | | routed | flow |
+| flow_slack | worst slack at the flow's slow and fast corners, 5% derate | ≥ 0 ns | 0.081 ns | | | routed | flow |
+| DRC, LVS | drawn core | 0, match | 0, match | | | layout | kaudet_core |
+| core_pm | phase margin on the extracted OTA, Cf and switch | ≥ 55° | 57.2° | 59.1° | 56.0° | extracted, schematic | pm |
+| core_dac_step | largest DAC step on the extracted DAC | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | extracted | dac |
 
 ### Project rows
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| cmp_decides | comparator decides 1 mV, both signs | 1 | to fill | to fill | to fill | schematic | cmp |
-| cmp_offset | comparator offset σ, 20 seeds | ≤ 1.5 mV | to fill | | | schematic | cmp |
-| cmp_offset_temps | the same at 0 and 70 °C | ≤ 1.5 mV | | to fill | to fill | schematic | cmp_trip |
-| det_resistance | detector channel resistance at V_DS = 0 | 3.0 to 6.0 Mohm | to fill | to fill | to fill | extracted, schematic | det |
-| ota_fu | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | to fill | to fill | to fill | extracted, schematic | pm |
-| ota_gain | OTA DC gain while integrating | ≥ 90 dB | to fill | to fill | to fill | extracted, schematic | pm |
-| ota_offset | OTA offset σ in the reset loop, 20 seeds | ≤ 0.6 mV | to fill | | | extracted, schematic | span |
-| dac_lsb | DAC LSB, mean step | 23 to 28 pA | to fill | to fill | to fill | extracted | dac |
-| dac_half | half cell over the LSB | 0.4 to 0.6 | to fill | to fill | to fill | extracted | dac |
-| dac_step_seeds | largest DAC step, each of 20 seeds | ≤ 44 pA | to fill | | | extracted | dac |
-| dac_code_leak | code-dependent current other than the units, from a copy of the DAC without units | ≤ 2 pA | to fill | to fill | to fill | extracted, schematic | dac |
-| dac_noise | DAC noise at the worse full scale, estimate from .noise | ≤ 20 fA/√Hz | to fill | | | extracted | dac_noise |
-| dacloop_pm | DAC source servos, lower phase margin | ≥ 45° | to fill | to fill | to fill | extracted, schematic | dacloop |
-| reset_settle | OUT − VREF before PHI_R falls | −0.5 to 0.5 mV | to fill | to fill | to fill | extracted, schematic | pixel |
-| vref_current | static current from VREF after DONE | ≤ 1 nA | to fill | to fill | to fill | extracted, schematic | pixel |
-| startup | DAC full scale and OUT settled after 1 ms and 1 us supply ramps | 1 | to fill | to fill | to fill | extracted, schematic | startup |
-| cfb_pedestal | reset pedestal on OUT | −1 to 1 mV | to fill | to fill | to fill | extracted, schematic | cfb_sw |
+| cmp_decides | comparator decides 1 mV, both signs | 1 | 1 | 1 | 1 | schematic | cmp |
+| cmp_offset | comparator offset σ, 20 seeds | ≤ 1.5 mV | 1.03 mV | | | schematic | cmp |
+| cmp_offset_temps | the same at 0 and 70 °C | ≤ 1.5 mV | | 0.94 mV at 0 °C, 0.97 mV at 70 °C | 1.10 mV at 0 °C, 1.14 mV at 70 °C | schematic | cmp_trip |
+| det_resistance | detector channel resistance at V_DS = 0 | 3.0 to 6.0 Mohm | 4.12 Mohm | 3.71 Mohm | 4.25 Mohm | extracted, schematic | det |
+| ota_fu | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 33.8 MHz | 33.6 MHz | 32.4 MHz | extracted, schematic | pm |
+| ota_gain | OTA DC gain while integrating | ≥ 90 dB | 95.8 dB | 97.4 dB | 93.2 dB | extracted, schematic | pm |
+| ota_offset | OTA offset σ in the reset loop, 20 seeds | ≤ 0.6 mV | 0.30 mV | | | extracted, schematic | span |
+| dac_lsb | DAC LSB, mean step | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.4 pA | extracted | dac |
+| dac_half | half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.540 | extracted | dac |
+| dac_step_seeds | largest DAC step, each of 20 seeds | ≤ 44 pA | 25.6 to 29.4 pA | | | extracted | dac |
+| dac_code_leak | code-dependent current other than the units, from a copy of the DAC without units | ≤ 2 pA | 0.025 pA | 0.006 pA | 0.090 pA | extracted, schematic | dac |
+| dac_noise | DAC noise at the worse full scale, estimate from .noise | ≤ 20 fA/√Hz | 21.6 fA/√Hz | | | extracted | dac_noise |
+| dacloop_pm | DAC source servos, lower phase margin | ≥ 45° | 54.9° | 55.5° | 55.1° | extracted, schematic | dacloop |
+| reset_settle | OUT − VREF before PHI_R falls | −0.5 to 0.5 mV | -0.005 mV | +0.086 mV | -0.088 mV | extracted, schematic | pixel |
+| vref_current | static current from VREF after DONE | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.44 nA | extracted, schematic | pixel |
+| startup | DAC full scale and OUT settled after 1 ms and 1 us supply ramps | 1 | 1 | 1 | 1 | extracted, schematic | startup |
+| cfb_pedestal | reset pedestal on OUT | −1 to 1 mV | -0.21 mV | -0.27 mV | +0.13 mV | extracted, schematic | cfb_sw |
 
 ## Curves
 
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](figures/pixel_tt.png)
 
 The pixel bench at tt, drawn by `scripts/pixel_plot.py`. Its title names the run and the
-cells that were extracted. The plot committed now comes from the CI run of 6ef4097, before
-issue 12's changes (README), and is to be drawn again from the final CI run.
+cells that were extracted. The plot comes from the CI run of 1b54173, whose pixel figures
+are the same as those of e7a524e's run.
 
 ![Output step against the radiation current, integrator with its detector](figures/transfer_tt.png)
 
