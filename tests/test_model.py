@@ -1,0 +1,164 @@
+"""Known-answer tests of the model (model/kaudet_model.py) and of its bench's pick of figures
+(model/run_model.py), on parameter files written for them in tests/cases/."""
+import json
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+
+import kaudet_model as km  # noqa: E402
+import run_model as rm  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+IDEAL = os.path.join(CASES, "model_ideal.json")
+LSB = 25e-12
+T_INT = 90e-6 - 0.5e-6
+CF = 100e-15
+R_DET = 4e6
+
+
+def ideal(**change):
+    p = km.load_parameters(IDEAL)
+    p.update(change)
+    return km.Pixel(p)
+
+
+def source_for(current):
+    """VDET source that makes the ideal file's detector draw this current out of INN."""
+    return 0.37 - current * R_DET
+
+
+def test_ideal_dac_leaves_under_half_an_lsb_of_the_right_sign():
+    # 110 pA: bins keep 4 (100 pA), the half cell makes 112.5 pA, 2.5 pA too much
+    r = ideal().calibrate(source_for(110e-12))
+    assert (r["sign"], r["magnitude"]) == (1, 4)
+    assert r["dark_step"] == pytest.approx(-2.5e-12 * T_INT / CF, rel=1e-3)
+    # the same current drawn the other way: the sink array, and the step's sign turns
+    r = ideal().calibrate(source_for(-110e-12))
+    assert (r["sign"], r["magnitude"]) == (0, 4)
+    assert r["dark_step"] == pytest.approx(2.5e-12 * T_INT / CF, rel=1e-3)
+
+
+@pytest.mark.parametrize("current", [-690e-12, -260e-12, -30e-12, -3e-12, 3e-12, 41e-12, 333e-12, 690e-12])
+def test_ideal_dac_residual_within_half_an_lsb(current):
+    r = ideal().calibrate(source_for(current))
+    residual = r["current_after"]
+    assert abs(residual) <= LSB / 2 * (1 + 1e-9)
+    # the code's sign follows the current's, and the bin holds it
+    assert r["sign"] == int(current > 0)
+    assert r["magnitude"] == min(31, int(abs(current) // LSB))
+
+
+def test_frame_step_is_i_t_over_c_with_the_bandwidth_loss():
+    # w_u R Cf = 2 pi 40 MHz 4 Mohm 100 fF = 100.5: the ramp keeps 100.5 / 101.5 of the current
+    pixel = ideal(f_u=40e6)
+    keep = 1 / (1 + 1 / (2 * math.pi * 40e6 * R_DET * CF))
+    assert pixel.frame_step(100e-12, 1 / R_DET) == pytest.approx(100e-12 * T_INT / CF * keep, rel=1e-6)
+    assert pixel.frame_step(-100e-12, 1 / R_DET) < 0
+
+
+def test_finite_gain_leaks_the_ramp():
+    # tau = A0 Cf R = 1000 * 100 fF * 4 Mohm = 0.4 ms: x(T) = I A0 R (1 - exp(-T / tau))
+    pixel = ideal(a0=1000.0)
+    tau = 1000 * CF * R_DET
+    want = 100e-12 * 1000 * R_DET * (1 - math.exp(-T_INT / tau))
+    assert pixel.frame_step(100e-12, 1 / R_DET) == pytest.approx(want, rel=1e-4)
+
+
+def test_a_known_offset_gives_its_code():
+    # OUT must pass 50 mV above VREF (OTA level 50 mV below it): with no current the sink
+    # array keeps bin 2 (44.8 mV) and drops bin 1 (67.3 mV)
+    r = ideal(vos=-50e-3).calibrate(source_for(0.0))
+    assert (r["sign"], r["magnitude"]) == (0, 2)
+    # the comparator's offset acts the same way
+    r = ideal(cmp_offset=50e-3).calibrate(source_for(0.0))
+    assert (r["sign"], r["magnitude"]) == (0, 2)
+    # and the other way round: the source array
+    r = ideal(cmp_offset=-50e-3).calibrate(source_for(0.0))
+    assert (r["sign"], r["magnitude"]) == (1, 2)
+
+
+def test_dac_levels_from_groups():
+    pixel = ideal()
+    assert pixel.dac_current(1, 0b10101, 1) == pytest.approx(-(21.5) * LSB)
+    assert pixel.dac_current(0, 0b00011, 0) == pytest.approx(3 * LSB)
+    assert pixel.lsb() == pytest.approx((LSB, LSB))
+
+
+def test_noise_is_seeded_and_of_the_estimated_size():
+    pixel = ideal()
+    det, ktc = pixel.frame_noise(1 / R_DET)
+    kt = km.BOLTZMANN * 300.15
+    assert det == pytest.approx(math.sqrt(4 * kt / R_DET * T_INT / 2) / CF, rel=1e-9)
+    assert ktc == pytest.approx(math.sqrt(kt / CF), rel=1e-9)
+    # 4.3 mV and 0.2 mV at 4 Mohm and 100 fF (architecture section 8)
+    assert 4.0e-3 < det < 4.6e-3 and 0.19e-3 < ktc < 0.21e-3
+    a = pixel.calibrate(source_for(12.4e-12), np.random.default_rng(3))
+    b = pixel.calibrate(source_for(12.4e-12), np.random.default_rng(3))
+    assert a == b
+
+
+@pytest.mark.parametrize("values, want", [([-3.0, 2.0], -3.0), ([2.0, -3.0], -3.0),
+                                          ([3.0, -2.0], 3.0), ([-2.0, 3.0], 3.0)])
+def test_worst_abs_in_both_orders(values, want):
+    assert km.worst_abs(values) == want
+
+
+def test_worst_abs_of_nothing_fails():
+    with pytest.raises(ValueError):
+        km.worst_abs([])
+
+
+def test_levels_count_one_lsb_across_zero():
+    assert rm.level(1, 0) - rm.level(0, 0) == 1
+    assert rm.level(1, 31) == 63 and rm.level(0, 31) == 0
+    assert rm.level(1, 3) - rm.level(1, 2) == 1
+    assert rm.level(0, 2) - rm.level(0, 3) == 1
+
+
+@pytest.mark.parametrize("name", ["model_missing.json", "model_text.json", "model_garbled.json",
+                                  "model_absent.json"])
+def test_a_bad_parameter_file_fails(name):
+    with pytest.raises(km.ParameterError):
+        km.load_parameters(os.path.join(CASES, name))
+
+
+def test_a_table_out_of_range_fails():
+    with pytest.raises(km.ParameterError):
+        ideal().calibrate(0.38)
+
+
+def test_a_missing_dac_group_fails(tmp_path):
+    with open(IDEAL) as f:
+        p = json.load(f)
+    del p["dac_group"]["snh"]
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(p))
+    with pytest.raises(km.ParameterError):
+        km.load_parameters(str(path))
+
+
+def test_run_deck_fails_on_a_missing_figure(tmp_path, monkeypatch):
+    # an ngspice stand-in that prints one figure of two
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'a_figure = 1.5'\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    assert rm.run_deck(str(tmp_path), "x.sp", "* x\n", ["a_figure"]) == {"a_figure": 1.5}
+    with pytest.raises(rm.RunError):
+        rm.run_deck(str(tmp_path), "x.sp", "* x\n", ["a_figure", "another"])
+
+
+def test_run_deck_fails_on_an_ngspice_error(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'a_figure = 1.5'\necho 'Error: no such vector'\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    with pytest.raises(rm.RunError):
+        rm.run_deck(str(tmp_path), "x.sp", "* x\n", ["a_figure"])
