@@ -66,3 +66,38 @@ signoff: deps build
 
 clean:
 	rm -rf build
+
+# ---- the model's sweeps, too long for CI (results in doc/sweeps.md) ----
+# model-sweeps runs the model bench's 20 seeds at tt (block sigmas) and each corner unseeded
+# without the whole pixel, then the numpy mismatch yield over MODEL_SEEDS pixels a corner and
+# the detector-bias sweep. model-dac-check compares the 64 DAC codes simulated whole with the
+# model's sum of single groups at tt. Each uses up to MODEL_JOBS cores.
+MODEL_SEEDS ?= 1000
+MODEL_JOBS ?= 3
+MODEL_SIM := build/signoff/kaudet.sim.model/spec/model
+SWEEPS := build/model_sweeps
+.PHONY: model-sweeps model-dac-check
+
+model-sweeps: deps build
+	rm -rf $(SWEEPS) && mkdir -p $(SWEEPS)/seeds
+	$(SIGNOFF) sim signoff/kaudet.toml model --corner tt --samples 20 -j $(MODEL_JOBS) --at agreement=0 || true
+	for d in $(MODEL_SIM)/tt*sample_*; do \
+	  test -f $$d/model_parameters.json && mkdir -p $(SWEEPS)/seeds/$$(basename $$d) && \
+	  cp $$d/model_parameters.json $(SWEEPS)/seeds/$$(basename $$d)/; done; true
+	for c in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/kaudet.toml model --corner $$c --samples 0 --at agreement=0 || exit 1; \
+	  d=$$(ls -d $(MODEL_SIM)/$$c* | grep -v sample | head -1); \
+	  mkdir -p $(SWEEPS)/$$c && cp $$d/model_parameters.json $$d/header.spice $$d/cells.spice $(SWEEPS)/$$c/; done
+	$(PYTHON) model/sweeps.py sigmas $(SWEEPS)/seeds/* > $(SWEEPS)/sigmas.json
+	cat $(SWEEPS)/sigmas.json
+	$(PYTHON) model/sweeps.py yield $(SWEEPS)/sigmas.json $(SWEEPS)/tt/model_parameters.json \
+	  $(SWEEPS)/ss_cold/model_parameters.json $(SWEEPS)/ff_hot/model_parameters.json \
+	  --seeds $(MODEL_SEEDS) | tee $(SWEEPS)/yield.jsonl
+	$(PYTHON) model/sweeps.py bias $(SWEEPS)/sigmas.json $(SWEEPS)/tt --seeds $(MODEL_SEEDS) \
+	  | tee $(SWEEPS)/bias.jsonl
+
+model-dac-check: deps build
+	$(SIGNOFF) sim signoff/kaudet.toml model --corner tt --samples 0 --at agreement=0
+	d=$$(ls -d $(MODEL_SIM)/tt* | grep -v sample | head -1); \
+	  mkdir -p $(SWEEPS)/dac_check && cp $$d/header.spice $$d/cells.spice $(SWEEPS)/dac_check/ && \
+	  SPICE_USERINIT_DIR=$$(pwd)/build/signoff/kaudet.sim.model/spice $(PYTHON) model/dac_check.py $(SWEEPS)/dac_check

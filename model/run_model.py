@@ -87,15 +87,13 @@ def run_deck(folder, name, text, required):
     return values
 
 
-def block_parameters(env):
-    folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    vddd = float(env["SIGNOFF_VDDD"])
+def inn_parameters(folder, header, netlist, irep_extra=0.0):
+    """Current drawn out of INN against VDET, the OTA's offset, gain and f_u, and Cf."""
     sources = np.round(np.arange(VDET_FROM, VDET_TO + VDET_STEP / 2, VDET_STEP), 6)
     n = len(sources)
-
     inn = run_deck(folder, "inn.sp", deck_text("inn.sp", {
         "__VDET_FROM__": VDET_FROM, "__VDET_TO__": VDET_TO, "__VDET_STEP__": VDET_STEP,
-        "__N_POINTS__": n}, header, netlist),
+        "__N_POINTS__": n, "__IREP_EXTRA__": irep_extra}, header, netlist),
         [f"inn_{k}_{i}" for i in range(n) for k in ("i", "vds", "vos")] + ["c_int", "inn_done"])
     gains = sorted((inn[f"gain_f_{i}"], inn[f"gain_{i}"]) for i in range(64) if f"gain_{i}" in inn)
     if len(gains) < 3 or gains[0][0] > 1.5:
@@ -103,8 +101,20 @@ def block_parameters(env):
     at_fu = [g for f, g in gains if abs(f / FU_FREQUENCY - 1) < 1e-3]
     if not at_fu:
         raise RunError(f"inn.sp: no gain at {FU_FREQUENCY:g} Hz")
+    return {
+        "vdet_source": [float(s) for s in sources],
+        "vds": [inn[f"inn_vds_{i}"] for i in range(n)],
+        "inn_current": [inn[f"inn_i_{i}"] for i in range(n)],
+        # INN - VREF, the same at every VDET within a few uV; OUT starts there after reset
+        "vos": float(np.mean([inn[f"inn_vos_{i}"] for i in range(n)])),
+        "c_int": inn["c_int"],
+        "a0": gains[0][1],
+        "f_u": at_fu[0] * FU_FREQUENCY,
+    }
 
-    # all off, then each group alone
+
+def dac_parameters(folder, header, netlist, vddd):
+    """The DAC's current into INN with every unit at the dump, and each group's share alone."""
     states = [[0] * 12] + [[int(j == g) for j in range(12)] for g in range(12)]
     compose = "\n".join(f"compose l_{line} values " + " ".join(str(s[j]) for s in states)
                         for j, line in enumerate(LINES))
@@ -113,32 +123,32 @@ def block_parameters(env):
         [f"dac_{i}" for i in range(len(states))] + ["dac_failed"])
     if dac["dac_failed"] != 0:
         raise RunError(f"dac.sp: {dac['dac_failed']:.0f} operating points failed")
+    return {"dac_off": dac["dac_0"],
+            "dac_group": {line: dac[f"dac_{j + 1}"] - dac["dac_0"] for j, line in enumerate(LINES)}}
 
+
+def cmp_parameters(folder, header, netlist):
+    """The comparator's offset and the delay cell's t_d at both CLK edges."""
     cmp = run_deck(folder, "cmp.sp", deck_text("cmp.sp", {
         "__RANGE__": CMP_RANGE, "__RUNS__": CMP_RUNS}, header, netlist),
         ["cmp_offset", "td_rise", "td_fall", "cmp_done"])
     if abs(cmp["cmp_offset"]) > CMP_RANGE * 0.99:
         raise RunError(f"cmp.sp: the offset {cmp['cmp_offset']} V sits at the bisection's edge")
+    return {"cmp_offset": cmp["cmp_offset"], "td_rise": cmp["td_rise"], "td_fall": cmp["td_fall"]}
 
-    return {
+
+def block_parameters(env):
+    folder, header, netlist = env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    params = {
         "corner": env["SIGNOFF_CORNER"],
         "seed": env.get("SIGNOFF_SEED") or None,
         "temp_c": float(env["SIGNOFF_TEMP"]),
         "vdd": float(env["SIGNOFF_VDD"]),
-        "vdet_source": [float(s) for s in sources],
-        "vds": [inn[f"inn_vds_{i}"] for i in range(n)],
-        "inn_current": [inn[f"inn_i_{i}"] for i in range(n)],
-        # INN - VREF, the same at every VDET within a few uV; OUT starts there after reset
-        "vos": float(np.mean([inn[f"inn_vos_{i}"] for i in range(n)])),
-        "dac_off": dac["dac_0"],
-        "dac_group": {line: dac[f"dac_{j + 1}"] - dac["dac_0"] for j, line in enumerate(LINES)},
-        "c_int": inn["c_int"],
-        "a0": gains[0][1],
-        "f_u": at_fu[0] * FU_FREQUENCY,
-        "cmp_offset": cmp["cmp_offset"],
-        "td_rise": cmp["td_rise"],
-        "td_fall": cmp["td_fall"],
     }
+    params.update(inn_parameters(folder, header, netlist))
+    params.update(dac_parameters(folder, header, netlist, float(env["SIGNOFF_VDDD"])))
+    params.update(cmp_parameters(folder, header, netlist))
+    return params
 
 
 def transistor_results(env):

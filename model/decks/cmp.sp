@@ -43,50 +43,54 @@ while m lt 2
   let m = m + 1
 end
 alter @vstep[pwl] = sv
-* offset: q = 1 moves the upper bound down; q is read 1.5 us after CLK rises
+* t_d at both edges from a run past CLK's fall, at the middle of the range
+alter vofs dc = 0
+tran 1n 3.9u 0 0.5u
+let tend = time[length(time) - 1]
+if tend lt 3.8999e-6
+  echo "cmp: the t_d run stopped short"
+  quit 1
+end
+let th = v(vdda)[0]/2
+meas tran tcr when v(clk)=th rise=1
+meas tran tcf when v(clk)=th fall=1
+meas tran tpr when v(phi)=th rise=1
+meas tran tpf when v(phi)=th fall=1
+let tdr = tpr - tcr
+let tdf = tpf - tcf
+set td_rise = "$&tdr"
+set td_fall = "$&tdf"
+destroy
+* offset: q = 1 moves the upper bound down; q is read 1.5 us after CLK rises, after the precharge
 let lo = -__RANGE__
 let hi = __RANGE__
 let n = 0
-let runs_ok = 1
 while n lt __RUNS__
   let x = (lo + hi)/2
   alter vofs dc = x
-  tran 1n 3.9u 0 0.5u
+  tran 1n 2.55u 0 0.5u
   let tend = time[length(time) - 1]
-  if tend lt 3.8999e-6
-    let runs_ok = 0
-  end
-  let th = v(vdda)[0]/2
-  meas tran qr find v(q) at=2.5u
-  meas tran tcr when v(clk)=th rise=1
-  meas tran tcf when v(clk)=th fall=1
-  meas tran tpr when v(phi)=th rise=1
-  meas tran tpf when v(phi)=th fall=1
-  let tdr = tpr - tcr
-  let tdf = tpf - tcf
-  let qq = qr / v(vdda)[0]
+  let qq = v(q)[length(time) - 1] / v(vdda)[0]
   set tp = $curplot
   setplot const
   let qn = {$tp}.qq
-  let td_rise = {$tp}.tdr
-  let td_fall = {$tp}.tdf
-  let ok = {$tp}.runs_ok
+  let te = {$tp}.tend
+  if te lt 2.5499e-6
+    echo "cmp: a bisection run stopped short"
+    quit 1
+  end
   if qn gt 0.5
     let hi = x
   else
     let lo = x
   end
   destroy $tp
-  if ok eq 0
-    echo "cmp: a bisection run stopped short"
-    quit 1
-  end
   let n = n + 1
 end
 let ofs = (lo + hi)/2
 echo "cmp_offset = $&ofs"
-echo "td_rise = $&td_rise"
-echo "td_fall = $&td_fall"
+echo "td_rise = $td_rise"
+echo "td_fall = $td_fall"
 echo "cmp_done = 1"
 .endc
 .end

@@ -18,6 +18,8 @@ Vdacr dacr_s 0 {vdd-0.35}
 Rdacr dacr_s ib_dac 10k
 
 Xbias IBIAS ib_ota ib_dac irep VDDA 0 kaudet_bias
+* extra replica current for the detector-bias sweep (0 in the bench): R_det goes as 1/I_rep
+Irep_extra irep 0 __IREP_EXTRA__
 Xdet INN VDET irep VDDA 0 kaudet_det
 Xota VREF INN OUT phi ib_ota VDDA VDDD 0 kaudet_ota
 Xcfb INN OUT phi VREF VDDD 0 kaudet_cfb
