@@ -31,6 +31,7 @@ REQUIRED = {
     "dac_off": float,
     "dac_group": dict,
     "c_int": float,
+    "pedestal": float,
     "a0": float,
     "f_u": float,
     "cmp_offset": float,
@@ -167,7 +168,8 @@ class Pixel:
         vds = self.vds_at(vdet_source)
         base, g = self.inn_current(vds)
         sigma_det, sigma_ktc = self.frame_noise(g)
-        start = self.p["vos"]
+        # OUT after the switch opens: the reset level plus the switch's pedestal
+        start = self.p["vos"] + self.p["pedestal"]
 
         def decide(dac):
             x = self.frame_step(base + dac, g)
@@ -196,7 +198,7 @@ class Pixel:
             "vds": vds,
             "current_before": base + self.p["dac_off"],
             "current_after": final,
-            "dark_step": self.frame_step(final, g),
+            "dark_step": self.p["pedestal"] + self.frame_step(final, g),
             "noise_detector": sigma_det,
             "noise_ktc": sigma_ktc,
         }

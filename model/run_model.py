@@ -87,14 +87,14 @@ def run_deck(folder, name, text, required):
     return values
 
 
-def inn_parameters(folder, header, netlist, irep_extra=0.0):
+def inn_parameters(folder, header, netlist, vddd, irep_extra=0.0):
     """Current drawn out of INN against VDET, the OTA's offset, gain and f_u, and Cf."""
     sources = np.round(np.arange(VDET_FROM, VDET_TO + VDET_STEP / 2, VDET_STEP), 6)
     n = len(sources)
     inn = run_deck(folder, "inn.sp", deck_text("inn.sp", {
         "__VDET_FROM__": VDET_FROM, "__VDET_TO__": VDET_TO, "__VDET_STEP__": VDET_STEP,
-        "__N_POINTS__": n, "__IREP_EXTRA__": irep_extra}, header, netlist),
-        [f"inn_{k}_{i}" for i in range(n) for k in ("i", "vds", "vos")] + ["c_int", "inn_done"])
+        "__N_POINTS__": n, "__IREP_EXTRA__": irep_extra, "__VDDD__": vddd}, header, netlist),
+        [f"inn_{k}_{i}" for i in range(n) for k in ("i", "vds", "vos")] + ["c_int", "pedestal", "inn_done"])
     gains = sorted((inn[f"gain_f_{i}"], inn[f"gain_{i}"]) for i in range(64) if f"gain_{i}" in inn)
     if len(gains) < 3 or gains[0][0] > 1.5:
         raise RunError("inn.sp: the gain sweep is short")
@@ -108,6 +108,7 @@ def inn_parameters(folder, header, netlist, irep_extra=0.0):
         # INN - VREF, the same at every VDET within a few uV; OUT starts there after reset
         "vos": float(np.mean([inn[f"inn_vos_{i}"] for i in range(n)])),
         "c_int": inn["c_int"],
+        "pedestal": inn["pedestal"],
         "a0": gains[0][1],
         "f_u": at_fu[0] * FU_FREQUENCY,
     }
@@ -144,8 +145,9 @@ def block_parameters(env):
         "seed": env.get("SIGNOFF_SEED") or None,
         "temp_c": float(env["SIGNOFF_TEMP"]),
         "vdd": float(env["SIGNOFF_VDD"]),
+        "vddd": float(env["SIGNOFF_VDDD"]),
     }
-    params.update(inn_parameters(folder, header, netlist))
+    params.update(inn_parameters(folder, header, netlist, float(env["SIGNOFF_VDDD"])))
     params.update(dac_parameters(folder, header, netlist, float(env["SIGNOFF_VDDD"])))
     params.update(cmp_parameters(folder, header, netlist))
     return params
@@ -253,6 +255,7 @@ def main():
         ("cmp_offset_mv", params["cmp_offset"] * 1e3),
         ("rdet_mohm", 1e-6 / g),
         ("cf_ff", params["c_int"] * 1e15),
+        ("pedestal_mv", params["pedestal"] * 1e3),
         ("fu_mhz", params["f_u"] * 1e-6),
         ("a0_db", 20 * np.log10(params["a0"])),
         ("td_fall_us", params["td_fall"] * 1e6),

@@ -114,7 +114,7 @@ def bias_sweep(s, folder, seeds):
         extra = I_REPLICA * (r0 / (target * 1e6) - 1)
         p = dict(base)
         p.update(rm.inn_parameters(work, os.path.join(folder, "header.spice"),
-                                   os.path.join(folder, "cells.spice"), extra))
+                                   os.path.join(folder, "cells.spice"), p["vddd"], extra))
         p = km.check_parameters(p)
         nominal = km.Pixel(p).calibrate(rm.VREF)
         row = {"rdet_mohm": 1e-6 / channel_conductance(p), "irep_na": (I_REPLICA + extra) * 1e9,

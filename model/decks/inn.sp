@@ -10,8 +10,9 @@ Vdet vdet_s 0 0.37
 Rdet vdet_s VDET 1k
 Ibias 0 IBIAS 1u
 Ribias IBIAS 0 1G
-* integrating: PHI_R low, the comparator idle
-Vphi phi 0 0
+* integrating: PHI_R low, the comparator idle; the pedestal's run sets PHI_R's edge
+Vphi phi_s 0 PWL(0 0 1 0)
+Rphi phi_s phi 50
 Vclk clk 0 0
 * DAC reference pin stand-in (the DAC's own deck measures its currents)
 Vdacr dacr_s 0 {vdd-0.35}
@@ -28,6 +29,8 @@ XCout OUT 0 cap_cmim w=18.26u l=18.26u
 * the pixel top's wire loads on INN and OUT
 XWinn INN 0 cparasitic c=110.9f
 XWout OUT 0 cparasitic c=31.2f
+* the DAC's output on INN, a stand-in as in the cfb_sw bench (the DAC's own deck has no INN load)
+XCdac INN 0 cparasitic c=0.3p
 
 * DC path in place of the open switch: 10 Mohm and an ammeter from OUT to INN. The OTA holds
 * INN at its own level, and i(vam) is the current that Cf takes while integrating. OUT sits
@@ -91,6 +94,28 @@ if $sim_status ne 0
 end
 let cx = abs(imag(1 / v(out))) / (2*pi*1e4)
 echo "c_int = $&cx"
+set cx_s = "$&cx"
+destroy
+* Pedestal: the reset loop settled, PHI_R falls at 2 us with a 2 ns edge, the DC path open.
+* OUT 3 us after the edge less OUT just before it, with the drift of the static current
+* (slope over 5 to 6 us) taken back to the edge, as in the cfb_sw bench.
+alter rfb = 1e15
+alter vdet dc = 0.37
+alter @vphi[pwl] = [ 0 __VDDD__ 2u __VDDD__ 2.002u 0 ]
+tran 2n 6u 0 20n
+let tend = time[length(time) - 1]
+if tend lt 5.999e-6
+  echo "inn: the pedestal run stopped short"
+  quit 1
+end
+meas tran p0 find v(out) at=1.99u
+meas tran pa find v(out) at=5u
+meas tran pb find v(out) at=6u
+let slope = (pb - pa)/1u
+let ped = pa - slope*3u - p0
+let idrift = slope*$cx_s
+echo "pedestal = $&ped"
+echo "drift_current = $&idrift"
 echo "inn_done = 1"
 .endc
 .end
