@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Check of the model's DAC superposition: the 64 codes simulated whole against the sum of
-the single groups, on one DAC instance in one run (model/decks/dac.sp).
-
-Usage: dac_check.py FOLDER, where FOLDER holds header.spice and cells.spice from a signoff run
-of the model bench (make model-dac-check writes them). Prints the largest difference in pA and
-exits 1 when it is above LIMIT or a point fails.
-"""
+"""The model's DAC superposition against the 64 codes simulated whole (make model-dac-check)."""
 import os
 import sys
 
@@ -37,6 +31,8 @@ def superposed(off, groups, k):
 
 
 def main(argv):
+    """FOLDER holds header.spice and cells.spice of a model bench run. One DAC instance runs
+    its single groups and its 64 codes; exits 1 when they differ by more than LIMIT."""
     if len(argv) != 2:
         print("usage: dac_check.py FOLDER")
         return 2

@@ -1,11 +1,4 @@
-"""Behavioural model of the KAUDET pixel's start-up calibration and its residual dark step.
-
-The search runs frame by frame as rtl/kaudet_sar.sv does it: an arming frame, a sign frame
-with the DAC off, five magnitude frames with the half cell off, then the half cell on and
-DONE. Each frame integrates the current drawn out of INN on Cf, and the comparator compares
-OUT with VREF at the frame's end. Every parameter comes from block runs at the same corner
-and seed (model/run_model.py); the model itself simulates nothing.
-"""
+"""Model of the pixel's start-up search and its residual dark step, from block parameters."""
 import json
 import math
 
@@ -87,7 +80,12 @@ def load_parameters(path):
 
 
 class Pixel:
-    """One pixel at one corner and seed, built from its block parameters."""
+    """One pixel at one corner and seed, built from its block parameters.
+
+    The search runs frame by frame as rtl/kaudet_sar.sv does it: an arming frame, a sign
+    frame with every unit at the dump, five magnitude frames with the half cell off, then the
+    half cell on and DONE. Each frame integrates on Cf the current drawn out of INN, and the
+    comparator decides on OUT against VREF at the frame's end."""
 
     def __init__(self, p):
         p = check_parameters(dict(p))
@@ -99,7 +97,6 @@ class Pixel:
         miss = np.max(np.abs(np.polyval(self.fit, vds) - current))
         if miss > FIT_TOLERANCE:
             raise ParameterError(f"a cubic misses the INN current table by {miss * 1e12:.2f} pA")
-        self.vds_range = (float(vds.min()), float(vds.max()))
         # V_DS at the frame's INN level for a VDET source (same 1 kohm and replica current)
         self.source = np.array(p["vdet_source"])
         self.vds_of_source = vds
@@ -162,9 +159,10 @@ class Pixel:
     def calibrate(self, vdet_source, rng=None):
         """Run the search and the dark frame after DONE.
 
-        Returns a dict: code (signed magnitude), sign, magnitude, dark_step (V, signed), the
-        decisions, and the frame currents. rng (numpy Generator) adds each frame's noise;
-        None runs noiseless."""
+        Returns a dict: code (signed magnitude), sign, magnitude, dark_step (V, signed, the
+        pedestal included as the pixel bench reads it), the decisions and the currents. rng
+        (a numpy Generator) adds each calibration frame's noise; None runs noiseless. The
+        dark frame's step is its mean: its own noise is left out."""
         vds = self.vds_at(vdet_source)
         base, g = self.inn_current(vds)
         sigma_det, sigma_ktc = self.frame_noise(g)

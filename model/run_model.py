@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench: block decks at this corner and seed, the parameter file, the model's figures.
-
-signoff runs this from the project's root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_CORNER, SIGNOFF_SEED and the corner's values set. A seeded run models that seed's
-pixel at VDET = VREF with noise drawn from the seed. An unseeded run models the pixel bench's
-two test offsets noiseless and simulates the whole pixel on transistors to compare (set
-SIGNOFF_AGREEMENT=0 through an `at` parameter to leave the whole pixel out). Any failed
-simulation, short run or missing parameter exits 1 before a figure is printed.
-"""
+"""The model bench's command: block decks, the parameter file, the model and its figures."""
 import json
 import os
 import re
@@ -228,6 +220,10 @@ def print_figures(figures):
 
 
 def main():
+    """A seeded run models that seed's pixel at VDET = VREF, with noise drawn from the seed.
+    An unseeded run models the pixel bench's two test offsets and simulates the whole pixel
+    to compare, unless SIGNOFF_AGREEMENT is 0 (an `at` parameter). A failed simulation, a
+    short run or a missing parameter exits 1 before any figure is printed."""
     env = os.environ
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP",
                 "SIGNOFF_VDD", "SIGNOFF_VDDD"):

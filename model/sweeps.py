@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Sweeps too long for CI: mismatch yield at each corner, and residual and yield against
-detector bias. Results are recorded in doc/sweeps.md.
-
-Mismatch is drawn here in numpy around each corner's unseeded parameters (run_model.py's
-parameter file), with the block sigmas of the model bench's own 20 seeded runs at tt: the
-OTA's offset, the comparator's offset, the detector's resistance and each DAC group's
-current (one unit sigma an array, scaled 1/sqrt(units) a group). The detector-bias sweep
-runs the INN deck again at tt with the replica current moved, so R_det goes from 1 to
-10 Mohm; the DAC and comparator parameters stay those of the unseeded tt run.
-
-Usage:
-  sweeps.py sigmas SEEDED_FOLDER...                 block sigmas from seeded runs (json to stdout)
-  sweeps.py yield SIGMAS PARAMS... [--seeds N]      yield at each corner's parameter file
-  sweeps.py bias SIGMAS FOLDER [--seeds N]          residual and yield against R_det, FOLDER of an
-                                                    unseeded tt run (header, cells, parameters)
-"""
+"""Mismatch yield and detector-bias sweeps of the model, too long for CI (make model-sweeps)."""
 import argparse
 import glob
 import json
@@ -126,7 +111,12 @@ def bias_sweep(s, folder, seeds):
 
 
 def main(argv):
-    ap = argparse.ArgumentParser()
+    """Mismatch is drawn in numpy around each corner's unseeded parameter file, with the block
+    sigmas of the model bench's own seeded runs at tt: the OTA's and the comparator's offsets,
+    the channel's conductance and one unit sigma a DAC array, scaled 1/sqrt(units) a group.
+    The bias sweep reruns the INN deck at tt with the replica current moved, so that R_det goes
+    from 1 to 10 Mohm; the DAC and comparator parameters stay those of the unseeded run."""
+    ap = argparse.ArgumentParser(description="sigmas SEEDED_FOLDER... | yield SIGMAS PARAMS... | bias SIGMAS FOLDER")
     ap.add_argument("mode", choices=["sigmas", "yield", "bias"])
     ap.add_argument("paths", nargs="+")
     ap.add_argument("--seeds", type=int, default=1000)

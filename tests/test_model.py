@@ -1,5 +1,4 @@
-"""Known-answer tests of the model (model/kaudet_model.py) and of its bench's pick of figures
-(model/run_model.py), on parameter files written for them in tests/cases/."""
+"""Known-answer tests of model/kaudet_model.py and model/run_model.py."""
 import json
 import math
 import os
