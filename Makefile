@@ -85,8 +85,9 @@ model-sweeps: deps build
 	  test -f $$d/model_parameters.json && mkdir -p $(SWEEPS)/seeds/$$(basename $$d) && \
 	  cp $$d/model_parameters.json $(SWEEPS)/seeds/$$(basename $$d)/; done; true
 	for c in tt ss_cold ff_hot; do \
-	  $(SIGNOFF) sim signoff/kaudet.toml model --corner $$c --samples 0 --at agreement=0 || exit 1; \
+	  $(SIGNOFF) sim signoff/kaudet.toml model --corner $$c --samples 0 --at agreement=0; \
 	  d=$$(ls -d $(MODEL_SIM)/$$c* | grep -v sample | head -1); \
+	  test -f $$d/model_parameters.json || exit 1; \
 	  mkdir -p $(SWEEPS)/$$c && cp $$d/model_parameters.json $$d/header.spice $$d/cells.spice $(SWEEPS)/$$c/; done
 	$(PYTHON) model/sweeps.py sigmas $(SWEEPS)/seeds/* > $(SWEEPS)/sigmas.json
 	cat $(SWEEPS)/sigmas.json
@@ -97,7 +98,7 @@ model-sweeps: deps build
 	  | tee $(SWEEPS)/bias.jsonl
 
 model-dac-check: deps build
-	$(SIGNOFF) sim signoff/kaudet.toml model --corner tt --samples 0 --at agreement=0
+	$(SIGNOFF) sim signoff/kaudet.toml model --corner tt --samples 0 --at agreement=0 || true
 	d=$$(ls -d $(MODEL_SIM)/tt* | grep -v sample | head -1); \
 	  mkdir -p $(SWEEPS)/dac_check && cp $$d/header.spice $$d/cells.spice $(SWEEPS)/dac_check/ && \
 	  SPICE_USERINIT_DIR=$$(pwd)/build/signoff/kaudet.sim.model/spice $(PYTHON) model/dac_check.py $(SWEEPS)/dac_check

@@ -58,15 +58,18 @@ def run_deck(folder, name, text, required):
     path = os.path.join(folder, name)
     with open(path, "w") as f:
         f.write(text)
-    log = path[:-3] + ".log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    # ngspice writes its notes to stderr unbuffered: a file of its own keeps them out of the
+    # figures' lines, which it would otherwise split
+    log, err = path[:-3] + ".log", path[:-3] + ".err"
+    with open(log, "w") as out, open(err, "w") as notes:
+        done = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=out, stderr=notes)
     with open(log, errors="replace") as f:
         text = f.read()
-    bad = NGSPICE_ERROR.search(text)
+    with open(err, errors="replace") as f:
+        bad = NGSPICE_ERROR.search(text) or NGSPICE_ERROR.search(f.read())
     if done.returncode != 0 or bad:
         why = bad.group(0).strip() if bad else f"exit {done.returncode}"
-        raise RunError(f"{name}: ngspice failed ({why}); see {log}")
+        raise RunError(f"{name}: ngspice failed ({why}); see {log} and {err}")
     values = {}
     for key, value in VALUE.findall(text):
         try:
