@@ -50,11 +50,12 @@ def deck_text(name, replace, header, netlist):
     if left:
         raise RunError(f"deck {name}: {left[0]} not filled in")
     title, body = text.split("\n", 1)
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return f"{title}\n.include {os.path.abspath(header)}\n.include {os.path.abspath(netlist)}\n{body}"
 
 
 def run_deck(folder, name, text, required):
     """Write and run one deck; its 'name = value' lines, each required one present and finite."""
+    folder = os.path.abspath(folder)
     path = os.path.join(folder, name)
     with open(path, "w") as f:
         f.write(text)
