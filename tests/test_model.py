@@ -161,3 +161,88 @@ def test_run_deck_fails_on_an_ngspice_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
     with pytest.raises(rm.RunError):
         rm.run_deck(str(tmp_path), "x.sp", "* x\n", ["a_figure"])
+
+
+def write_agreement_run(path, steps, codes, end=1652e-6, releases=((0, 52e-6), (851e-6, 855e-6))):
+    """A made-up run of model/decks/pixel.sp: CLK rises at 50 us + k 100 us, PHI_R follows both
+    CLK edges by 0.5 us, DONE rises 700.5 us after each frame start that follows a release.
+    steps maps a frame's end (us, a CLK rise) to OUT's step over it; codes gives the signed
+    code (sign, magnitude) shown after each DONE."""
+    td = 0.5e-6
+    t = np.unique(np.concatenate([np.arange(0, end + 0.05e-6, 0.1e-6)]
+                                 + [np.array([50e-6 + k * 100e-6 + d for k in range(17)
+                                              for d in (0, td, 10e-6, 10e-6 + td)]) + s
+                                    for s in (-1e-9, 1e-9)]))
+    t = t[t <= end]
+
+    def clk_level(delay):
+        ph = np.mod(t - 50e-6 - delay, 100e-6)
+        return np.where((t >= 50e-6 + delay) & (ph < 10e-6), 1.2, 0.0)
+
+    rst = np.ones_like(t) * 1.2
+    for lo, hi in releases:
+        rst[(t >= lo) & (t < hi)] = 0.0
+    done = np.zeros_like(t)
+    bits = np.zeros((6, t.size))
+    for (lo, hi), (done_at, (sign, magnitude)) in zip(releases, codes):
+        nxt = [r[0] for r in releases if r[0] > lo]
+        stop = nxt[0] if nxt else end + 1
+        m = (t >= done_at) & (t < stop)
+        done[m] = 1.2
+        for k in range(5):
+            bits[k, m] = 1.2 * ((magnitude >> k) & 1)
+        bits[5, m] = 1.2 * sign
+    out = np.ones_like(t) * 0.37
+    for end_us, dv in steps.items():
+        stop = end_us * 1e-6
+        start = stop - 90e-6 + td
+        m = (t >= start) & (t < stop + 0.3e-6)
+        out[m] = 0.37 + dv * np.clip((t[m] - start) / (stop - start), 0, 1)
+    cols = {"time": t, "v(OUT)": out, "v(CLK)": clk_level(0), "v(RST_N)": rst, "v(DONE)": done,
+            **{f"v(CODE{k})": bits[k] for k in range(6)}, "v(xpix.phi_r)": clk_level(td),
+            "v(VDDA)": np.ones_like(t) * 1.2, "v(VREF)": np.ones_like(t) * 0.37,
+            "v(VDET)": np.ones_like(t) * 0.37, "v(ANT)": np.ones_like(t) * 0.37}
+    with open(path, "w") as f:
+        f.write(" ".join(cols) + "\n")
+        np.savetxt(f, np.column_stack(list(cols.values())), fmt="%.9e")
+
+
+def test_agreement_run_gives_each_calibrations_code_and_dark_step(tmp_path):
+    # DONE at 750.5 and 1550.5 us; dark frames end at 850 and 1650 us. The frames before them
+    # carry other steps, which must not be read.
+    path = tmp_path / "pixel.dat"
+    write_agreement_run(path, {750: 0.2, 850: -4.5e-3, 1550: -0.3, 1650: 11.3e-3},
+                        [(750.5e-6, (0, 15)), (1550.5e-6, (1, 12))])
+    r = rm.pixel_results(str(path))
+    assert (r["pos"]["sign"], r["pos"]["magnitude"]) == (0, 15)
+    assert (r["neg"]["sign"], r["neg"]["magnitude"]) == (1, 12)
+    assert r["pos"]["dark_step"] == pytest.approx(-4.5e-3, abs=2e-5)
+    assert r["neg"]["dark_step"] == pytest.approx(11.3e-3, abs=2e-5)
+
+
+def test_agreement_run_that_stopped_short_fails(tmp_path):
+    path = tmp_path / "pixel.dat"
+    write_agreement_run(path, {850: -4.5e-3}, [(750.5e-6, (0, 15)), (1550.5e-6, (1, 12))], end=1500e-6)
+    with pytest.raises(rm.RunError):
+        rm.pixel_results(str(path))
+
+
+def test_agreement_run_without_a_second_done_fails(tmp_path):
+    path = tmp_path / "pixel.dat"
+    write_agreement_run(path, {850: -4.5e-3}, [(750.5e-6, (0, 15)), (1700e-6, (1, 12))])
+    with pytest.raises(rm.RunError):
+        rm.pixel_results(str(path))
+
+
+def test_agreement_run_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(rm.RunError):
+        rm.pixel_results(os.path.join(CASES, "pixel_garbled.dat"))
+    with pytest.raises(rm.RunError):
+        rm.pixel_results(str(tmp_path / "absent.dat"))
+
+
+def test_error_is_the_larger_signed_difference():
+    # one polarity 0.3 mV apart, the other a bin apart with opposite residuals: 22.5 mV
+    diffs = {"pos": -4.25e-3 - (-4.55e-3), "neg": -11.2e-3 - 11.3e-3}
+    assert abs(km.worst_abs(diffs.values())) == pytest.approx(22.5e-3)
+    assert abs(km.worst_abs(reversed(list(diffs.values())))) == pytest.approx(22.5e-3)
