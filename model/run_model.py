@@ -16,7 +16,6 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import kaudet_model  # noqa: E402
 from pixel_figures import GUARD, crossings, first_after, read_wrdata, value_at  # noqa: E402
 
-GROUPS = kaudet_model.SOURCE_LINES[:5] + kaudet_model.SINK_LINES[:5]
 LINES = ["sp4", "sp3", "sp2", "sp1", "sp0", "sph", "sn4", "sn3", "sn2", "sn1", "sn0", "snh"]
 # VDET sources of the INN current table (V), 0.5 mV apart across the bench's +-1.5 mV
 VDET_FROM, VDET_TO, VDET_STEP = 0.367, 0.373, 0.5e-3

@@ -144,7 +144,7 @@ full scale (SAT). From 1.5 Mohm up every pixel meets 40 mV.
 
 `tests/faults/det_replica_copies.patch` leaves the detector's replica with one copy of its
 top device instead of ten. The row `model_rdet` holds the model's R_det to 3 to 6 Mohm at tt,
-in the same short run as `model_lsb`. In a patched copy of 589a961 with the rows of this commit (`signoff sim
+in the same short run as `model_lsb`. In a patched copy of 589a961 with the rows of af213c6 (`signoff sim
 signoff/kaudet.toml model --corner tt --samples 0 --at agreement=0`, 70 s) the model read
 1.68 Mohm and missed the row, and its +1.5 mV case ended at code −31 with a 129 mV residual.
 The clean run reads 4.12 Mohm. We first tried the DAC reference's element count in
