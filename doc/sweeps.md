@@ -37,8 +37,9 @@ the transistors' transient has no device noise either. It also simulates the who
 shortened copy of the pixel bench (`model/decks/pixel.sp`: one calibration per polarity, each
 followed by a dark frame, 1.652 ms instead of 2.76 ms). It prints `error_mv`, the larger
 absolute difference of the signed residuals polarity by polarity, and `code_match`. It exits 1
-when the codes differ by more than one level (review C2). The row `model_lsb` reads the
-model's DAC step at tt with `at = { agreement = 0 }`, which leaves the whole pixel out.
+when the codes differ by more than one level (review C2). The rows `model_lsb` and
+`model_rdet` read the model's DAC step and R_det at tt with `at = { agreement = 0 }`, which
+leaves the whole pixel out, in one run of about 70 s.
 
 ### Runs
 
@@ -52,11 +53,14 @@ Unseeded, each corner once (`signoff sim signoff/kaudet.toml model --corner C --
 | transistors, −1.5 mV case (code) | 11.32 mV (+12) | 7.34 mV (+15) | −10.65 mV (+10) |
 | error_mv (limit 10) | 0.107 | 0.113 | 0.384 |
 | code_match | 1 | 1 | 1 |
-| run time, one core | 11.4 min | 14.0 min | 14.0 min |
+| run time, one core | 11.4 min | 13.8 min | 13.8 min |
 
 The tt run is of commit 589a961 (`signoff sim signoff/kaudet.toml model --corner tt --samples 3
--j 3`). The ss_cold and ff_hot runs are of commit 01022f0, which differs only in how the
-command reads ngspice's output, each in a clean copy beside the other. The machine was shared
+-j 3`). The ss_cold and ff_hot runs are of commit 01022f0, each in a clean copy beside the
+other; the decks and the model are the same there, and only the command's reading of
+ngspice's output and the bench's `as_printed` changed since. Without `as_printed`, signoff
+took ss_cold's 0.113 mV for a figure printed without its unit's prefix and left the row
+unmeasured. The machine was shared
 with other runs throughout. Of each unseeded run, the block decks take about 70 s and the
 whole pixel the rest. In the tt run the three seeds gave 6.35, 1.88 and 3.44 mV, as in the
 20-seed run below.
@@ -156,8 +160,9 @@ instead of missing the row, which is no catch.
 
 The model sums the DAC's single groups. `make model-dac-check` runs, on one DAC instance in
 one deck, the 12 groups alone and the 64 codes with the half cell on, as the dac bench does.
-At tt (commit 28b0308's `dac.sp`, unchanged since) the largest difference over the 64 codes
-was 0.017 pA, at code index 1, against the 0.1 pA allowed. The run took 3 min 51 s.
+At tt (commit 6e80f7c, 4 min 55 s with its parameter run) the largest difference over the 64
+codes was 0.017 pA, at code index 1, against the 0.1 pA allowed; the 64 codes' mean step was
+25.42 pA.
 
 ## Failures met while building the model
 
