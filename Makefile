@@ -84,6 +84,7 @@ model-sweeps: deps build
 	for d in $(MODEL_SIM)/tt*sample_*; do \
 	  test -f $$d/model_parameters.json && mkdir -p $(SWEEPS)/seeds/$$(basename $$d) && \
 	  cp $$d/model_parameters.json $(SWEEPS)/seeds/$$(basename $$d)/; done; true
+	@n=$$(ls $(SWEEPS)/seeds | wc -l); echo "$$n of 20 seeds gave parameters"; test $$n -eq 20
 	for c in tt ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/kaudet.toml model --corner $$c --samples 0 --at agreement=0; \
 	  d=$$(ls -d $(MODEL_SIM)/$$c* | grep -v sample | head -1); \
@@ -93,9 +94,11 @@ model-sweeps: deps build
 	cat $(SWEEPS)/sigmas.json
 	$(PYTHON) model/sweeps.py yield $(SWEEPS)/sigmas.json $(SWEEPS)/tt/model_parameters.json \
 	  $(SWEEPS)/ss_cold/model_parameters.json $(SWEEPS)/ff_hot/model_parameters.json \
-	  --seeds $(MODEL_SEEDS) | tee $(SWEEPS)/yield.jsonl
+	  --seeds $(MODEL_SEEDS) > $(SWEEPS)/yield.jsonl
+	cat $(SWEEPS)/yield.jsonl
 	$(PYTHON) model/sweeps.py bias $(SWEEPS)/sigmas.json $(SWEEPS)/tt --seeds $(MODEL_SEEDS) \
-	  | tee $(SWEEPS)/bias.jsonl
+	  > $(SWEEPS)/bias.jsonl
+	cat $(SWEEPS)/bias.jsonl
 
 model-dac-check: deps build
 	$(SIGNOFF) sim signoff/kaudet.toml model --corner tt --samples 0 --at agreement=0 || true
