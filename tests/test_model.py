@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 
 import kaudet_model as km  # noqa: E402
 import run_model as rm  # noqa: E402
+import sweeps  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 IDEAL = os.path.join(CASES, "model_ideal.json")
@@ -246,3 +247,57 @@ def test_error_is_the_larger_signed_difference():
     diffs = {"pos": -4.25e-3 - (-4.55e-3), "neg": -11.2e-3 - 11.3e-3}
     assert abs(km.worst_abs(diffs.values())) == pytest.approx(22.5e-3)
     assert abs(km.worst_abs(reversed(list(diffs.values())))) == pytest.approx(22.5e-3)
+
+
+def write_seed_files(tmp_path, count, vos_mv, cmp_mv):
+    folders = []
+    with open(IDEAL) as f:
+        base = json.load(f)
+    for k in range(count):
+        p = json.loads(json.dumps(base))
+        p["vos"] = vos_mv[k % len(vos_mv)] * 1e-3
+        p["cmp_offset"] = cmp_mv[k % len(cmp_mv)] * 1e-3
+        d = tmp_path / f"tt_sample_{k + 1}"
+        d.mkdir()
+        (d / "model_parameters.json").write_text(json.dumps(p))
+        folders.append(str(d))
+    return folders
+
+
+def test_sweep_sigmas_known_answer(tmp_path):
+    # six seeds at +-1 mV and +-2 mV: sigma sqrt(6/5) and twice that
+    s = sweeps.sigmas(write_seed_files(tmp_path, 6, [1.0, -1.0], [-2.0, 2.0]))
+    assert s["seeds"] == 6
+    assert s["vos"] == pytest.approx(math.sqrt(6 / 5) * 1e-3)
+    assert s["cmp_offset"] == pytest.approx(2 * math.sqrt(6 / 5) * 1e-3)
+    assert s["rdet_relative"] == pytest.approx(0.0, abs=1e-9)
+    assert s["unit_relative"] == {"sp": pytest.approx(0.0, abs=1e-12), "sn": pytest.approx(0.0, abs=1e-12)}
+
+
+def test_sweep_sigmas_need_five_seeds(tmp_path):
+    with pytest.raises(SystemExit):
+        sweeps.sigmas(write_seed_files(tmp_path, 4, [1.0], [1.0]))
+
+
+def test_sweep_draw_moves_inn_with_the_offset():
+    p = km.load_parameters(IDEAL)
+    zero = {"vos": 0.0, "cmp_offset": 0.0, "rdet_relative": 0.0, "unit_relative": {"sp": 0.0, "sn": 0.0}}
+    q, source = sweeps.draw(p, zero, np.random.default_rng(1))
+    assert q == p and source == rm.VREF
+    # an offset alone: OUT starts higher and VDET's source moves the other way
+    only = dict(zero, vos=1e-3)
+    q, source = sweeps.draw(p, only, np.random.default_rng(1))
+    shift = q["vos"] - p["vos"]
+    assert shift != 0 and source == pytest.approx(rm.VREF - shift)
+    assert q["dac_group"] == p["dac_group"]
+
+
+def test_sweep_yield_of_a_known_population():
+    # no mismatch: every pixel is the nominal one, whose ideal residual is under half an LSB
+    p = km.load_parameters(IDEAL)
+    zero = {"vos": 0.0, "cmp_offset": 0.0, "rdet_relative": 0.0, "unit_relative": {"sp": 0.0, "sn": 0.0}}
+    r = sweeps.monte_carlo(p, zero, 50)
+    assert r["seeds"] == 50 and r["sat"] == 0 and r["yield"] == 1.0
+    # a 0.8 V comparator offset keeps every trial bit: every pixel saturates and misses
+    r = sweeps.monte_carlo(dict(p, cmp_offset=0.8), zero, 20)
+    assert r["yield"] == 0.0 and r["sat"] == 20
