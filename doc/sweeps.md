@@ -92,7 +92,15 @@ machine shared), so 60 of them take about 65 core-minutes of CI.
 | 19 | −11.54 | +4 | 0.577 | 0.422 | 4.78 |
 | 20 | −10.34 | +1 | 0.235 | 0.172 | 4.91 |
 
-The 20 seeds at ss_cold and ff_hot were not run here.
+The 20 seeds at ss_cold and ff_hot ran at commit 5634c0e (`signoff sim signoff/kaudet.toml
+model --corner C --samples 20 -j 2 --at agreement=0`, 11.8 and 9.8 min on two cores). Every
+seed meets 40 mV there too.
+
+| corner | residual over 20 seeds, mV | worst (seed, code) |
+|---|---|---|
+| tt | −16.42 to 16.12 | 16.42 (5, +2) |
+| ss_cold | −12.95 to 10.99 | 12.95 (6, +8) |
+| ff_hot | −12.75 to 19.57 | 19.57 (15, −4) |
 
 ## Sweeps
 
