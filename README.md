@@ -139,9 +139,9 @@ In that run `signoff run signoff/kaudet.toml` took 30 min 13 s and ended SIGNOFF
 `signoff run signoff/kaudet_core.toml`, beside it, 8 min 20 s and ended SIGNOFF PASS. CI took
 30 min 33 s in all on 8 cores (172 core minutes of its own), with a helper's model runs on
 three of the cores beside it. Only SIGNOFF PASS is signed off. Open in `signoff/pending` are
-dac_noise and the model's rows. The model and its command bench exist on the branch `model`
-but are not merged yet, since its 60 seeded runs and three whole-pixel comparisons would add
-about 100 core minutes to CI (doc/sweeps.md on that branch). The planted faults were caught: `tests/faults/cmp_clock_level.patch`
+dac_noise and the model's rows. The model (`model/`) is built and tested, but its command
+bench is not in `signoff/kaudet.toml` yet, since its 60 seeded runs and three whole-pixel
+comparisons would add about 100 core minutes to CI (`doc/sweeps.md`). The planted faults were caught: `tests/faults/cmp_clock_level.patch`
 (the comparator clocked on the wrong level) by `cmp_decides`, the logic slip
 `tests/faults/sar_keep_inverted.patch` (the keep test inverted) by `logic_bench`, and the
 layout slip `tests/faults/ota_switch_row_end.patch` (the Cx switch's pMOS half appended at
