@@ -159,7 +159,11 @@ top device instead of ten. The row `model_rdet` holds the model's R_det to 3 to 
 in the same short run as `model_lsb`. In a patched copy of 589a961 with the rows of af213c6 (`signoff sim
 signoff/kaudet.toml model --corner tt --samples 0 --at agreement=0`, 70 s) the model read
 1.68 Mohm and missed the row, and its +1.5 mV case ended at code −31 with a 129 mV residual.
-The clean run reads 4.12 Mohm. We first tried the DAC reference's element count in
+The clean run reads 4.12 Mohm. Under `signoff run signoff/kaudet.toml --only faults -j 3`
+(commit 6e80f7c) the patched copy read the same 1.68 Mohm, but the check ended in error for
+both faults: its clean baseline, which runs every row (the pixel bench at three corners, then
+the model's seeds), had not finished after 60 minutes on three cores. So signoff has not yet
+judged this fault as caught. We first tried the DAC reference's element count in
 `scripts/gen_dac.py` and the drawn core: the extraction of the changed layout lost the DAC's
 inner net names, the DAC deck's checks on vh and gn could not run, and the run failed
 instead of missing the row, which is no catch.
