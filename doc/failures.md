@@ -386,3 +386,14 @@ corner named, in the block's own bench under `benches/`.
    moved the offset rows at the temperature ends (80 runs) to a `cmp_trip` bench: the cmp
    bench's fixture and bisection in shared include files, without the decision and kick
    runs, which only the nominal rows read.
+49. **The model's first cut: three failures** (model bench, tt, on the model's branch). The
+   INN deck with the DAC in place and INN and OUT held fell to a transient operating point at
+   every point (the OTA now holds INN through 10 Mohm and the DAC runs in its own deck). The
+   model ended one code off at tt's -1.5 mV case, error_mv 22.2 mV, without the reset
+   switch's 0.21 mV pedestal (the INN deck now measures it). An ngspice note split a figure's
+   line in 3 of 20 seeds (figures are now read from stdout alone). Details in doc/sweeps.md.
+50. **The model's bench would take CI past 30 minutes** (model bench runs, commits f7b9c8a
+   and earlier). 60 seeded runs of about 65 s and three whole-pixel comparisons of 11 to 14
+   min add about 105 core minutes to the 172 of the CI run of e7a524e. Not mended: the bench
+   entry waits in commit f7b9c8a, and signoff/pending says so. Cheaper seeded decks (the
+   DAC deck takes 40 to 45 s of the 65 on the extracted DAC) are the next step.
