@@ -105,7 +105,7 @@ drawn core's GDS.
 | dark_step_tt | residual dark step, 90 us, worst of the bench's calibrations | ≤ 40 mV | 11.3 mV | | | extracted, schematic | pixel |
 | dark_step | the same, every corner | ≤ 40 mV | 11.3 mV | 9.0 mV | 12.5 mV | extracted, schematic | pixel |
 | dark_step_stretch | the same, stretch | ≤ 20 mV | 11.3 mV | 9.0 mV | 12.5 mV | extracted, schematic | pixel |
-| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | not built (branch model) | not built | not built | model | model |
+| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | not in CI; 16.4 mV, worst of 20 (doc/sweeps.md) | 13.0 mV, the same | 19.6 mV, the same | model | model |
 | cal_time | DONE after RST_N release | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | extracted, schematic | pixel |
 | signal_step | output step for 500 pA after calibration | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | extracted, schematic | pixel |
 | integrator_pm | phase margin, lowest of the integrator's loops | ≥ 55° | 57.2° | 59.1° | 56.0° | extracted, schematic | pm |
@@ -114,7 +114,7 @@ drawn core's GDS.
 | analog_power | VDDA power after calibration | ≤ 60 uW | 25.4 uW | | | extracted, schematic | pixel |
 | dac_step | largest step between adjacent DAC codes | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | extracted | dac |
 | dac_span | dark current over the DAC's full scale, mean ± 3σ of 20 seeds | −1 to 1 | −0.26 to 0.29 (mean ± 3σ) | | | extracted, schematic | span |
-| model_agreement | model against transistors, residual dark step | ≤ 10 mV | not built (branch model) | not built | not built | model, extracted, schematic | model |
+| model_agreement | model against transistors, residual dark step | ≤ 10 mV | not in CI; 0.107 mV (doc/sweeps.md) | 0.113 mV, the same | 0.384 mV, the same | model, extracted, schematic | model |
 | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL | logic |
 | logic_reset | unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | flow_routed | routing and DRC violations | 0 | 0 | | | routed | flow |
