@@ -89,13 +89,20 @@ datasheet-plots:
 	$(PYTHON) scripts/datasheet_plots.py --transfer $(TRANSFER_RUN) --pm $(PM_RUN) --dac $(DAC_RUN) \
 	  --out doc/figures
 
+# the datasheet's residual against offset (doc/figures/residual_tt.png) from the model bench's
+# unseeded tt run: MODEL_RUN is its folder, RUN_NAME the run named in the title
+MODEL_RUN ?= build/signoff/kaudet/spec/model/tt
+RUN_NAME ?= model bench, tt, $(MODEL_RUN)
+.PHONY: residual-plot
+residual-plot:
+	$(PYTHON) model/residual_plot.py --params $(MODEL_RUN)/model_parameters.json \
+	  --run "$(RUN_NAME)" --out doc/figures/residual_tt.png
+
 # ---- the model's sweeps, too long for CI (results in doc/sweeps.md) ----
 # model-sweeps runs the model bench's 20 seeds at tt (block sigmas) and each corner unseeded
 # without the whole pixel, then the numpy mismatch yield over MODEL_SEEDS pixels a corner and
 # the detector-bias sweep. model-dac-check compares the 64 DAC codes simulated whole with the
-# model's sum of single groups at tt. Each uses up to MODEL_JOBS cores. Both need the model
-# bench's entry in signoff/kaudet.toml, which waits for CI time (signoff/pending); it is in
-# commit f7b9c8a.
+# model's sum of single groups at tt. Each uses up to MODEL_JOBS cores.
 MODEL_SEEDS ?= 1000
 MODEL_JOBS ?= 3
 MODEL_SIM := build/signoff/kaudet.sim.model/spec/model

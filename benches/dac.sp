@@ -77,6 +77,9 @@ set num_threads=1
 * operating point and reports success, long before the servos settle. We make such a point
 * fail, so that sim_status says so and the point is redone.
 optran 0 1 1 0 10u 0
+* gmin stepping divides gmin by 3 a step, not 10: seven CI runs took 863 s against 1,191,
+* figures within 2e-4 LSB (doc/failures.md, 51)
+option gminfactor=3
 * one operating point a code
 * A point counts only when vh and gn stand clear of collapse and the unitless cell carries
 * under 5 pA, since a wrong point at ss_cold and in a tt seed showed tens of pA there.

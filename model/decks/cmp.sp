@@ -61,21 +61,22 @@ let tdf = tpf - tcf
 set td_rise = "$&tdr"
 set td_fall = "$&tdf"
 destroy
-* offset: q = 1 moves the upper bound down; q is read 1.5 us after CLK rises, after the precharge
+* offset: q = 1 moves the upper bound down; q is read 150 ns after CLK rises, when the SR latch
+* holds the decision and before the precharge, as in the cmp bench (doc/failures.md, 48)
 let lo = -__RANGE__
 let hi = __RANGE__
 let n = 0
 while n lt __RUNS__
   let x = (lo + hi)/2
   alter vofs dc = x
-  tran 1n 2.55u 0 0.5u
+  tran 1n 1.15u 0 0.5u
   let tend = time[length(time) - 1]
   let qq = v(q)[length(time) - 1] / v(vdda)[0]
   set tp = $curplot
   setplot const
   let qn = {$tp}.qq
   let te = {$tp}.tend
-  if te lt 2.5499e-6
+  if te lt 1.1499e-6
     echo "cmp: a bisection run stopped short"
     quit 1
   end

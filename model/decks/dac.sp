@@ -44,6 +44,8 @@ Xdac inn dump ib_dac ibias sp4 sp3 sp2 sp1 sp0 sph sn4 sn3 sn2 sn1 sn0 snh vdda 
 set num_threads=1
 * no transient fallback: a failed point is retried with a larger gmin, as in the dac bench
 optran 0 1 1 0 10u 0
+* gmin falls by 3 a step, not 10: fewer failed steps (dac bench, doc/failures.md, 51)
+option gminfactor=3
 * one vector a switch line: its level (0 or 1) in each state
 __STATES__
 let n = 0

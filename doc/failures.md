@@ -397,3 +397,19 @@ corner named, in the block's own bench under `benches/`.
    min add about 105 core minutes to the 172 of the CI run of e7a524e. Not mended: the bench
    entry waits in commit f7b9c8a, and signoff/pending says so. Cheaper seeded decks (the
    DAC deck takes 40 to 45 s of the 65 on the extracted DAC) are the next step.
+51. **The model's bench still did not fit CI's 30 minutes** (note 50). Where the time went, at
+   tt on the extracted DAC: each of the model DAC deck's 13 operating points took about 420
+   Newton iterations, nearly all in gmin stepping whose failed steps cost 50 iterations each;
+   the model's comparator deck read each bisection run after the precharge. Tried on the
+   model's DAC deck (tt, seed 1): a DC sweep that ramps each switch line up and down in 0.1 V
+   steps, so that each point starts from the last (17,694 iterations against 5,512: the
+   points where a switch turns over still fell to gmin stepping); source stepping alone
+   (1,233 iterations, but on the dac bench it failed every point); gmin divided by 2, 3, 4,
+   5 or 6 a step instead of 10 (2,379, 2,056, 4,019, 4,045, 4,258 iterations); the same with
+   itl2 = 20 or 30. Fix: `option gminfactor=3` in the dac bench and the model's DAC deck.
+   Seven dac runs side by side (tt, ss_cold, ff_hot, tt seeds 1 to 4) took 863 s against
+   1,191, one of them slower (seed 2: 157 against 123 s), every figure within 2e-4 LSB. The
+   model's bisection now reads q 150 ns after CLK rises, as the cmp bench does, with the same
+   offsets. A seeded model run took 33 s against 62. The comparator's 20 offset seeds at tt
+   moved from the cmp bench to cmp_trip (the same fixture and bisection, 11 s a run against
+   27). The span bench's sweep was not faster with gminfactor 3 (4 seeds, 122 against 128 s).
