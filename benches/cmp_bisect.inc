@@ -1,6 +1,6 @@
 * cmp bisection: the comparator's trip point, offset_mv
 .control
-* part 1, offset_mv: bisection over 16 single-edge runs, +-10 mV to 0.3 uV, signed inp - inm
+* part 1, offset_mv: bisection over 12 single-edge runs, +-10 mV to 4.9 uV, signed inp - inm
 * at which q flips; the loop's vectors live in the const plot
 * We read q 150 ns after the edge, when the SR latch holds the decision and before the
 * precharge (t_d >= 0.2 us later): reading at 11.5 us cost 1,100 short steps a run through
@@ -9,7 +9,7 @@ alter @vd[pwl] = [ 0 0 1 0 ]
 let lo = -10m
 let hi = 10m
 let n = 0
-while n lt 16
+while n lt 12
   let x = (lo + hi)/2
   alter vofs dc = x
   tran 1n 10.15u 0 0.5u

@@ -44,20 +44,20 @@ save clk cmpclk phi q vdda vdd#branch inp inm
 * a run that stops early (timestep too small) leaves a short plot: runs_ok = 0, no figure
 set runs_ok = 1
 
-* Step limits: corners 1 ns apart from 5 ns before each CLK rising edge to 1.1 us after it,
+* Step limits: corners 2 ns apart from 5 ns before each CLK rising edge to 1.1 us after it,
 * and from 0.15 to 1.1 us after each falling edge. The kit's OSDI models fail Newton on a
 * long step into the latch's regeneration (doc/failures.md, 19) and into the delay cell's
 * switching t_d (0.2 to 1 us) after either CLK edge, where a failed step stopped the run or
 * flipped the SR latch with no clock edge (doc/failures.md, 41).
 compose ws values 9.995e-6 20.15e-6 109.995e-6 120.15e-6 209.995e-6 220.15e-6
-compose wn values 1106 951 1106 951 1106 951
-let sv = vector(12342)
+compose wn values 553 476 553 476 553 476
+let sv = vector(6174)
 let j = 0
 let m = 0
 while m lt 6
   let c = 0
   while c lt wn[m]
-    let sv[2*j] = ws[m] + c*1e-9
+    let sv[2*j] = ws[m] + c*2e-9
     let sv[2*j+1] = j - 2*floor(j/2)
     let j = j + 1
     let c = c + 1

@@ -16,7 +16,7 @@ Rota vdb inp 10k
 Cout inp 0 0.5p
 Xc inp inm cmpclk q vdda 0 kaudet_cmp
 Cq q 0 20f
-* step limits (numerical, no node of the cell): corners 1 ns apart over the regeneration and
+* step limits (numerical, no node of the cell): corners 2 ns apart over the regeneration and
 * over the delay cell's switching after each CLK edge, set in .control
 Vstep stp 0 PWL(0 0 1 0)
 Rstep stp 0 1k
@@ -28,14 +28,14 @@ set num_threads=1
 option method=gear reltol=1e-4 rshunt=1e12
 save clk cmpclk phi q vdda
 compose ws values 0.995e-6 2.75e-6
-compose wn values 1156 1101
-let sv = vector(4514)
+compose wn values 578 551
+let sv = vector(2258)
 let j = 0
 let m = 0
 while m lt 2
   let c = 0
   while c lt wn[m]
-    let sv[2*j] = ws[m] + c*1e-9
+    let sv[2*j] = ws[m] + c*2e-9
     let sv[2*j+1] = j - 2*floor(j/2)
     let j = j + 1
     let c = c + 1

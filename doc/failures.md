@@ -413,3 +413,19 @@ corner named, in the block's own bench under `benches/`.
    offsets. A seeded model run took 33 s against 62. The comparator's 20 offset seeds at tt
    moved from the cmp bench to cmp_trip (the same fixture and bisection, 11 s a run against
    27). The span bench's sweep was not faster with gminfactor 3 (4 seeds, 122 against 128 s).
+52. **CI took 30 min 46 s against its 30** (.ci/run on a clean clone of 877b7a0, with the
+   model's bench: every row met but dac_noise, all four faults caught; 230 core minutes on 8
+   cores, the model 74 of them, the pixel bench 61, the dac bench 51). Cause, found in the
+   model's pixel deck at tt: 24,248 of its 29,016 time points were steps under 2 ns, about
+   1,450 a frame where the step-limit windows force only 210 corners. After each PWL corner
+   ngspice cuts its next step to a tenth of the distance to the next corner and its order to
+   one, so a corner every 1 ns gave about four time points a ns. The XSPICE logic also sets
+   trtol to 1; trtol 15 and 30 left the run unchanged to the bit. Fix: the windows' corners
+   sit 2 ns apart in `scripts/gen_steps.py`, the cmp fixture and the model's comparator deck,
+   and the comparator bisection stops after 12 runs (4.9 uV) instead of 16 (0.3 uV). The
+   model's pixel deck took 21,738 points against 29,016, with every code the same and each
+   residual within 4 uV. The pixel bench took 35,174 against 42,223 at tt, with every printed
+   figure the same to the digits printed but one at 1e-6. All 100 cmp_trip runs ran, each
+   offset within 4.1 uV. The cmp bench decided at every corner, its decision times within
+   0.05 ns and its kicks within 0.01 mV. The model's 60 seeded runs ran, each residual within
+   0.1 uV and each comparator offset within one 31 uV bisection step.

@@ -1,9 +1,12 @@
 # The model, its bench and its sweeps
 
-On main the `model` bench and its rows (`model_lsb`, `model_rdet`) and the DAC-reference
-fault's entry are not yet in `signoff/kaudet.toml`: 60 seeded runs and three whole-pixel
-comparisons would add about 100 core minutes to a CI of 30 minutes (`signoff/pending`). The
-entries are in commit f7b9c8a, where every run below was made.
+The `model` bench, its rows (`dark_step_seeds`, `model_agreement`, `model_lsb`,
+`model_rdet`) and the detector-replica fault's entry are in `signoff/kaudet.toml` since commit
+877b7a0, and CI runs them. The runs below were made before that, with the same entries at
+commit f7b9c8a. Commit 877b7a0 then changed two decks to save CI time (`doc/failures.md`,
+51): the DAC deck's gmin stepping divides by 3 a step, and the comparator's bisection reads
+q before the precharge. Seeds 1 and 2 at tt gave the same residuals after the change to
+0.1 uV, and the same comparator offsets.
 
 ## The model
 
