@@ -47,12 +47,12 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - ff_hot: half LSB 22 mV, DNL 11 mV, noise 9 mV rms: about 60 mV
      - serious
      - Residual budget per corner (architecture section 4) with the R1 and R3 bounds
-     - ``pixel`` bench, locked rows ``dark_step_tt`` and ``dark_step``; the model's ``dark_step_seeds`` (not built yet)
+     - ``pixel`` bench, locked rows ``dark_step_tt`` and ``dark_step``; ``model`` bench, locked row ``dark_step_seeds`` (every one of 20 seeds at every corner)
    * - R7
      - tt, R_det 3 Mohm: a model of (Vos ± 2 mV)/R_det misses the channel's curvature and static INN currents by 11 to 23 mV
      - serious
      - The model's detector deck takes the INN current at the pixel's own V_D and V_S
-     - ``model`` bench, locked row ``model_agreement`` (not built yet, in ``signoff/pending``)
+     - ``model`` bench, locked row ``model_agreement``
    * - R8
      - ss_cold: a near-minimum reset switch puts a pole near the crossover, 45° in the reset loop
      - serious
@@ -157,7 +157,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - ``dark_step_mv`` is the worse magnitude of two polarities, so a difference of magnitudes can read zero while model and transistors stop on opposite sides of a bin
      - serious
      - ``error_mv`` from signed residuals per polarity; the model command fails when codes differ by more than one
-     - ``model`` bench, locked row ``model_agreement`` (not built yet, in ``signoff/pending``)
+     - ``model`` bench, locked row ``model_agreement``
    * - F1
      - Pixel bench: the 500 pA ran from 852 to 948 us but the frame is read from PHI_R falling to CLK rising at 950 us; an ideal integrator read 0.438 V
      - serious

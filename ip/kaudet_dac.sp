@@ -6,15 +6,17 @@
 * of pF, and must settle within 50 us of a 1 us supply ramp.
 * gate diode on ib_dac
 XMPG ib_dac ib_dac VDDA VDDA sg13_lv_pmos w=1u l=40u ng=1 m=80 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* copy to the nMOS gate diode
-XMPC1 gn ib_dac VDDA VDDA sg13_lv_pmos w=1u l=40u ng=1 m=80 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* copy to the nMOS gate diode, eight wide elements, 1.03 to 0.97 of MPG's 2 uA over
+* corners: no matched copy is needed, as the servo sets vsn
+XMPC1 gn ib_dac VDDA VDDA sg13_lv_pmos w=12u l=40u ng=1 m=8 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 * copy to the nMOS reference drain
 XMPC2 xn ib_dac VDDA VDDA sg13_lv_pmos w=1u l=40u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * vh source, 200 nA, charges 1 pF of gate lines in a few us
 XMPC3 vh ib_dac VDDA VDDA sg13_lv_pmos w=1u l=40u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nMOS gate diode, self-cascode with 4u/10u tops
-XMNGB gnm gn VSS VSS sg13_lv_nmos w=1u l=40u ng=1 m=80 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNGT gn gn gnm VSS sg13_lv_nmos w=4u l=10u ng=1 m=80 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* nMOS gate diode, self-cascode, eight wide elements each; gn within -6 to +10 mV of
+* 80 elements of 1u/40u under 4u/10u over corners (wide nMOS carry more per um)
+XMNGB gnm gn VSS VSS sg13_lv_nmos w=7u l=40u ng=1 m=8 as=2.38p ad=2.38p ps=14.68u pd=14.68u
+XMNGT gn gn gnm VSS sg13_lv_nmos w=13u l=10u ng=1 m=8 as=4.42p ad=4.42p ps=26.68u pd=26.68u
 * xp sink, 25 nA, nine kaudet_bias elements in series
 * We mirror it from IBIAS, which is there as soon as the supply, as from gn it came up
 * 15 us late. Nine, not the ratio's ten, because ten gave 725 pA of positive full scale

@@ -763,20 +763,21 @@ def dac(ly):
         (1, 40, 1, ("xn", "ib_dac", "VDDA")),       # MPC2
         (0.3, 40, 1, ("vsp", "xp", "VDDA"))],       # MSP servo
         "VDDA")
-    # gate diodes (MPG, MNGB and MNGT) and the nMOS diode's copy (MPC1), 80 elements each in
-    # rows of ten fingers, and the 200 nA to vh (MPC3), right of the arrays' buses
+    # the gate diode on ib_dac (MPG), 80 matched elements in rows of ten fingers; the nMOS
+    # diode's copy (MPC1) and the nMOS gate diode (MNGB, MNGT), eight wide fingers each; and
+    # the 200 nA to vh (MPC3), right of the arrays' buses
     xfar = n.xr + 7 * 0.8 + 4.0
     xd = xfar + 10.0
     yd = 0.0
     for k in range(8):
         yd, _ = section(b, f"g{k}", "pmos", yd, xd, [(10, 40, 10, ("ib_dac", "ib_dac", "VDDA"))],
                         "VDDA")                                             # MPG
-        yd, _ = section(b, f"c{k}", "pmos", yd, xd, [(10, 40, 10, ("gn", "ib_dac", "VDDA"))],
-                        "VDDA")                                             # MPC1
-        yd, _ = section(b, f"b{k}", "nmos", yd, xd, [(10, 40, 10, ("gnm", "gn", "VSS"))],
-                        "VSS")                                              # MNGB
-        yd, _ = section(b, f"t{k}", "nmos", yd, xd, [(40, 10, 10, ("gn", "gn", "gnm"))],
-                        "VSS")                                              # MNGT
+    yd, _ = section(b, "c", "pmos", yd, xd, [(96, 40, 8, ("gn", "ib_dac", "VDDA"))],
+                    "VDDA")                                                 # MPC1
+    yd, _ = section(b, "b", "nmos", yd, xd, [(56, 40, 8, ("gnm", "gn", "VSS"))],
+                    "VSS")                                                  # MNGB
+    yd, _ = section(b, "t", "nmos", yd, xd, [(104, 10, 8, ("gn", "gn", "gnm"))],
+                    "VSS")                                                  # MNGT
     # vh's follower beside its 200 nA source, in the same well
     yd, _ = section(b, "v", "pmos", yd, xd, [
         (8, 40, 8, ("vh", "ib_dac", "VDDA")),     # MPC3, eight

@@ -18,9 +18,10 @@ GROUPS = [("4", 16), ("3", 8), ("2", 4), ("1", 2), ("0", 1), ("h", 1)]
 # bench variants' wire loads (fF), from the drawn kaudet_dac's extraction at tt
 # Each net keeps its capacitance to the nets it couples to most and the rest goes to VSS. The
 # bias nets and vh come from the R22 redraw, with vh's share on the switch gate lines put to
-# VSS. The unit drains, inn, dump, vsp and vsn to VSS come from the drawing before.
-LOADS = [("ib_dac", "VDDA", 3346), ("ib_dac", "VSS", 560), ("gn", "VSS", 3342),
-         ("gn", "VDDA", 382), ("gn", "gnm", 157), ("xp", "ib_dac", 102), ("xp", "vsp", 31),
+# VSS. The unit drains, inn, dump, vsp and vsn to VSS come from the drawing before. ib_dac's
+# and gn's own loads come from the drawing with wide gate diode elements (doc/failures.md, 53).
+LOADS = [("ib_dac", "VDDA", 3051), ("ib_dac", "VSS", 320), ("gn", "VSS", 2290),
+         ("gn", "VDDA", 38), ("gn", "gnm", 20), ("xp", "ib_dac", 102), ("xp", "vsp", 31),
          ("xp", "VDDA", 47), ("xp", "VSS", 40), ("vsp", "VDDA", 202), ("vsp", "ib_dac", 125),
          ("vsp", "VSS", 75), ("xn", "gn", 93), ("xn", "vsn", 43), ("xn", "VDDA", 19),
          ("xn", "VSS", 100), ("vsn", "gn", 113), ("vsn", "VSS", 300), ("vh", "VDDA", 45),
@@ -49,15 +50,17 @@ def dac(name, units=True, loops=False, wires=True):
     a("* of pF, and must settle within 50 us of a 1 us supply ramp.")
     a("* gate diode on ib_dac")
     a(mos("XMPG", "ib_dac", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 80))
-    a("* copy to the nMOS gate diode")
-    a(mos("XMPC1", "gn", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 80))
+    a("* copy to the nMOS gate diode, eight wide elements, 1.03 to 0.97 of MPG's 2 uA over")
+    a("* corners: no matched copy is needed, as the servo sets vsn")
+    a(mos("XMPC1", "gn", "ib_dac", "VDDA", "VDDA", "lv_pmos", 12, 40, 8))
     a("* copy to the nMOS reference drain")
     a(mos("XMPC2", "xn", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40))
     a("* vh source, 200 nA, charges 1 pF of gate lines in a few us")
     a(mos("XMPC3", "vh", "ib_dac", "VDDA", "VDDA", "lv_pmos", 1, 40, 8))
-    a("* nMOS gate diode, self-cascode with 4u/10u tops")
-    a(mos("XMNGB", "gnm", "gn", "VSS", "VSS", "lv_nmos", 1, 40, 80))
-    a(mos("XMNGT", "gn", "gn", "gnm", "VSS", "lv_nmos", 4, 10, 80))
+    a("* nMOS gate diode, self-cascode, eight wide elements each; gn within -6 to +10 mV of")
+    a("* 80 elements of 1u/40u under 4u/10u over corners (wide nMOS carry more per um)")
+    a(mos("XMNGB", "gnm", "gn", "VSS", "VSS", "lv_nmos", 7, 40, 8))
+    a(mos("XMNGT", "gn", "gn", "gnm", "VSS", "lv_nmos", 13, 10, 8))
     a("* xp sink, 25 nA, nine kaudet_bias elements in series")
     a("* We mirror it from IBIAS, which is there as soon as the supply, as from gn it came up")
     a("* 15 us late. Nine, not the ratio's ten, because ten gave 725 pA of positive full scale")

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the pixel bench's step-limit sources into OUTDIR/steps.inc.
 
-PWL sources with a corner every 2 ns keep ngspice's steps short where the comparator
+PWL sources with a corner every 4 ns keep ngspice's steps short where the comparator
 regenerates and where it is precharged, since a long step there stops the run
 (doc/failures.md, 16, 42 and 44). The precharge window sits around the delay cell's rising
 t_d at each corner's supply, because a window over the whole t_d range doubled the run. A
@@ -16,8 +16,10 @@ PERIOD = 100e-6
 FIRST_RISE = 50e-6
 CMP_WINDOW = 60e-9
 # ngspice cuts its step to a tenth of the corners' spacing after each corner, so a corner
-# every 1 ns cost about four time points a ns (doc/failures.md, 52)
-CMP_STEP = 2e-9
+# every 1 ns cost about four time points a ns (doc/failures.md, 52); at 4 ns the pixel bench
+# and the model's deck ran at every corner, and without windows the model's deck stopped at
+# ss_cold's precharge (doc/failures.md, 53)
+CMP_STEP = 4e-9
 # PHI_R's rising delay after CLK (s) by supply
 # tt is from a pixel run on the extracted core, ss_cold and ff_hot from runs on the
 # schematic. The extracted runs of 4c5b461 rose inside each window.

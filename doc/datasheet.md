@@ -184,8 +184,16 @@ are about 1.5% larger than the sink array's at tt, so the end-point INL bows to 
 The drawn core from `layout/kaudet_core.py` (`make layout PNG=doc/figures/layout_core.png`),
 at b6d6ee1's layout as the README says. It is a picture of the layout, not of a simulation.
 
-*Placeholder.* The model's plot of the residual dark step against the OTA offset goes here
-when the model's helper draws it.
+![Code after DONE and residual dark step against VDET − VREF, from the model](figures/residual_tt.png)
+
+The model at tt without mismatch, from the parameter file of the model bench's unseeded tt
+run in the CI run of 7d427f5 (`make residual-plot
+MODEL_RUN=build/signoff/kaudet/spec/model/tt`, `model/residual_plot.py`). It calibrates the
+model noiseless at each VDET source from VREF − 3 to VREF + 3 mV, 50 uV apart, the span of
+the INN table that the model's deck simulates. An offset across the detector stands for the
+OTA's offset, which drives the same dark current. The residual stays within about half an
+LSB's ramp: 25 pA over 89.5 us on 100 fF is 22 mV a whole LSB. It is a model figure, not a
+simulation of the transistors; the model_agreement row compares the two at ±1.5 mV.
 
 `make datasheet-plots` draws the transfer, loop and DAC plots from the run folders that `make
 datasheet-runs` makes. To draw the loop and DAC plots from the final CI run instead, we pass

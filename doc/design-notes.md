@@ -211,6 +211,7 @@ its share.
 |---|---|---|
 | bias elements | w=1u l=40u at 25 nA each | long, for matched copies |
 | gate diodes MPG and MNGB with MNGT | 2 uA | ib_dac and gn carry every unit's gate, some tens of pF, and must settle within 50 us of a 1 us supply ramp |
+| MPG, 80 elements of 1u/40u; MPC1, MNGB and MNGT, eight wide elements each | matched elements only where a copy sets a current | MPC2's 25 nA sets the nMOS LSB and MPC3 feeds vh, so MPG keeps the elements they copy. MPC1 and the nMOS diode only set gn, and the servo sets vsn under it: eight wide elements give gn within −6 to +10 mV of 80 narrow ones over corners (a wide nMOS carries more current per um, so MNGB and MNGT are narrower in total) and take 216 devices out of every DAC simulation (doc/failures.md, 53) |
 | xp's sink MNC1 to MNC9 | nine kaudet_bias elements in series on IBIAS | IBIAS is there as soon as the supply, while a sink on gn came up 15 us late and MPR drove xp up meanwhile. Ten, the ratio's count, gave a positive full scale of 725 pA against the negative half's 795 pA at tt |
 | MSP | V_SG about 0.67 V, l=40u | at 20 um the loop crossed at 72 kHz with 50 degrees, and at 60 um its gate on xp slowed the start-up |
 | xp's pole | no capacitor | its own 0.5 pF (MSP's gate, MPR's drains, wiring) is the dominant pole. With 0.3 pF more the drawn cell's xp overshot at start-up and the full scale took 60 us to settle |
@@ -354,7 +355,7 @@ workarounds in the decks and cells.
 
 | Where | Workaround | Note |
 |---|---|---|
-| pixel bench | step-limit sources from `scripts/gen_steps.py`, 1 ns corners after each CLK rising edge and around PHI_R's rise | doc/failures.md, 16, 42 and 44 |
+| pixel bench and the model's deck | step-limit sources from `scripts/gen_steps.py`, 4 ns corners after each CLK rising edge and around PHI_R's rise | doc/failures.md, 16, 42, 44, 52 and 53 |
 | pixel bench | KLU and a 1 us maximum step | doc/failures.md, 38 |
 | startup bench | 0.1 us steps through the 1 us ramp | doc/failures.md, 39 |
 | dac bench | noopiter, no transient operating point, and a point redone at a larger gmin unless vh and gn stand clear of collapse and the unitless copy carries under 5 pA | R24 |

@@ -429,3 +429,22 @@ corner named, in the block's own bench under `benches/`.
    offset within 4.1 uV. The cmp bench decided at every corner, its decision times within
    0.05 ns and its kicks within 0.01 mV. The model's 60 seeded runs ran, each residual within
    0.1 uV and each comparator offset within one 31 uV bisection step.
+53. **CI took 33 min 2 s against its 30** (.ci/run on a clean clone of 7d427f5, 255 core
+   minutes on 8 cores: the model 77, the pixel bench 65, the dac bench 61). Cause: the drawn
+   DAC's 1,051 devices, in every DAC and pixel simulation. Tried: one 224 um device for each
+   nMOS unit instead of eight 28 um elements in series (the nMOS LSB read 63 pA against 25:
+   the kit's model does not scale a 224 um channel like eight 28 um ones, so the units stay
+   chains of the reference's element); spice3 gmin stepping in 12 to 24 decades (every point
+   failed), source stepping first (no faster), and a transient through the 65 codes held 0.1
+   or 1 ms each (25,000 iterations against 17,000, levels still moving by up to 18 pA); no
+   step windows at all (the model's deck stopped at ss_cold at 850.786 us, PHI_R's rise). Fix:
+   MPC1, MNGB and MNGT as eight wide elements each instead of 80 narrow ones (MPG keeps its
+   80, which MPC2 and MPC3 copy), sized so that gn stays within -6 to +10 mV of the old diode
+   over corners, 835 devices in the DAC: DRC and LVS pass, the DAC's figures move by at most
+   0.8% (the nMOS LSB at ff_hot), start-up and both servo loops as before; and the pixel's
+   step-window corners 4 ns apart. The dac bench at tt took 163 s against 182 side by side.
+   The pixel bench ran every corner in 711 to 725 s and the model's deck in 423 to 433 s with
+   six runs side by side (the CI run of 7d427f5: about 1,300 s and 760 s with eight or
+   more); every code was the same but ff_hot's short-reset calibration, a near tie
+   that now ends one code higher (code 6, residual -14.8 pA against +12.8 pA; dark step
+   14.4 mV against 12.5).

@@ -6,7 +6,10 @@ The `model` bench, its rows (`dark_step_seeds`, `model_agreement`, `model_lsb`,
 commit f7b9c8a. Commit 877b7a0 then changed two decks to save CI time (`doc/failures.md`,
 51): the DAC deck's gmin stepping divides by 3 a step, and the comparator's bisection reads
 q before the precharge. Seeds 1 and 2 at tt gave the same residuals after the change to
-0.1 uV, and the same comparator offsets.
+0.1 uV, and the same comparator offsets. Commit 7d427f5 set the step-limit corners of the
+pixel and comparator decks 2 ns apart instead of 1 ns (`doc/failures.md`, 52): the 60 seeded
+runs gave each residual within 0.1 uV and each comparator offset within one 31 uV bisection
+step, and the three whole-pixel runs gave the same codes with each residual within 4 uV.
 
 ## The model
 
