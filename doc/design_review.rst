@@ -253,3 +253,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - serious
      - None in this issue. R_det of 4 Mohm (R1) puts the detector in weak inversion, where R_I ≈ Z_ant/(4η² U_T R_det) and the NEP grows as √R_det; a lower R_det needs a wider DAC span or a smaller offset, which is a change of the architecture for its own review
      - ``doc/datasheet.md``, detector responsivity and NEP (estimate from the transfer bench's bias, not a simulation of radiation)
+   * - F20
+     - With the model bench in CI, CI took 30 min 46 s on a clean clone of 877b7a0 and 33 min 2 s on 7d427f5 (255 core minutes: model 77, pixel 65, dac 61) against its 30
+     - minor
+     - The model's DAC deck divides gmin by 3 a step and its bisection reads q before the precharge (doc/failures.md, 51); the step-window corners sit 4 ns apart (52, 53); MPC1, MNGB and MNGT are eight wide elements each, 835 devices in the DAC against 1,051, gn within −6 to +10 mV of before (53): 21 min 52 s and 170 core minutes on a clean clone of cbad112, every row that was met still met
+     - ``.ci/run``, which prints each configuration's time

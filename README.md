@@ -85,38 +85,43 @@ neighbour of these nets is a VSS track.
 
 Corners: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, resistors and capacitors worst
 case), ff_hot (ff, 1.32 V, 70 °C, best case). Every figure below is from the `.ci/run` run on
-a clean clone of commit e7a524e with an empty HOME (`signoff run signoff/kaudet.toml` and
+a clean clone of commit cbad112 with an empty HOME (`signoff run signoff/kaudet.toml` and
 `signoff run signoff/kaudet_core.toml`, side by side), unless its row names another run.
 "Netlist" says where each figure comes from. *Extracted* means the drawn cells (OTA, Cf and
 switch, DAC, bias) were simulated from their layout's extraction. *Mixed* means the drawn
 cells extracted and the rest (detector, comparator, delay cell, logic view) on the
 schematic. *Schematic* means transistor netlists with junction areas and estimated wire
-loads. A blank cell is a corner that the row does not name.
+loads. *Model* means the Python model (`model/kaudet_model.py`), whose parameters the model
+bench simulates in block decks at the same corner and seed. A blank cell is a corner that
+the row does not name.
 
 | figure | limit | tt | ss_cold | ff_hot | run | netlist | status |
 |---|---|---|---|---|---|---|---|
-| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 11.3 mV | 9.0 mV | 12.5 mV | pixel | mixed | met |
+| residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 11.3 mV | 8.4 mV | 14.4 mV | pixel | mixed | met |
+| the model's residual dark step, each of 20 mismatch seeds (worst) | ≤ 40 mV | 16.6 mV | 12.3 mV | 21.0 mV | model, 20 seeds a corner | model on block decks, mixed | met |
+| model against transistors: larger difference of the residuals at ±1.5 mV, codes within one | ≤ 10 mV | 0.106 mV | 0.111 mV | 0.385 mV | model | model and mixed | met |
+| the model's DAC LSB and R_det from its own block decks | 23 to 28 pA, 3 to 6 Mohm | 25.6 pA, 4.12 Mohm | | | model, short run | model on block decks, mixed | met |
 | OUT − VREF 20 ns before each falling PHI_R edge (R19) | −0.5 to 0.5 mV | −0.005 mV | +0.086 mV | −0.088 mV | pixel | mixed | met |
 | dark current before trim, worst of three, and input-referred | | −396 pA, −1.63 mV | −405 pA, −1.50 mV | −429 pA, −1.82 mV | pixel | mixed | |
-| dark current after trim, worst of three, and input-referred | | 12.9 pA, 0.053 mV | 11.3 pA, 0.042 mV | 12.8 pA, 0.054 mV | pixel | mixed | |
+| dark current after trim, worst of three, and input-referred | | 12.9 pA, 0.053 mV | 10.6 pA, 0.039 mV | −14.8 pA, −0.063 mV | pixel | mixed | |
 | Cf from the run's 500 pA frames, and R_det of the deck's fixture | | 101.7 fF, 4.12 Mohm | 111.7 fF, 3.71 Mohm | 91.9 fF, 4.25 Mohm | pixel | mixed | |
 | calibration time (DONE after RST_N release) | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | pixel | mixed | met |
 | signal step, 500 pA for one frame | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | pixel | mixed | met |
 | VDDA power, dark frame | ≤ 60 uW | 25.4 uW | | | pixel | mixed | met |
-| VREF's static current after DONE (R20) | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.44 nA | pixel | mixed | met |
+| VREF's static current after DONE (R20) | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.43 nA | pixel | mixed | met |
 | VDET's static current (replica and detector) | | 25.4 nA | 25.1 nA | 25.7 nA | pixel | mixed | |
 | integrator phase margin, lowest of three loops, comparator on OUT (R23) | ≥ 55° | 57.2° | 59.1° | 56.0° | pm | extracted | met |
 | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 33.8 MHz | 33.6 MHz | 32.4 MHz | pm | extracted | met |
 | OTA DC gain | ≥ 90 dB | 95.8 dB | 97.4 dB | 93.2 dB | pm | extracted | met |
 | readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.467 | | | noise | mixed | met |
-| largest DAC step between adjacent levels | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
-| the same, each of 20 seeds | ≤ 44 pA | 25.6 to 29.4 pA | | | dac, 20 seeds | extracted | met |
-| DAC LSB (mean step) | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.4 pA | dac | extracted | met |
-| half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.540 | dac | extracted | met |
+| largest DAC step between adjacent levels | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | dac | extracted | met |
+| the same, each of 20 seeds | ≤ 44 pA | 25.8 to 27.2 pA | | | dac, 20 seeds | extracted | met |
+| DAC LSB (mean step) | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.5 pA | dac | extracted | met |
+| half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.538 | dac | extracted | met |
 | code-dependent current other than the units (R12) | ≤ 2 pA | 0.025 pA | 0.006 pA | 0.090 pA | dac | schematic variant without units, with the extraction's wire loads | met |
 | DAC noise at the worse full scale | ≤ 20 fA/√Hz | 21.6 fA/√Hz | | | dac_noise | extracted | unmet (pending) |
 | DAC source servos, lower phase margin | ≥ 45° | 54.9° | 55.5° | 55.1° | dacloop | schematic variant with the extraction's wire loads | met |
-| DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp (full scale's time after the 1 us ramp) | 1 | 1 (36.4 us) | 1 (36.8 us) | 1 (37.8 us) | startup | mixed | met |
+| DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp (full scale's time after the 1 us ramp) | 1 | 1 (36.6 us) | 1 (37.1 us) | 1 (37.8 us) | startup | mixed | met |
 | dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.26 to 0.29 | | | span, 20 seeds | mixed | met |
 | OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.30 mV | | | span, 20 seeds | mixed | met |
 | detector channel resistance | 3.0 to 6.0 Mohm | 4.12 | 3.71 | 4.25 | det | schematic | met |
@@ -127,7 +132,7 @@ loads. A blank cell is a corner that the row does not name.
 | stock flow: routing and antenna violations, worst slack at slow and fast with 5% derate | 0, ≥ 0 ns | 0, 0.081 ns | | | flow (OpenROAD) | routed | met |
 | drawn core: DRC errors, LVS | 0, match | 0, match | | | kaudet_core | layout | met |
 | core: integrator phase margin | ≥ 55° | 57.2° | 59.1° | 56.0° | pm | extracted | met |
-| core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | dac | extracted | met |
+| core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | dac | extracted | met |
 | core: reset pedestal on OUT, OTA in the loop (the architecture's budget for Cf and switch) | −1 to 1 mV | −0.21 mV | −0.27 mV | +0.13 mV | cfb_sw | extracted | met |
 
 R_det is 4.12 Mohm at tt on the det bench, but the span bench's 20 seeds at tt spread it
@@ -136,30 +141,31 @@ seed's dark current, and `dac_span` holds it seed by seed, each seed's dark curr
 own full scale. No row holds R_det over seeds.
 
 In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN and `signoff run
-signoff/kaudet_core.toml`, beside it, SIGNOFF PASS; CI took 30 min 33 s with a helper's model
-runs on three of the cores beside it. The next run, on a clean clone of d2f45ad with the
-machine to itself, gave the same figures, took 22 min 49 s and 5 min 43 s for the two
-configurations and 23 min 9 s in all on 8 cores (169 core minutes), and also exited 0. Only SIGNOFF PASS is signed off. Open in `signoff/pending` are
-dac_noise and the model's rows. The model (`model/`) is built and tested, but its command
-bench is not in `signoff/kaudet.toml` yet, since its 60 seeded runs and three whole-pixel
-comparisons would add about 100 core minutes to CI (`doc/sweeps.md`). The planted faults were caught: `tests/faults/cmp_clock_level.patch`
+signoff/kaudet_core.toml`, beside it, SIGNOFF PASS; the two took 21 min 31 s and 3 min 21 s,
+and CI 21 min 52 s in all on 8 cores (170 core minutes: the model bench 50, the dac bench 43,
+the pixel bench 39), with the machine to itself, and exited 0. Only SIGNOFF PASS is signed
+off. The one row open in `signoff/pending` is dac_noise (21.6 fA/√Hz against 20, three
+recorded attempts). The model bench (`model/`) runs in CI: its 60 seeded runs give
+dark_step_seeds, and its three unseeded runs each simulate the whole pixel once per polarity
+for model_agreement. The planted faults were caught: `tests/faults/cmp_clock_level.patch`
 (the comparator clocked on the wrong level) by `cmp_decides`, the logic slip
-`tests/faults/sar_keep_inverted.patch` (the keep test inverted) by `logic_bench`, and the
-layout slip `tests/faults/ota_switch_row_end.patch` (the Cx switch's pMOS half appended at
-the end of the OTA's pMOS row; DRC and LVS pass) by `cfb_pedestal`. The crossings are in
+`tests/faults/sar_keep_inverted.patch` (the keep test inverted) by `logic_bench`, the circuit
+slip `tests/faults/det_replica_copies.patch` (the detector replica's element count) by
+`model_rdet`, and the layout slip `tests/faults/ota_switch_row_end.patch` (the Cx switch's
+pMOS half appended at the end of the OTA's pMOS row; DRC and LVS pass) by `cfb_pedestal`. The crossings are in
 `doc/crossings.md`, every review finding in `doc/design_review.rst`, the design failures met
 so far in `doc/failures.md`, and the design's reasons in `doc/design-notes.md`.
 
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](doc/figures/pixel_tt.png)
 
 `doc/figures/pixel_tt.png` is drawn by `scripts/pixel_plot.py` from the pixel bench at tt
-of the CI run of 1b54173 (`build/signoff/kaudet/spec/pixel/tt`, the same deck that `make pixel` runs),
+of the CI run of cbad112 (`build/signoff/kaudet/spec/pixel/tt`, the same deck that `make pixel` runs),
 mixed netlist; its title names the cells that were extracted.
 
 ![The drawn core: Cf and switch, OTA, DAC, bias](doc/figures/layout_core.png)
 
 `doc/figures/layout_core.png` is drawn by `layout/kaudet_core.py` (`make layout
-PNG=doc/figures/layout_core.png`, at b6d6ee1's layout; a picture of the layout, not of a simulation): one tile a cell,
+PNG=doc/figures/layout_core.png`, at cbad112's layout; a picture of the layout, not of a simulation): one tile a cell,
 each at its own scale, kaudet_cfb, kaudet_ota, kaudet_dac and kaudet_bias as drawn from the kit's PCells.
 
 ## Set-up and the two commands
@@ -174,7 +180,7 @@ with read_slang and OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, else
     make test     # the measurement scripts' tests (what CI runs after signoff)
 
 `make pixel` builds the logic, the pixel bench's step limits and the drawn core's GDS
-(`make layout`), runs the pixel bench at tt (16 min 32 s on the extracted core in a fresh clone of a40d94e with an empty HOME, exit 0, the same figures as CI's run of 1b54173), draws
+(`make layout`), runs the pixel bench at tt (14 min 9 s on the extracted core in a fresh clone of cbad112 with an empty HOME, exit 0, the same figures as CI's run of cbad112), draws
 its figure, and then names the rows that missed and exits with signoff's status.
 
 CI (`.ci/run`) installs what it uses, builds the logic and the layout from source, runs
@@ -194,6 +200,8 @@ that failed stands in `signoff/pending`.
 - `benches/` plain ngspice decks: the signoff benches pixel, pm, noise, dac, dac_noise,
   dacloop, startup, span, cmp, cmp_trip and det, the datasheet's transfer deck, and the
   blocks' own characterisation decks named in `doc/failures.md`.
+- `model/` the Python model of the calibration, its command bench (`model/run_model.py`) with
+  its block decks in `model/decks/`, and the sweeps of `doc/sweeps.md`.
 - `tb/` the logic's Icarus bench and reset test; `flow/` the stock OpenROAD flow on the logic.
 - `scripts/` the pixel bench's figure script, its plot, its step limits, the DAC generator
   and the datasheet's plots.
@@ -201,5 +209,5 @@ that failed stands in `signoff/pending`.
   `tests/faults/`.
 - `signoff/` the configurations, the locked limits and the pending list; `crossings/` the
   configuration of the crossings, run outside CI.
-- `doc/` the datasheet, the design notes, the review table, the failures, the crossings and
-  the figures.
+- `doc/` the datasheet, the design notes, the review table, the failures, the crossings, the
+  model's sweeps and the figures.

@@ -85,7 +85,7 @@ or beyond the DAC's span, and the residual step is not bounded.
 
 ## Results
 
-Every figure below is from the `.ci/run` run on a clean clone of commit e7a524e with an empty
+Every figure below is from the `.ci/run` run on a clean clone of commit cbad112 with an empty
 HOME (`signoff run` on `signoff/kaudet.toml` and `signoff/kaudet_core.toml`). A blank cell is
 a corner that the row does not name. The rows come from the locked limits
 (`signoff/kaudet.limits.toml`,
@@ -103,25 +103,25 @@ drawn core's GDS.
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | dark_step_tt | residual dark step, 90 us, worst of the bench's calibrations | ≤ 40 mV | 11.3 mV | | | extracted, schematic | pixel |
-| dark_step | the same, every corner | ≤ 40 mV | 11.3 mV | 9.0 mV | 12.5 mV | extracted, schematic | pixel |
-| dark_step_stretch | the same, stretch | ≤ 20 mV | 11.3 mV | 9.0 mV | 12.5 mV | extracted, schematic | pixel |
-| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | not in CI; 16.4 mV, worst of 20 (doc/sweeps.md) | 13.0 mV, the same | 19.6 mV, the same | model | model |
+| dark_step | the same, every corner | ≤ 40 mV | 11.3 mV | 8.4 mV | 14.4 mV | extracted, schematic | pixel |
+| dark_step_stretch | the same, stretch | ≤ 20 mV | 11.3 mV | 8.4 mV | 14.4 mV | extracted, schematic | pixel |
+| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | 16.6 mV, worst of 20 | 12.3 mV, worst of 20 | 21.0 mV, worst of 20 | model on extracted and schematic block decks | model |
 | cal_time | DONE after RST_N release | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | extracted, schematic | pixel |
 | signal_step | output step for 500 pA after calibration | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | extracted, schematic | pixel |
 | integrator_pm | phase margin, lowest of the integrator's loops | ≥ 55° | 57.2° | 59.1° | 56.0° | extracted, schematic | pm |
 | readout_noise | readout over detector noise, 100 Hz to 5.6 kHz, estimate from .noise | ≤ 0.5 | 0.467 | | | extracted, schematic | noise |
 | readout_noise_stretch | the same, stretch | ≤ 0.3333 | 0.467 | | | extracted, schematic | noise |
 | analog_power | VDDA power after calibration | ≤ 60 uW | 25.4 uW | | | extracted, schematic | pixel |
-| dac_step | largest step between adjacent DAC codes | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | extracted | dac |
+| dac_step | largest step between adjacent DAC codes | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | extracted | dac |
 | dac_span | dark current over the DAC's full scale, mean ± 3σ of 20 seeds | −1 to 1 | −0.26 to 0.29 (mean ± 3σ) | | | extracted, schematic | span |
-| model_agreement | model against transistors, residual dark step | ≤ 10 mV | not in CI; 0.107 mV (doc/sweeps.md) | 0.113 mV, the same | 0.384 mV, the same | model, extracted, schematic | model |
+| model_agreement | model against transistors, residual dark step | ≤ 10 mV | 0.106 mV | 0.111 mV | 0.385 mV | model, extracted, schematic | model |
 | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL | logic |
 | logic_reset | unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | flow_routed | routing and DRC violations | 0 | 0 | | | routed | flow |
 | flow_slack | worst slack at the flow's slow and fast corners, 5% derate | ≥ 0 ns | 0.081 ns | | | routed | flow |
 | DRC, LVS | drawn core | 0, match | 0, match | | | layout | kaudet_core |
 | core_pm | phase margin on the extracted OTA, Cf and switch | ≥ 55° | 57.2° | 59.1° | 56.0° | extracted, schematic | pm |
-| core_dac_step | largest DAC step on the extracted DAC | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.0 pA | extracted | dac |
+| core_dac_step | largest DAC step on the extracted DAC | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | extracted | dac |
 
 ### Project rows
 
@@ -134,24 +134,25 @@ drawn core's GDS.
 | ota_fu | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 33.8 MHz | 33.6 MHz | 32.4 MHz | extracted, schematic | pm |
 | ota_gain | OTA DC gain while integrating | ≥ 90 dB | 95.8 dB | 97.4 dB | 93.2 dB | extracted, schematic | pm |
 | ota_offset | OTA offset σ in the reset loop, 20 seeds | ≤ 0.6 mV | 0.30 mV | | | extracted, schematic | span |
-| dac_lsb | DAC LSB, mean step | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.4 pA | extracted | dac |
-| dac_half | half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.540 | extracted | dac |
-| dac_step_seeds | largest DAC step, each of 20 seeds | ≤ 44 pA | 25.6 to 29.4 pA | | | extracted | dac |
+| dac_lsb | DAC LSB, mean step | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.5 pA | extracted | dac |
+| dac_half | half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.538 | extracted | dac |
+| dac_step_seeds | largest DAC step, each of 20 seeds | ≤ 44 pA | 25.8 to 27.2 pA | | | extracted | dac |
 | dac_code_leak | code-dependent current other than the units, from a copy of the DAC without units | ≤ 2 pA | 0.025 pA | 0.006 pA | 0.090 pA | extracted, schematic | dac |
 | dac_noise | DAC noise at the worse full scale, estimate from .noise | ≤ 20 fA/√Hz | 21.6 fA/√Hz | | | extracted | dac_noise |
 | dacloop_pm | DAC source servos, lower phase margin | ≥ 45° | 54.9° | 55.5° | 55.1° | extracted, schematic | dacloop |
 | reset_settle | OUT − VREF before PHI_R falls | −0.5 to 0.5 mV | -0.005 mV | +0.086 mV | -0.088 mV | extracted, schematic | pixel |
-| vref_current | static current from VREF after DONE | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.44 nA | extracted, schematic | pixel |
+| vref_current | static current from VREF after DONE | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.43 nA | extracted, schematic | pixel |
 | startup | DAC full scale and OUT settled after 1 ms and 1 us supply ramps | 1 | 1 | 1 | 1 | extracted, schematic | startup |
 | cfb_pedestal | reset pedestal on OUT | −1 to 1 mV | -0.21 mV | -0.27 mV | +0.13 mV | extracted, schematic | cfb_sw |
+| model_lsb | the model's DAC LSB from its own DAC deck | 23 to 28 pA | 25.6 pA | | | extracted | model (short run) |
+| model_rdet | the model's R_det from its own detector deck | 3 to 6 Mohm | 4.12 Mohm | | | schematic | model (short run) |
 
 ## Curves
 
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](figures/pixel_tt.png)
 
 The pixel bench at tt, drawn by `scripts/pixel_plot.py`. Its title names the run and the
-cells that were extracted. The plot comes from the CI run of 1b54173, whose pixel figures
-are the same as those of e7a524e's run.
+cells that were extracted. The plot comes from the CI run of cbad112.
 
 ![Output step against the radiation current, integrator with its detector](figures/transfer_tt.png)
 
@@ -161,44 +162,43 @@ the pixel's analog path with no DAC and no logic. The OTA, Cf and switch and the
 extracted, and the detector, comparator and delay cell are schematics. The DAC is the pm
 bench's 0.3 pF load on INN with every unit at the dump, and VDET sits at VREF. Each point is
 the frame's step less the dark frame's. We ran `signoff sim signoff/kaudet.toml transfer
---corner tt` on the decks of 360c0c7 on this branch (`make datasheet-runs`). The steps lie on
-a line of 0.881 mV/pA within 0.02 mV, and 500 pA gives 0.440 V. Single runs of the same deck,
-not plotted, give 0.800 mV/pA at ss_cold and 0.976 mV/pA at ff_hot, with 0.400 V and 0.488 V
-for 500 pA.
+--corner tt` on the decks of cbad112. The steps lie on a line of 0.881 mV/pA within 0.02 mV,
+and 500 pA gives 0.440 V. Single runs of the deck of 360c0c7, not plotted, give 0.800 mV/pA
+at ss_cold and 0.976 mV/pA at ff_hot, with 0.400 V and 0.488 V for 500 pA.
 
 ![Loop gain and phase of the integrator's three loops](figures/loop_gain_tt.png)
 
 The pm bench's loop gains, broken at OUT, with the OTA, Cf and switch extracted and the
-comparator on the schematic, from `signoff sim signoff/kaudet.toml pm --corner tt` on the same
-decks. The legend gives each loop's crossover and margin, read as the bench reads them.
+comparator on the schematic, from the pm bench's tt run in the CI run of cbad112. The legend gives each loop's crossover and margin, read as the bench reads them.
 
 ![DAC current against its level, and its DNL and INL](figures/dac_tt.png)
 
-The dac bench's 64 codes with the DAC and the bias extracted, from `signoff sim
-signoff/kaudet.toml dac --corner tt --samples 0` on the same decks. The source array's steps
-are about 1.5% larger than the sink array's at tt, so the end-point INL bows to about
-−0.23 LSB at the sign change while the DNL stays near 0.01 LSB.
+The dac bench's 64 codes with the DAC and the bias extracted, from its tt run in the CI run
+of cbad112. The source array's steps are about 1.5% larger than the sink array's at tt, so the
+end-point INL bows to about −0.22 LSB at the sign change while the DNL stays near 0.01 LSB.
 
 ![The drawn core: Cf and switch, OTA, DAC, bias](figures/layout_core.png)
 
 The drawn core from `layout/kaudet_core.py` (`make layout PNG=doc/figures/layout_core.png`),
-at b6d6ee1's layout as the README says. It is a picture of the layout, not of a simulation.
+at cbad112's layout as the README says. It is a picture of the layout, not of a simulation.
 
 ![Code after DONE and residual dark step against VDET − VREF, from the model](figures/residual_tt.png)
 
 The model at tt without mismatch, from the parameter file of the model bench's unseeded tt
-run in the CI run of 7d427f5 (`make residual-plot
+run in the CI run of cbad112 (`make residual-plot
 MODEL_RUN=build/signoff/kaudet/spec/model/tt`, `model/residual_plot.py`). It calibrates the
 model noiseless at each VDET source from VREF − 3 to VREF + 3 mV, 50 uV apart, the span of
 the INN table that the model's deck simulates. An offset across the detector stands for the
-OTA's offset, which drives the same dark current. The residual stays within about half an
-LSB's ramp: 25 pA over 89.5 us on 100 fF is 22 mV a whole LSB. It is a model figure, not a
-simulation of the transistors; the model_agreement row compares the two at ±1.5 mV.
+OTA's offset, which drives the same dark current. Inside the span the residual stays within
+11.2 mV, about half an LSB's ramp (25 pA over 89.5 us on 100 fF is 22 mV a whole LSB). The
+source at VREF + 3 mV lies beyond the span and ends in SAT, which the plot marks. It is a
+model figure, not a simulation of the transistors; the model_agreement row compares the two
+at ±1.5 mV.
 
 `make datasheet-plots` draws the transfer, loop and DAC plots from the run folders that `make
-datasheet-runs` makes. To draw the loop and DAC plots from the final CI run instead, we pass
-its folders as PM_RUN and DAC_RUN (for example `build/signoff/kaudet/spec/pm/tt`). CI does not
-run the transfer bench, which has no row.
+datasheet-runs` makes. To draw the loop and DAC plots from the final CI run instead, as here,
+we pass its folders as PM_RUN and DAC_RUN (for example `build/signoff/kaudet/spec/pm/tt`). CI
+does not run the transfer bench, which has no row.
 
 ## Detector responsivity and NEP
 

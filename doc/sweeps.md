@@ -10,6 +10,11 @@ q before the precharge. Seeds 1 and 2 at tt gave the same residuals after the ch
 pixel and comparator decks 2 ns apart instead of 1 ns (`doc/failures.md`, 52): the 60 seeded
 runs gave each residual within 0.1 uV and each comparator offset within one 31 uV bisection
 step, and the three whole-pixel runs gave the same codes with each residual within 4 uV.
+Commit cbad112 redrew the DAC's gate diodes with wide elements and set the pixel's
+step-window corners 4 ns apart (`doc/failures.md`, 53). Its CI run drew other mismatch
+samples, as the DAC has other devices: the 60 seeded runs' worst residuals are 16.6, 12.3
+and 21.0 mV at tt, ss_cold and ff_hot, and model_agreement reads 0.106, 0.111 and 0.385 mV.
+The sweeps below were not run again on cbad112's DAC.
 
 ## The model
 
