@@ -143,7 +143,9 @@ own full scale. No row holds R_det over seeds.
 In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN and `signoff run
 signoff/kaudet_core.toml`, beside it, SIGNOFF PASS; the two took 21 min 31 s and 3 min 21 s,
 and CI 21 min 52 s in all on 8 cores (170 core minutes: the model bench 50, the dac bench 43,
-the pixel bench 39), with the machine to itself, and exited 0. Only SIGNOFF PASS is signed
+the pixel bench 39), with the machine to itself, and exited 0. A second run, on a clean
+clone of f79c915 (this README's figures and docs added), gave the same figures and verdicts
+in 26 min 20 s (196 core minutes on the same 8 cores). Only SIGNOFF PASS is signed
 off. The one row open in `signoff/pending` is dac_noise (21.6 fA/√Hz against 20, three
 recorded attempts). The model bench (`model/`) runs in CI: its 60 seeded runs give
 dark_step_seeds, and its three unseeded runs each simulate the whole pixel once per polarity
