@@ -445,6 +445,7 @@ corner named, in the block's own bench under `benches/`.
    step-window corners 4 ns apart. The dac bench at tt took 163 s against 182 side by side.
    The pixel bench ran every corner in 711 to 725 s and the model's deck in 423 to 433 s with
    six runs side by side (the CI run of 7d427f5: about 1,300 s and 760 s with eight or
-   more); every code was the same but ff_hot's short-reset calibration, a near tie
-   that now ends one code higher (code 6, residual -14.8 pA against +12.8 pA; dark step
-   14.4 mV against 12.5).
+   more). At tt the pixel's figures match the run of 7d427f5 to 3 uV. At ff_hot the
+   short-reset calibration, a near tie, now ends one code higher (code 6, residual -14.8 pA
+   against +12.8 pA; dark step 14.4 mV against 12.5). At ss_cold the dark step reads 8.45 mV
+   against 9.05; that run's codes were not kept, so they were not compared.
