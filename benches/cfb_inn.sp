@@ -14,7 +14,7 @@ Vac inn inn_c 0
 * DC loop, bench inductor
 Ldc out inn 1e9
 Var inn inn_r 0
-* stand-ins as in pm.sp
+* stand-ins for the detector and the DAC
 XRdet inn_r vdet 0 rhigh w=0.5u l=135u b=9
 XCdac inn 0 cparasitic c=0.3p
 XCL out 0 cap_cmim w=18.2u l=18.2u

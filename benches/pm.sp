@@ -1,120 +1,147 @@
 * pm: the integrator's loop gain broken at OUT, integrating and in reset
 .include $ROOT/ip/kaudet_cmp.sp
-Vdda vdda 0 {vdd}
-Vddd vddd 0 {vddd}
-Vref vr0 0 0.375
-Vdet vdet 0 0.375
+.include $ROOT/ip/kaudet_det.sp
 
-* ---- integrating, PHI_R low
-Rref1 vr0 vref1 1k
-Ib1 ibias1 0 1u
-Xota1 vref1 inn1 x1 0 ibias1 vdda vddd 0 kaudet_ota
+* ---- supplies, references and bias, as the pixel bench feeds them
+Vdda vdda_s 0 {vdd}
+Rdda vdda_s VDDA 1
+Vddd vddd_s 0 {vddd}
+Rddd vddd_s VDDD 1
+Vref vref_s 0 0.37
+Rref vref_s VREF 1k
+Vdet vdet_s 0 0.37
+Rdet vdet_s VDET 1k
+Ibias 0 IBIAS 1u
+* the logic's high level, read by .control
+Vhigh high 0 {vddd}
+
+* ---- the integrating loop as kaudet_pixel wires it
+* The drawn DAC and its bias sit on INN, as do the detector and INN's wire load, since the
+* DAC's state moves INN's capacitance and with it the loop's feedback factor.
+Xbias IBIAS ib_ota ib_dac irep VDDA 0 kaudet_bias
+Xdet inn VDET irep VDDA 0 kaudet_det
+Xota VREF inn x phi ib_ota VDDA VDDD 0 kaudet_ota
+Xcfb inn y phi VREF VDDD 0 kaudet_cfb
+Xdac inn VREF ib_dac IBIAS sp sp sp sp sp sph sn sn sn sn sn snh VDDA VDDD 0 kaudet_dac
+* the comparator, precharged (clock low) as it is while integrating
+Xcmp y VREF 0 q VDDA 0 kaudet_cmp
+* 0.5 pF load
+XCL y 0 cap_cmim w=18.26u l=18.26u
+* the top level's wire loads, as ip/kaudet_pixel.sp
+XWinn_shield inn 0 cparasitic c=107.6f
+XWinn_sub inn 0 cparasitic c=3.3f
+XWout y 0 cparasitic c=31.2f
+XWvref VREF 0 cparasitic c=133f
+XWphi phi 0 cparasitic c=34.7f
+* PHI_R, and the DAC's switch lines, high for a unit on INN; .control sets each state
+Vphi phi 0 0
+Vsp sp 0 0
+Vsph sph 0 0
+Vsn sn 0 0
+Vsnh snh 0 0
+
 * break at OUT, Tian's double injection
-Vi1 y1 x1 dc 0 ac 1
-Ii1 0 x1 dc 0 ac 0
-Xcfb1 inn1 y1 0 vref1 vddd 0 kaudet_cfb
-* DC point, bench inductor, open above 1 Hz
-Ldc1 y1 inn1 1e9
-* detector stand-in, ~4 Mohm
-XRdet1 inn1 vdet 0 rhigh w=0.5u l=135u b=9
-* DAC output
-XCdac1 inn1 0 cparasitic c=0.3p
-* 0.5 pF load and the comparator, precharged (clock low) as it is while integrating
-XCL1 y1 0 cap_cmim w=18.2u l=18.2u
-Xcmp1 y1 vref1 0 q1 vdda 0 kaudet_cmp
+Vi y x dc 0 ac 1
+Ii 0 x dc 0 ac 0
+* DC point, a bench inductor, open above 1 Hz, with OUT's level above INN in series
+Ldc y sh 1e9
+Vsh sh inn 0
 
-* ---- reset, PHI_R high
-Rref2 vr0 vref2 1k
-Ib2 ibias2 0 1u
-Xota2 vref2 inn2 x2 vddd ibias2 vdda vddd 0 kaudet_ota
-Vi2 y2 x2 dc 0 ac 1
-Ii2 0 x2 dc 0 ac 0
-Xcfb2 inn2 y2 vddd vref2 vddd 0 kaudet_cfb
-XRdet2 inn2 vdet 0 rhigh w=0.5u l=135u b=9
-XCdac2 inn2 0 cparasitic c=0.3p
-XCL2 y2 0 cap_cmim w=18.2u l=18.2u
-Xcmp2 y2 vref2 0 q2 vdda 0 kaudet_cmp
-
-* ---- integrating, OUT at VREF + 0.45 V
-Rref3 vr0 vref3 1k
-Ib3 ibias3 0 1u
-Xota3 vref3 inn3 x3 0 ibias3 vdda vddd 0 kaudet_ota
-Vi3 y3 x3 dc 0 ac 1
-Ii3 0 x3 dc 0 ac 0
-Xcfb3 inn3 y3 0 vref3 vddd 0 kaudet_cfb
-* OUT at the end of a signal frame
-Ldc3 y3 sh3 1e9
-Vsh3 sh3 inn3 0.45
-XRdet3 inn3 vdet 0 rhigh w=0.5u l=135u b=9
-XCdac3 inn3 0 cparasitic c=0.3p
-XCL3 y3 0 cap_cmim w=18.2u l=18.2u
-Xcmp3 y3 vref3 0 q3 vdda 0 kaudet_cmp
-
+.option noopiter gminfactor=3
 .control
 set num_threads=1
-op
-ac dec 40 1 1e9
-let tv1 = -v(x1)/v(y1)
-let tv2 = -v(x2)/v(y2)
-let tv3 = -v(x3)/v(y3)
+let high = @vhigh[dc]
+* one column a loop: PHI_R, sp (four source groups and the source bit 0), sph, sn, snh,
+* OUT above INN. Integrating: every unit at the dump (RST_N low, each sign frame), the sink
+* half cell alone, the source half cell alone, each at OUT = VREF and at the end of a
+* 500 pA frame. Reset: every unit at the dump, and the source array at full scale.
+compose st_phi values 0    0 0    0 0    0 1 1
+compose st_sp values  0    0 0    0 0    0 0 1
+compose st_sph values 0    0 0    0 1    1 0 1
+compose st_sn values  0    0 0    0 0    0 0 0
+compose st_snh values 0    0 1    1 0    0 0 0
+compose st_out values 0 0.45 0 0.45 0 0.45 0 0
+* the lowest margins, in the constants' plot across the runs
+let pm_int_deg = 360
+let pm_rst_deg = 360
+let pm_deg = 360
+let ugf_hz = 0
+foreach s 0 1 2 3 4 5 6 7
+  let v_phi = const.st_phi[$s]*const.high
+  let v_sp = const.st_sp[$s]*const.high
+  let v_sph = const.st_sph[$s]*const.high
+  let v_sn = const.st_sn[$s]*const.high
+  let v_snh = const.st_snh[$s]*const.high
+  let v_out = const.st_out[$s]
+  alter vphi dc = $&v_phi
+  alter vsp dc = $&v_sp
+  alter vsph dc = $&v_sph
+  alter vsn dc = $&v_sn
+  alter vsnh dc = $&v_snh
+  alter vsh dc = $&v_out
+  alter vi acmag = 1
+  alter ii acmag = 0
+  ac dec 40 1 1e9
+  set voltage_run = $curplot
+  let tv = -v(x)/v(y)
+  if $s = 0
 * the OTA's own gain, inn to out, with its load in the integrating loop
-let a1 = -v(x1)/v(inn1)
-let a1db = db(a1)
+    let a1db = db(-v(x)/v(inn))
 * f/|Im(1/A)| is gm1/(2 pi Cc) wherever one pole dominates, whatever the DC gain
-let gbw = frequency/abs(imag(1/a1))
-alter @vi1[acmag] = 0
-alter @vi2[acmag] = 0
-alter @vi3[acmag] = 0
-alter @ii1[acmag] = 1
-alter @ii2[acmag] = 1
-alter @ii3[acmag] = 1
-ac dec 40 1 1e9
-let ti1 = (1 + i(vi1))/(-i(vi1))
-let ti2 = (1 + i(vi2))/(-i(vi2))
-let ti3 = (1 + i(vi3))/(-i(vi3))
-* T = (Tv Ti - 1)/(Tv + Ti + 2)
-let t1 = (ac1.tv1*ti1 - 1)/(ac1.tv1 + ti1 + 2)
-let t2 = (ac1.tv2*ti2 - 1)/(ac1.tv2 + ti2 + 2)
-let t3 = (ac1.tv3*ti3 - 1)/(ac1.tv3 + ti3 + 2)
-let m1 = db(t1)
-let m2 = db(t2)
-let m3 = db(t3)
-let p1 = 180*ph(t1)/pi
-let p2 = 180*ph(t2)/pi
-let p3 = 180*ph(t3)/pi
-* the last 0 dB crossing, as the detector keeps |T| near 1 below 100 Hz
-meas ac ugf_int when m1=0 cross=last
-meas ac ugf_rst when m2=0 cross=last
-meas ac ph_int find p1 when m1=0 cross=last
-meas ac ph_rst find p2 when m2=0 cross=last
-meas ac ugf_hi when m3=0 cross=last
-meas ac ph_hi find p3 when m3=0 cross=last
-* meas prints ugf_int, ugf_rst, a0_db and fu_hz itself
-meas ac a0_db find ac1.a1db at=1
+    let gbw = frequency/abs(imag(-v(inn)/v(x)))
+    meas ac a0_db find a1db at=1
 * f_u at 5 kHz, in the frame's band and under the mirror's pole (R11)
-meas ac fu_hz find ac1.gbw at=5e3
-let pm_int_deg = 180 + ph_int
-let pm_rst_deg = 180 + ph_rst
-let pm_int_hi_deg = 180 + ph_hi
-let pm_deg = pm_int_deg
-let ugf_hz = ugf_int
-if pm_rst_deg < pm_deg
-  let pm_deg = pm_rst_deg
-  let ugf_hz = ugf_rst
+    meas ac fu_hz find gbw at=5e3
+  end
+  alter vi acmag = 0
+  alter ii acmag = 1
+  ac dec 40 1 1e9
+  set current_run = $curplot
+  let ti = (1 + i(vi))/(-i(vi))
+* T = (Tv Ti - 1)/(Tv + Ti + 2)
+  let t = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
+  let m = db(t)
+  let p = 180*ph(t)/pi
+* the last 0 dB crossing, as the detector keeps |T| near 1 below 100 Hz
+  meas ac ugf when m=0 cross=last
+  meas ac phase find p when m=0 cross=last
+  let pm = 180 + phase
+  echo "loop $s: PHI_R $&v_phi, sp $&v_sp, sph $&v_sph, sn $&v_sn, snh $&v_snh, OUT - INN $&v_out V: $&pm deg at $&ugf Hz"
+  if const.st_phi[$s] = 0
+    if pm < const.pm_int_deg
+      let const.pm_int_deg = pm
+    end
+  else
+    if pm < const.pm_rst_deg
+      let const.pm_rst_deg = pm
+    end
+  end
+  if pm < const.pm_deg
+    let const.pm_deg = pm
+    let const.ugf_hz = ugf
+  end
+* loop gains for the datasheet's plot (scripts/datasheet_plots.py): integrating and in
+* reset with every unit at the dump, and integrating at the end of a 500 pA frame
+  if $s = 0
+    set plot_integrating = $current_run
+  end
+  if $s = 1
+    set plot_integrating_hi = $current_run
+  end
+  if $s = 6
+    set plot_reset = $current_run
+  end
 end
-if pm_int_hi_deg < pm_deg
-  let pm_deg = pm_int_hi_deg
-  let ugf_hz = ugf_hi
-end
-* OUT's level in the third copy
-let out_hi_mv = (op1.v(y3) - op1.v(vref3))*1000
-echo "pm_deg = $&pm_deg"
-echo "pm_int_deg = $&pm_int_deg"
-echo "pm_int_hi_deg = $&pm_int_hi_deg"
-echo "pm_rst_deg = $&pm_rst_deg"
-echo "out_hi_mv = $&out_hi_mv"
-echo "ugf_hz = $&ugf_hz"
-* loop gains for the datasheet's plot (scripts/datasheet_plots.py)
+echo "pm_deg = $&const.pm_deg"
+echo "pm_int_deg = $&const.pm_int_deg"
+echo "pm_rst_deg = $&const.pm_rst_deg"
+echo "ugf_hz = $&const.ugf_hz"
+let m1 = {$plot_integrating}.m
+let p1 = {$plot_integrating}.p
+let m2 = {$plot_reset}.m
+let p2 = {$plot_reset}.p
+let m3 = {$plot_integrating_hi}.m
+let p3 = {$plot_integrating_hi}.p
 set wr_singlescale
 set wr_vecnames
 wrdata pm_loop.dat m1 p1 m2 p2 m3 p3

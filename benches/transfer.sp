@@ -27,7 +27,7 @@ Xnov CLK phi_r sclk cmpclk VDDD 0 kaudet_nov
 * DAC reference diode stand-in, as in the det bench
 Vdacr dac_s 0 {vdd-0.35}
 Rdacr dac_s ib_dac 10k
-* DAC output, all units to the dump, as in the pm bench
+* DAC output, a stand-in for every unit at the dump
 XCdac ANT 0 cparasitic c=0.3p
 * wire loads of ip/kaudet_pixel.sp
 XWinn_shield ANT 0 cparasitic c=107.6f

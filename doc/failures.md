@@ -449,3 +449,17 @@ corner named, in the block's own bench under `benches/`.
    short-reset calibration, a near tie, now ends one code higher (code 6, residual -14.8 pA
    against +12.8 pA; dark step 14.4 mV against 12.5). At ss_cold the dark step reads 8.45 mV
    against 9.05; that run's codes were not kept, so they were not compared.
+54. **Integrator phase margin 53.4° at ff_hot with the drawn DAC on INN** (pm bench, extracted
+   OTA, Cf and switch, DAC and bias, with the detector and INN's wire load in place of the
+   bench's 0.3 pF stand-in: 55.6° at tt, 57.8° at ss_cold, and at the crossings 53.2° at
+   ff 1.08 V 70 C, 54.2° at ff 1.32 V 0 C and 54.1° at ss with bcs passives at 0 C; limit
+   55°). The lowest loop is the integrating one with every unit at the dump and OUT at
+   VREF + 0.45 V; either half cell alone reads 0.7 to 1.4° more, and the reset loop 60.9° at
+   ff_hot. Cause: the drawn DAC puts 90 fF on INN with every unit at the dump and 124 and
+   148 fF with a half cell on, where the stand-in put 300 fF. The feedback factor rose and
+   the loop's crossover moved from 1.42 to 1.66 MHz at ff_hot, where the OTA already lags
+   27° beyond its dominant pole. Most of that lag is the fold nodes' poles: the cascodes MN3
+   and MN4 carry 0.64 uA in weak inversion (16.5 uS), and the extraction puts 82 and 103 fF
+   of wiring on fa and fb. With those wiring capacitors taken out of the extracted netlist
+   the margin read 57.3°. The second stage at 1.5 and 2 times its current read 53.3 and
+   52.8° (its pole is not the limit), and Rz two and three times longer 53.3 and 53.6°.
