@@ -2,6 +2,10 @@
 .subckt kaudet_cfb inn out phi vref VDDD VSS
 * Cf 100 fF, 8.1 um square, bottom plate on the driven out
 XCF inn out cap_cmim w=8.1u l=8.1u
+* Cin 0.4 pF, inn to vref, top plate on inn
+* It sets the integrating loop's feedback factor, so that the loop crosses below the OTA's
+* fold-node poles whatever the DAC puts on inn (doc/failures.md, 54).
+XCIN inn vref cap_cmim w=32.8u l=8.1u
 * phase inverters, pMOS twice the nMOS width
 * phib for MS3, MD and MI2
 XMINP phib phi VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

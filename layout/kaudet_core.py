@@ -212,13 +212,14 @@ def tap(b, kind, x, y, key, dy=0.0):
     b.drop(key, x + 0.5, y + dy + 0.39)
 
 
-def capacitor(b, x, y, side, top_net, bottom_net, flip=False):
-    """cap_cmim, side x side um. Bottom plate (Metal5) through a stack in its margin below;
-    top plate (TopMetal1) through a bar up to a stack above, clear of the bottom plate.
-    flip: the top plate's bar goes down to the stack on its track, the bottom plate's
-    stack sits in the margin above."""
-    b.pcell("cmim", x, y, w=f"{side}u", l=f"{side}u")
-    xb, xt = x + side / 2 - 1.0, x + side / 2 + 1.0
+def capacitor(b, x, y, side, top_net, bottom_net, flip=False, width=None):
+    """cap_cmim, side x side um, or width x side. Bottom plate (Metal5) through a stack in
+    its margin below; top plate (TopMetal1) through a bar up to a stack above, clear of the
+    bottom plate. flip: the top plate's bar goes down to the stack on its track, the bottom
+    plate's stack sits in the margin above."""
+    width = side if width is None else width
+    b.pcell("cmim", x, y, w=f"{width}u", l=f"{side}u")
+    xb, xt = x + width / 2 - 1.0, x + width / 2 + 1.0
     if flip:
         yb, yt = y + side + 0.35, b.tracks[top_net]
         b.box("TopMetal1", xt - 0.82, yt, xt + 0.82, y + 1.0)
@@ -246,8 +247,10 @@ def cfb(ly):
           "phib": "phib/rg", "phid": "phid/rg", "VSS": "VSS/u", "VDDD": "VDDD/u"}
     # Cf, top plate on inn, its stack on INN's track
     capacitor(b, 0.0, 0.8, 8.1, "inn/r", "out/u", flip=True)
+    # Cin, 0.4 pF, top plate on inn, bottom plate on vref, as tall as Cf
+    capacitor(b, 10.0, 0.8, 8.1, "inn/r", "vref/u", flip=True, width=32.8)
     # devices on inn, own guard ring
-    x0 = x = 11.5
+    x0 = x = 46.2
     for nets, w, l, ng in [
             (("inn", "phib", "inn"), 0.42, 0.13, 1),   # MD injection dummy
             (("mid", "phi", "inn"), 0.8, 0.13, 1),     # MS2 inner switch, small charge

@@ -463,3 +463,14 @@ corner named, in the block's own bench under `benches/`.
    of wiring on fa and fb. With those wiring capacitors taken out of the extracted netlist
    the margin read 57.3°. The second stage at 1.5 and 2 times its current read 53.3 and
    52.8° (its pole is not the limit), and Rz two and three times longer 53.3 and 53.6°.
+   Tried with an ideal capacitor from INN to VSS at ff_hot: 0.2, 0.4 and 0.6 pF gave 55.7,
+   57.5 and 59.0° in the integrating loop, and 59.8, 58.7 and 57.6° in the reset loop at the
+   source array's full scale, whose switch pole the capacitor moves down. Fix: Cin, 0.4 pF of
+   cap_cmim (32.8 by 8.1 um) from INN to VREF in kaudet_cfb, drawn beside Cf with its top
+   plate on INN's track. It takes the feedback factor from 0.13 to 0.09 at tt and the
+   crossover at ff_hot from 1.66 to 1.24 MHz, whatever the DAC's state. The pm bench then
+   reads 59.4 / 61.6 / 57.6° at tt / ss_cold / ff_hot, 57.4 to 61.1° at the seven crossings,
+   and the reset loop 58.4° at ff_hot, its lowest. The pedestal (cfb_sw, -0.21 / -0.27 /
+   +0.13 mV) and the pixel bench's signal step (0.440 / 0.400 / 0.488 V) read as before, the
+   readout noise 0.4677 against 0.4674 at tt, the dark step 11.3 / 8.4 / 14.3 mV against
+   11.3 / 8.4 / 14.4, and the planted layout fault is still caught (3.69 mV at ff_hot).
