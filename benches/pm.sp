@@ -47,26 +47,30 @@ Ii 0 x dc 0 ac 0
 Ldc y sh 1e9
 Vsh sh inn 0
 
-.option noopiter gminfactor=3
+* gmin stepping from the start, a third a step (doc/failures.md, 37 and 51); source stepping
+* alone failed at most corners
+.option noopiter gminfactor=3 klu
 .control
 set num_threads=1
 let high = @vhigh[dc]
 * one column a loop: PHI_R, sp (four source groups and the source bit 0), sph, sn, snh,
 * OUT above INN. Integrating: every unit at the dump (RST_N low, each sign frame), the sink
 * half cell alone, the source half cell alone, each at OUT = VREF and at the end of a
-* 500 pA frame. Reset: every unit at the dump, and the source array at full scale.
-compose st_phi values 0    0 0    0 0    0 1 1
-compose st_sp values  0    0 0    0 0    0 0 1
-compose st_sph values 0    0 0    0 1    1 0 1
-compose st_sn values  0    0 0    0 0    0 0 0
-compose st_snh values 0    0 1    1 0    0 0 0
-compose st_out values 0 0.45 0 0.45 0 0.45 0 0
+* 500 pA frame. The fewer units on INN, the higher the loop's feedback factor, so every
+* unit at the dump is the integrating loop's worst state. Reset: the source array at full
+* scale, INN's largest capacitance, which lowers the switch's pole.
+compose st_phi values 0    0 0    0 0    0 1
+compose st_sp values  0    0 0    0 0    0 1
+compose st_sph values 0    0 0    0 1    1 1
+compose st_sn values  0    0 0    0 0    0 0
+compose st_snh values 0    0 1    1 0    0 0
+compose st_out values 0 0.45 0 0.45 0 0.45 0
 * the lowest margins, in the constants' plot across the runs
 let pm_int_deg = 360
 let pm_rst_deg = 360
 let pm_deg = 360
 let ugf_hz = 0
-foreach s 0 1 2 3 4 5 6 7
+foreach s 0 1 2 3 4 5 6
   let v_phi = const.st_phi[$s]*const.high
   let v_sp = const.st_sp[$s]*const.high
   let v_sph = const.st_sph[$s]*const.high
@@ -81,7 +85,7 @@ foreach s 0 1 2 3 4 5 6 7
   alter vsh dc = $&v_out
   alter vi acmag = 1
   alter ii acmag = 0
-  ac dec 40 1 1e9
+  ac dec 20 1 1e9
   set voltage_run = $curplot
   let tv = -v(x)/v(y)
   if $s = 0
@@ -95,7 +99,7 @@ foreach s 0 1 2 3 4 5 6 7
   end
   alter vi acmag = 0
   alter ii acmag = 1
-  ac dec 40 1 1e9
+  ac dec 20 1 1e9
   set current_run = $curplot
   let ti = (1 + i(vi))/(-i(vi))
 * T = (Tv Ti - 1)/(Tv + Ti + 2)
@@ -120,8 +124,8 @@ foreach s 0 1 2 3 4 5 6 7
     let const.pm_deg = pm
     let const.ugf_hz = ugf
   end
-* loop gains for the datasheet's plot (scripts/datasheet_plots.py): integrating and in
-* reset with every unit at the dump, and integrating at the end of a 500 pA frame
+* loop gains for the datasheet's plot (scripts/datasheet_plots.py): integrating with every
+* unit at the dump, in reset, and integrating at the end of a 500 pA frame
   if $s = 0
     set plot_integrating = $current_run
   end
