@@ -91,7 +91,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - R15
      - ss_cold, R_on 2 kohm, C_INN 1.5 pF: the reset loop crosses at 21 MHz with 34 to 46°
      - serious
-     - 1.5 pF of extra Miller capacitance (Cx) joins the compensation node through a transmission gate while PHI_R is high; released, Cx is held at a replica of that node, so the release moves the frame's start by under 0.31 mV. Reset loop 63.3 to 80.0°, integrating loop 62.3 to 66.3° (extracted and schematic)
+     - 1.5 pF of extra Miller capacitance (Cx) joins the compensation node through a transmission gate while PHI_R is high; released, Cx is held at a replica of that node, so the release moves the frame's start by under 0.31 mV. Reset loop 58.4 to 70.4°, integrating loop 57.4 to 61.6° at the corners and crossings, extracted with the drawn DAC on INN (F21)
      - ``pm`` bench (both loops, and at ss devices with bcs passives at 0 C in the crossings); ``ota_release`` deck
    * - R16
      - A 2 kohm switch raises the pedestal to 2.3 mV and the INN current past 50 pA; a quarter-size input pair gives a noise ratio of 0.73
@@ -131,7 +131,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - R23
      - pm loaded OUT with 19 fF for the comparator, whose input is 100 kohm and 0.6 pF; with the real cell and OUT at VREF + 0.45 V the integrating loop kept 56.7 deg at ff_hot
      - serious
-     - pm loads OUT with ``kaudet_cmp`` and runs the integrating loop at OUT = VREF and VREF + 0.45 V; ``pm_deg`` is the lowest of the three loops. cfb_sw, ota_release and startup carry the same load. No OTA change was needed
+     - pm loads OUT with ``kaudet_cmp`` and runs the integrating loop at OUT = VREF and VREF + 0.45 V; ``pm_deg`` is the lowest of its loops. cfb_sw, ota_release and startup carry the same load. No OTA change was needed
      - locked rows ``integrator_pm`` and ``core_pm``
    * - R24
      - cmp at tt 1.32 V 70 C, seed 17: a bisection run stopped with 'timestep too small' and its q was read as a decision
@@ -201,7 +201,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F9
      - A layout slip that DRC and LVS pass but a row on the extraction fails: LVS here compares the rsil's length, and the OTA keeps 55.6° at tt with 1 pF more at o1
      - minor
-     - Built with F13: ``tests/faults/ota_switch_row_end.patch`` appends the Cx switch's pMOS half (MSXP, MSTP) at the far end of the OTA's pMOS row. DRC and LVS pass; the pedestal is 1.12 mV at tt and 2.47 mV at ff_hot on the extraction. Tried before: Rz 10 x 7 um (LVS), the DAC reference rows upright (startup 46.4 us, under its 50 us)
+     - Built with F13: ``tests/faults/ota_switch_row_end.patch`` appends the Cx switch's pMOS half (MSXP, MSTP) at the far end of the OTA's pMOS row. DRC and LVS pass; the pedestal is 1.52 mV at tt and 3.69 mV at ff_hot on the extraction (0.70 mV at ss_cold). Tried before: Rz 10 x 7 um (LVS), the DAC reference rows upright (startup 46.4 us, under its 50 us)
      - ``[[fault]]`` in ``signoff/kaudet_core.toml``, row ``cfb_pedestal``
    * - F10
      - ss_cold, pixel bench on the drawn core: the first signal frame reads 0.374 V and the second 0.425 V (window from 0.3825 V), since the dark current drifts between the dark frame and the signal frame the figure subtracts
@@ -258,3 +258,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - minor
      - The model's DAC deck divides gmin by 3 a step and its bisection reads q before the precharge (doc/failures.md, 51); the step-window corners sit 4 ns apart (52, 53); MPC1, MNGB and MNGT are eight wide elements each, 835 devices in the DAC against 1,051, gn within −6 to +10 mV of before (53): 21 min 52 s and 170 core minutes on a clean clone of cbad112, every row that was met still met
      - ``.ci/run``, which prints each configuration's time
+   * - F21
+     - pm with the drawn DAC, not 0.3 pF, on INN: 53.4° at ff_hot, 53.2° at ff 1.08 V 70 C
+     - minor
+     - Cin, 0.4 pF from INN to VREF in kaudet_cfb (doc/failures.md, 54): 57.6° and 57.4°
+     - rows ``integrator_pm_dac``, ``integrator_pm_ff_low_supply``, ``integrator_pm_ff_cold``

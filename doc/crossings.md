@@ -24,18 +24,14 @@ there.
 | block, bench, figure (limit) | netlist, commit | ss_hot | ff_cold | ff_low_hot | tt_low | tt_high | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
 | detector, det, R_det in Mohm (3.0 to 6.0) | schematic, ed45524 | 4.31 | 3.83 | 4.27 | 4.14 | 4.10 | 3.71 | 4.25 |
-| OTA, pm, f_u in MHz (≥ 25) | schematic, 1e3f625 | 27.1 | 42.4 | 32.9 | 34.3 | 34.7 | 41.6 | 27.4 |
-| OTA, pm, A0 in dB (≥ 90) | schematic, 1e3f625 | 93.6 | 97.1 | 93.0 | 95.6 | 95.9 | 97.4 | 93.2 |
-| OTA, pm, integrating loop margin in degrees (≥ 55) | schematic, 1e3f625 | 66.0 | 63.9 | 64.1 | 64.8 | 65.2 | 63.8 | 66.3 |
-| OTA, pm, reset loop margin in degrees (≥ 55) | schematic, 1e3f625 | 80.0 | 69.6 | 69.4 | 78.9 | 72.7 | 71.7 | 72.7 |
+| OTA, pm, f_u in MHz (≥ 25) | extracted OTA, Cf and switch, DAC and bias, 57c235b | 27.4 | 44.7 | 33.8 | 34.9 | 36.3 | 41.9 | 28.9 |
+| OTA, pm, A0 in dB (≥ 90) | extracted OTA, Cf and switch, DAC and bias, 57c235b | 93.6 | 97.2 | 93.1 | 95.7 | 95.9 | 97.3 | 93.3 |
+| OTA, pm, integrating loop margin in degrees, lowest of the DAC's states and OUT's levels (≥ 55) | extracted OTA, Cf and switch, DAC and bias, 57c235b | 60.6 | 57.7 | 57.4 | 59.4 | 59.4 | 57.9 | 61.1 |
+| OTA, pm, reset loop margin in degrees, source array at full scale (≥ 55) | extracted OTA, Cf and switch, DAC and bias, 57c235b | 70.4 | 59.8 | 58.8 | 68.9 | 63.7 | 61.4 | 64.3 |
 | OTA, ota_swing, highest output in V (≥ VREF + 0.5 = 0.875) | schematic, 1e3f625 | 1.005 | 1.272 | 1.007 | 1.025 | 1.268 | 1.034 | 1.248 |
 | Cf and switch, cfb_sw, pedestal in mV (budget 1) | schematic, 1e3f625 | −0.21 | −0.32 | −0.26 | −0.23 | −0.30 | −0.29 | −0.22 |
 | Cf and switch, cfb_sw, R_on in kohm (R8: ≤ 10) | schematic, 1e3f625 | 7.13 | 1.59 | 3.60 | 5.28 | 1.87 | 8.50 | 1.70 |
-| OTA, pm, f_u in MHz (≥ 25) | extracted OTA, Cf and switch, 77eee99 | 26.9 | 42.2 | 32.6 | 34.0 | 34.5 | 41.3 | 27.3 |
-| OTA, pm, A0 in dB (≥ 90) | extracted OTA, Cf and switch, 77eee99 | 93.6 | 97.2 | 93.0 | 95.6 | 95.9 | 97.4 | 93.2 |
-| OTA, pm, integrating loop margin in degrees (≥ 55) | extracted OTA, Cf and switch, 77eee99 | 61.8 | 60.1 | 60.5 | 61.0 | 61.0 | 60.0 | 62.1 |
-| OTA, pm, reset loop margin in degrees (≥ 55) | extracted OTA, Cf and switch, 77eee99 | 74.6 | 63.6 | 63.5 | 73.2 | 67.1 | 65.5 | 67.7 |
-| Cf and switch, cfb_sw, pedestal in mV (row cfb_pedestal: −1 to 1) | extracted OTA, Cf and switch, 77eee99 | −0.21 | −0.37 | −0.22 | −0.22 | −0.31 | −0.28 | −0.30 |
+| Cf and switch, cfb_sw, pedestal in mV (row cfb_pedestal: −1 to 1) | extracted OTA, Cf and switch, 1a3ff9c | −0.24 | +0.02 | −0.18 | −0.26 | −0.10 | −0.35 | +0.02 |
 | DAC, dac, largest step in pA (≤ 44) | extracted DAC and bias, e868518 | 26.3 | 26.2 | 27.9 | 25.5 | 25.7 | 25.3 | 29.0 |
 | DAC, dac, LSB in pA (23 to 28) | extracted DAC and bias, e868518 | 25.4 | 26.0 | 26.7 | 25.2 | 25.6 | 24.5 | 27.4 |
 | DAC, dac, half cell over LSB (0.4 to 0.6) | extracted DAC and bias, e868518 | 0.551 | 0.489 | 0.526 | 0.489 | 0.493 | 0.481 | 0.540 |
@@ -62,6 +58,13 @@ The pixel bench ran at ff_low_hot alone, as the specification's practice asks, i
 - On the drawn OTA before 77eee99 the pedestal was 1.05 mV at tt and 3.2 mV at ff_hot, from
   the phase lines beside pm and out (`doc/failures.md`, 36); the rows above on the
   extraction are after that change, and the row `cfb_pedestal` now holds it in CI.
+- With the drawn DAC, its bias and the detector on INN in place of a 0.3 pF stand-in, the pm
+  bench's integrating loop missed at ff_cold (54.2°), ff_low_hot (53.2°) and ss_bcs_cold
+  (54.1°). Cin, 0.4 pF from INN to VREF in kaudet_cfb, mended it (`doc/failures.md`, 54); the
+  table is after that change. The two fast cases are kept as the rows
+  `integrator_pm_ff_low_supply` and `integrator_pm_ff_cold` (ff_hot's devices and passives
+  with `at` on the supply or the temperature). ss_bcs_cold is listed here, as a row's `at`
+  cannot set the passives' corner.
 - The OTA's f_u was 24.9 MHz at ss_hot (wcs capacitors) in its first sizing. Cc went from
   11.5 to 11 um square (`doc/failures.md`, 23); the table is after that change.
 - The pixel bench's step tables picked by supply alone stopped a hold-out run at

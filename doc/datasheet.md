@@ -85,7 +85,7 @@ or beyond the DAC's span, and the residual step is not bounded.
 
 ## Results
 
-Every figure below is from the `.ci/run` run on a clean clone of commit cbad112 with an empty
+Every figure below is from the `.ci/run` run on a clean clone of commit 57c235b with an empty
 HOME (`signoff run` on `signoff/kaudet.toml` and `signoff/kaudet_core.toml`). A blank cell is
 a corner that the row does not name. The rows come from the locked limits
 (`signoff/kaudet.limits.toml`,
@@ -103,24 +103,24 @@ drawn core's GDS.
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | dark_step_tt | residual dark step, 90 us, worst of the bench's calibrations | ≤ 40 mV | 11.3 mV | | | extracted, schematic | pixel |
-| dark_step | the same, every corner | ≤ 40 mV | 11.3 mV | 8.4 mV | 14.4 mV | extracted, schematic | pixel |
-| dark_step_stretch | the same, stretch | ≤ 20 mV | 11.3 mV | 8.4 mV | 14.4 mV | extracted, schematic | pixel |
-| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | 16.6 mV, worst of 20 | 12.3 mV, worst of 20 | 21.0 mV, worst of 20 | model on extracted and schematic block decks | model |
+| dark_step | the same, every corner | ≤ 40 mV | 11.3 mV | 8.4 mV | 14.3 mV | extracted, schematic | pixel |
+| dark_step_stretch | the same, stretch | ≤ 20 mV | 11.3 mV | 8.4 mV | 14.3 mV | extracted, schematic | pixel |
+| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | 16.7 mV, worst of 20 | 12.2 mV, worst of 20 | 15.3 mV, worst of 20 | model on extracted and schematic block decks | model |
 | cal_time | DONE after RST_N release | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | extracted, schematic | pixel |
 | signal_step | output step for 500 pA after calibration | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | extracted, schematic | pixel |
-| integrator_pm | phase margin, lowest of the integrator's loops | ≥ 55° | 57.2° | 59.1° | 56.0° | extracted, schematic | pm |
-| readout_noise | readout over detector noise, 100 Hz to 5.6 kHz, estimate from .noise | ≤ 0.5 | 0.467 | | | extracted, schematic | noise |
-| readout_noise_stretch | the same, stretch | ≤ 0.3333 | 0.467 | | | extracted, schematic | noise |
+| integrator_pm | phase margin, lowest of the integrator's loops, with the drawn DAC on INN | ≥ 55° | 59.4° | 61.6° | 57.6° | extracted, schematic | pm |
+| readout_noise | readout over detector noise, 100 Hz to 5.6 kHz, estimate from .noise | ≤ 0.5 | 0.468 | | | extracted, schematic | noise |
+| readout_noise_stretch | the same, stretch | ≤ 0.3333 | 0.468 | | | extracted, schematic | noise |
 | analog_power | VDDA power after calibration | ≤ 60 uW | 25.4 uW | | | extracted, schematic | pixel |
 | dac_step | largest step between adjacent DAC codes | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | extracted | dac |
 | dac_span | dark current over the DAC's full scale, mean ± 3σ of 20 seeds | −1 to 1 | −0.26 to 0.29 (mean ± 3σ) | | | extracted, schematic | span |
-| model_agreement | model against transistors, residual dark step | ≤ 10 mV | 0.106 mV | 0.111 mV | 0.385 mV | model, extracted, schematic | model |
+| model_agreement | model against transistors, residual dark step | ≤ 10 mV | 0.132 mV | 0.148 mV | 0.309 mV | model, extracted, schematic | model |
 | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL | logic |
 | logic_reset | unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | flow_routed | routing and DRC violations | 0 | 0 | | | routed | flow |
 | flow_slack | worst slack at the flow's slow and fast corners, 5% derate | ≥ 0 ns | 0.081 ns | | | routed | flow |
 | DRC, LVS | drawn core | 0, match | 0, match | | | layout | kaudet_core |
-| core_pm | phase margin on the extracted OTA, Cf and switch | ≥ 55° | 57.2° | 59.1° | 56.0° | extracted, schematic | pm |
+| core_pm | phase margin on the extracted OTA, Cf and switch, DAC and bias | ≥ 55° | 59.4° | 61.6° | 57.6° | extracted, schematic | pm |
 | core_dac_step | largest DAC step on the extracted DAC | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | extracted | dac |
 
 ### Project rows
@@ -131,8 +131,11 @@ drawn core's GDS.
 | cmp_offset | comparator offset σ, 20 seeds | ≤ 1.5 mV | 1.03 mV | | | schematic | cmp |
 | cmp_offset_temps | the same at 0 and 70 °C | ≤ 1.5 mV | | 0.94 mV at 0 °C, 0.97 mV at 70 °C | 1.10 mV at 0 °C, 1.14 mV at 70 °C | schematic | cmp_trip |
 | det_resistance | detector channel resistance at V_DS = 0 | 3.0 to 6.0 Mohm | 4.12 Mohm | 3.71 Mohm | 4.25 Mohm | extracted, schematic | det |
-| ota_fu | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 33.8 MHz | 33.6 MHz | 32.4 MHz | extracted, schematic | pm |
-| ota_gain | OTA DC gain while integrating | ≥ 90 dB | 95.8 dB | 97.4 dB | 93.2 dB | extracted, schematic | pm |
+| ota_fu | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 35.6 MHz | 34.7 MHz | 34.9 MHz | extracted, schematic | pm |
+| integrator_pm_dac | integrating loop's margin, lowest of the DAC's states on INN and OUT's two levels | ≥ 55° | 59.4° | 61.6° | 57.6° | extracted, schematic | pm |
+| integrator_pm_ff_low_supply | phase margin, lowest loop, ff devices and bcs passives at 1.08 V 70 °C | ≥ 55° | | | 57.4° | extracted, schematic | pm |
+| integrator_pm_ff_cold | phase margin, lowest loop, ff devices and bcs passives at 1.32 V 0 °C | ≥ 55° | | | 57.7° | extracted, schematic | pm |
+| ota_gain | OTA DC gain while integrating | ≥ 90 dB | 95.8 dB | 97.3 dB | 93.3 dB | extracted, schematic | pm |
 | ota_offset | OTA offset σ in the reset loop, 20 seeds | ≤ 0.6 mV | 0.30 mV | | | extracted, schematic | span |
 | dac_lsb | DAC LSB, mean step | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.5 pA | extracted | dac |
 | dac_half | half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.538 | extracted | dac |
@@ -152,40 +155,46 @@ drawn core's GDS.
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](figures/pixel_tt.png)
 
 The pixel bench at tt, drawn by `scripts/pixel_plot.py`. Its title names the run and the
-cells that were extracted. The plot comes from the CI run of cbad112.
+cells that were extracted. The plot comes from the CI run of 57c235b.
 
 ![Output step against the radiation current, integrator with its detector](figures/transfer_tt.png)
 
 The transfer bench (`benches/transfer.sp`) integrates the EKV self-mixing current of the
-pixel bench's radiation model, at 0 to 500 pA in steps of 100 pA, for one frame each. It holds
-the pixel's analog path with no DAC and no logic. The OTA, Cf and switch and the bias are
-extracted, and the detector, comparator and delay cell are schematics. The DAC is the pm
-bench's 0.3 pF load on INN with every unit at the dump, and VDET sits at VREF. Each point is
-the frame's step less the dark frame's. We ran `signoff sim signoff/kaudet.toml transfer
---corner tt` on the decks of cbad112. The steps lie on a line of 0.881 mV/pA within 0.02 mV,
-and 500 pA gives 0.440 V. Single runs of the deck of 360c0c7, not plotted, give 0.800 mV/pA
-at ss_cold and 0.976 mV/pA at ff_hot, with 0.400 V and 0.488 V for 500 pA.
+pixel bench's radiation model, at 0 to 500 pA in steps of 100 pA, for one frame each. It
+holds the pixel's analog path with no DAC and no logic. The OTA, Cf and switch and the bias
+are extracted, and the detector, comparator and delay cell are schematics. A 0.3 pF
+capacitor on INN stands in for the DAC with every unit at the dump, and VDET sits at VREF.
+Each point is the frame's step less the dark frame's. We ran `signoff sim
+signoff/kaudet.toml transfer --corner tt,ss_cold,ff_hot` on the decks of 1a3ff9c, whose
+circuits are those of 57c235b. At tt the steps lie on a line of 0.880 mV/pA within 0.03 mV,
+and 500 pA gives 0.440 V. The runs at ss_cold and ff_hot, not plotted, give 0.800 mV/pA and
+0.975 mV/pA, with 0.400 V and 0.488 V for 500 pA.
 
 ![Loop gain and phase of the integrator's three loops](figures/loop_gain_tt.png)
 
-The pm bench's loop gains, broken at OUT, with the OTA, Cf and switch extracted and the
-comparator on the schematic, from the pm bench's tt run in the CI run of cbad112. The legend gives each loop's crossover and margin, read as the bench reads them.
+The pm bench's loop gains, broken at OUT, with the OTA, Cf and switch, the DAC and the bias
+extracted and the detector and comparator on the schematic, from the pm bench's tt run in
+the CI run of 57c235b. The two integrating loops have every unit of the DAC at the dump, the
+integrating loop's worst state, and the reset loop has the source array at full scale, INN's
+largest capacitance. The bench also runs either half cell alone on INN, whose margins are
+higher and not plotted. The legend gives each loop's crossover and margin, read as the bench
+reads them.
 
 ![DAC current against its level, and its DNL and INL](figures/dac_tt.png)
 
 The dac bench's 64 codes with the DAC and the bias extracted, from its tt run in the CI run
-of cbad112. The source array's steps are about 1.5% larger than the sink array's at tt, so the
+of 57c235b. The source array's steps are about 1.5% larger than the sink array's at tt, so the
 end-point INL bows to about −0.22 LSB at the sign change while the DNL stays near 0.01 LSB.
 
 ![The drawn core: Cf and switch, OTA, DAC, bias](figures/layout_core.png)
 
 The drawn core from `layout/kaudet_core.py` (`make layout PNG=doc/figures/layout_core.png`),
-at cbad112's layout as the README says. It is a picture of the layout, not of a simulation.
+at 57c235b's layout as the README says. It is a picture of the layout, not of a simulation.
 
 ![Code after DONE and residual dark step against VDET − VREF, from the model](figures/residual_tt.png)
 
 The model at tt without mismatch, from the parameter file of the model bench's unseeded tt
-run in the CI run of cbad112 (`make residual-plot
+run in the CI run of 57c235b (`make residual-plot
 MODEL_RUN=build/signoff/kaudet/spec/model/tt`, `model/residual_plot.py`). It calibrates the
 model noiseless at each VDET source from VREF − 3 to VREF + 3 mV, 50 uV apart, the span of
 the INN table that the model's deck simulates. An offset across the detector stands for the

@@ -32,7 +32,7 @@ raises DONE and integrates the detector's self-mixing current alone.
 | kaudet_bias | mirrors IBIAS to the OTA, the DAC and the detector replica |
 | kaudet_det | detector nFET with its current-biased replica gate bias |
 | kaudet_ota | pMOS-input folded cascode and common-source stage, Miller compensated |
-| kaudet_cfb | Cf and its reset switch with a charge-injection dummy |
+| kaudet_cfb | Cf, the input capacitor Cin and the reset switch with a charge-injection dummy |
 | kaudet_dac | sign-magnitude steered current DAC, 31.5 LSB a side |
 | kaudet_cmp | StrongARM comparator with an SR latch |
 | kaudet_nov | delays CLK by t_d into PHI_R and SCLK, and makes the comparator's clock |
@@ -143,11 +143,13 @@ compensates the OTA. A fast OTA keeps the integrator's input impedance 1/(omega_
 back little of the signal (R11).
 
 The reset loop is harder. With the switch closed, Cf sits in parallel with the switch's R_on
-and about 2.3 pF hangs on INN, so the feedback factor, near one, has a pole near 8 MHz. At 25 MHz no affordable second pole gives enough phase margin (R15), and a
-faster switch or a smaller input pair would break the pedestal, INN-current and noise budgets
-(R16). So we slow the OTA down while PHI_R is high. The switch pair MSXN and MSXP joins Cx,
-about 1.5 pF, to Cc on the compensation node, never on INN, and the reset loop then crosses
-near 2 MHz. Without Cx the reset loop has 4 to 12 degrees.
+and INN carries about 1.1 pF with Cin, so the feedback factor, near one, has a pole near 15
+MHz at ss_cold (the plan counted 2.3 pF and 8 MHz). At 25 MHz no affordable second pole gives
+enough phase margin (R15), and a faster switch or a smaller input pair would break the
+pedestal, INN-current and noise budgets (R16). So we slow the OTA down while PHI_R is high.
+The switch pair MSXN and MSXP joins Cx, about 1.5 pF, to Cc on the compensation node, never on
+INN, and the reset loop then crosses near 2 MHz. Without Cx the reset loop has 4 to 12
+degrees.
 
 Two timing details make the switching harmless.
 
@@ -165,6 +167,19 @@ ota_release bench measures how far the release moves the integrator's start.
 
 Cf is an 8.1 um square of cap_cmim, 98.4 fF of area and 1.3 fF of perimeter. Its top plate is
 on INN and its bottom plate, the larger parasitic to the substrate, on the driven OUT.
+
+Cin, 0.4 pF of cap_cmim (32.8 um by 8.1 um) from INN to VREF, sets the integrating loop's
+feedback factor. Without it INN carried about 0.66 pF at tt (the input pair, the detector, the
+wiring and the DAC), and the DAC's share moves with its state, from 90 fF with every unit at
+the dump to 255 fF at the source array's full scale. With every unit at the dump the loop
+crossed at 1.66 MHz at ff_hot, where the fold nodes' poles (the weak-inversion cascodes MN3
+and MN4 with their wiring) left 53.4 degrees (doc/failures.md, 54). Cin takes the feedback
+factor from 0.13 to 0.09 at tt, and the crossover at ff_hot from 1.66 to 1.24 MHz. Its top
+plate is on INN, so the bottom plate shields INN from the substrate, and its bottom plate is
+on VREF, which INN follows, so a step on VREF puts no charge on Cf through it. It lowers the
+reset loop's switch pole too, which leaves that loop 58 degrees at ff_hot. In the frame's band
+Cin is 71 Mohm at 5.6 kHz against the detector's 4 Mohm, so the OTA's voltage noise that it
+turns into current is small.
 
 The reset switch is a T of nMOS devices, since the signal sits at VREF where a pMOS would not
 conduct. MS1 is on the OUT side and MS2 on the INN side. While PHI_R is low, MS3 ties their

@@ -473,10 +473,15 @@ corner named, in the block's own bench under `benches/`.
    and the reset loop 58.4° at ff_hot, its lowest. The pedestal (cfb_sw, -0.21 / -0.27 /
    +0.13 mV) and the pixel bench's signal step (0.440 / 0.400 / 0.488 V) read as before, the
    readout noise 0.4677 against 0.4674 at tt, the dark step 11.3 / 8.4 / 14.3 mV against
-   11.3 / 8.4 / 14.4, and the planted layout fault is still caught (3.69 mV at ff_hot).
+   11.3 / 8.4 / 14.4, and the planted layout fault is still caught (1.52 and 3.69 mV at tt
+   and ff_hot, 0.70 mV at ss_cold).
    The pm bench now solves 14 operating points of the drawn DAC a run, about 70 s at ff_hot
    against 12 s with the stand-in. KLU, 20 points a decade and the reset loop at the source
    array's full scale alone took a quarter off, with every margin within 0.07° at the ten
    corners and crossings. With every unit at the dump the reset loop had read 0.75 and 0.96°
    more at tt and ff_hot and 0.005° less at ss_cold. Source stepping alone would have taken
-   more off but failed its operating point in 22 of those 30 runs.
+   more off but failed its operating point in 22 of those 30 runs. The CI run of 57c235b
+   took 44 min 56 s (the pm bench 6 core minutes in each configuration), against 21 min 52 s
+   for cbad112. `make pixel` in fresh clones of 57c235b and 22bb262, side by side, took
+   21 min 42 s and 21 min 59 s, where cbad112's had taken 14 min 9 s, so most of that is the
+   machine's speed on the day. Not mended in this issue.

@@ -14,7 +14,10 @@ Commit cbad112 redrew the DAC's gate diodes with wide elements and set the pixel
 step-window corners 4 ns apart (`doc/failures.md`, 53). Its CI run drew other mismatch
 samples, as the DAC has other devices: the 60 seeded runs' worst residuals are 16.6, 12.3
 and 21.0 mV at tt, ss_cold and ff_hot, and model_agreement reads 0.106, 0.111 and 0.385 mV.
-The sweeps below were not run again on cbad112's DAC.
+Commit 1a3ff9c added Cin to kaudet_cfb (`doc/failures.md`, 54). The CI run of 57c235b gives
+worst seeded residuals of 16.7, 12.2 and 15.3 mV at tt, ss_cold and ff_hot, and
+model_agreement of 0.132, 0.148 and 0.309 mV. The sweeps below were not run again on
+cbad112's DAC or with Cin.
 
 ## The model
 
