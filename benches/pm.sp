@@ -34,6 +34,8 @@ XWout y 0 cparasitic c=31.2f
 XWvref VREF 0 cparasitic c=133f
 XWphi phi 0 cparasitic c=34.7f
 * PHI_R, and the DAC's switch lines, high for a unit on INN; .control sets each state
+* With kaudet_nov driving PHI_R and the comparator's clock from CLK through 50 ohm, every
+* margin at ff_hot agreed with these sources to 1e-4 degree.
 Vphi phi 0 0
 Vsp sp 0 0
 Vsph sph 0 0
@@ -53,7 +55,7 @@ Vsh sh inn 0
 .control
 set num_threads=1
 let high = @vhigh[dc]
-* one column a loop: PHI_R, sp (four source groups and the source bit 0), sph, sn, snh,
+* one column a loop: PHI_R, sp (source bits 4 to 0), sph, sn (sink bits 4 to 0), snh,
 * OUT above INN. Integrating: every unit at the dump (RST_N low, each sign frame), the sink
 * half cell alone, the source half cell alone, each at OUT = VREF and at the end of a
 * 500 pA frame. The fewer units on INN, the higher the loop's feedback factor, so every
