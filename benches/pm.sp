@@ -32,7 +32,6 @@ XWinn_shield inn 0 cparasitic c=107.6f
 XWinn_sub inn 0 cparasitic c=3.3f
 XWout y 0 cparasitic c=31.2f
 XWvref VREF 0 cparasitic c=133f
-XWphi phi 0 cparasitic c=34.7f
 * PHI_R, and the DAC's switch lines, high for a unit on INN; .control sets each state
 * With kaudet_nov driving PHI_R and the comparator's clock from CLK through 50 ohm, every
 * margin at ff_hot agreed with these sources to 1e-4 degree.
@@ -112,6 +111,11 @@ foreach s 0 1 2 3 4 5 6
   meas ac ugf when m=0 cross=last
   meas ac phase find p when m=0 cross=last
   let pm = 180 + phase
+* a margin that is not a number must not drop out of the lowest
+  if pm > -360
+  else
+    let pm = 0
+  end
   echo "loop $s: PHI_R $&v_phi, sp $&v_sp, sph $&v_sph, sn $&v_sn, snh $&v_snh, OUT - INN $&v_out V: $&pm deg at $&ugf Hz"
   if const.st_phi[$s] = 0
     if pm < const.pm_int_deg
