@@ -91,7 +91,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - R15
      - ss_cold, R_on 2 kohm, C_INN 1.5 pF: the reset loop crosses at 21 MHz with 34 to 46°
      - serious
-     - 1.5 pF of extra Miller capacitance (Cx) joins the compensation node through a transmission gate while PHI_R is high; released, Cx is held at a replica of that node, so the release moves the frame's start by under 0.31 mV. Reset loop 58.4 to 70.4°, integrating loop 57.4 to 61.6° at the corners and crossings, extracted with the drawn DAC on INN (F21)
+     - 1.5 pF of extra Miller capacitance (Cx) joins the compensation node through a transmission gate while PHI_R is high; released, Cx is held at a replica of that node, so the release moves the frame's start by under 0.31 mV. Reset loop 58.3 to 70.4°, integrating loop 57.4 to 61.6° at the corners and crossings, extracted with the drawn DAC on INN (F21)
      - ``pm`` bench (both loops, and at ss devices with bcs passives at 0 C in the crossings); ``ota_release`` deck
    * - R16
      - A 2 kohm switch raises the pedestal to 2.3 mV and the INN current past 50 pA; a quarter-size input pair gives a noise ratio of 0.73
