@@ -149,7 +149,9 @@ the pixel bench 86, the dac bench 81, the pm bench 6), and exited 0. That is ove
 170 core minutes): `make pixel` in fresh clones of 57c235b and of 22bb262 (before Cin and the
 pm bench's DAC), run side by side on the same machine with an empty HOME, took 21 min 42 s
 and 21 min 59 s, where cbad112's took 14 min 9 s. The pm bench, now with the drawn DAC, adds
-about 6 core minutes to each configuration (`doc/failures.md`, 54). Only SIGNOFF PASS is signed
+about 6 core minutes to each configuration (`doc/failures.md`, 54). A second run, on a
+clean clone of 347ff77 (these docs, and the pm bench's guard against a margin that is not a
+number), gave the same figures and verdicts in 48 min 15 s. Only SIGNOFF PASS is signed
 off. The one row open in `signoff/pending` is dac_noise (21.6 fA/√Hz against 20, three
 recorded attempts). The model bench (`model/`) runs in CI: its 60 seeded runs give
 dark_step_seeds, and its three unseeded runs each simulate the whole pixel once per polarity
