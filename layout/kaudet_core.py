@@ -380,9 +380,10 @@ def ota(ly):
         top = rows(b, name, y, sd, g, height)
         return y
 
-    # folded sinks, common centroid with a dummy at each end, a tie every two
+    # folded sinks, common centroid with a dummy at each end, a tie beside every 20 um
+    # element, so that no part of one is more than 20 um from a tie (LU.b)
     y = row("n1", ["fa", "fb", "VSS"], ["nb", "VSS"], 4.3)
-    x = interdigit(b, "nmos", 0.0, y, "n1", 4.3, 20, "DTABTBATABTBATD",
+    x = interdigit(b, "nmos", 0.0, y, "n1", 4.3, 20, "DTATBTBTATATBTBTATD",
                    {"A": ("fa", "nb", "VSS"), "B": ("fb", "nb", "VSS"),
                     "D": ("VSS", "VSS", "VSS")}, "VSS")                      # MN1, MN2
     tap(b, "ptap1", x, y, "VSS/n1")
@@ -408,7 +409,8 @@ def ota(ly):
         (5, 3, 1, ("ncas", "ncas", "nx")),       # MNB2A
         (2, 1, 1, ("VDDA", "o1", "o1s")),        # MN8 level shift
         (10, 1, 4, ("out", "o1s", "VSS")),       # MN6 second stage
-        (16.8, 20, 2, ("o1s", "nb", "VSS")),     # MN9 follower sink
+        (8.4, 20, 1, ("o1s", "nb", "VSS")),      # MN9 follower sink, two halves with a tie
+        (8.4, 20, 1, ("o1s", "nb", "VSS")),      # between (LU.b: 20 um at most to a tie)
         (4.2, 20, 1, ("nb", "nb", "VSS")),       # MNB1
         (2.1, 20, 1, ("nx", "nx", "VSS"))],      # MNB2B
         tie="VSS")
@@ -668,13 +670,13 @@ def section(b, name, kind, y, x0, devices, tie):
         sd.append(tie)
     base = y + 1.6 + len(sd) * TRACK
     height = max(w / ng for w, l, ng, nets in devices)
-    strip = max(l for w, l, ng, nets in devices) > 30
+    strip = max(l * ng for w, l, ng, nets in devices) > 30
     lift = 2.0 if strip else 0.0
     base += lift
     top = rows(b, name, base - lift, sd, g, height + lift)
     x = place(b, kind, x0, base, name, devices, tie=tie)
     if strip:
-        # tie strip along the row, as long devices reach no tie at their ends
+        # tie strip along the row, as a device over 30 um long reaches no tie at its ends
         tkind = "ntap1" if kind == "pmos" else "ptap1"
         b.pcell(tkind, x0, base - 1.9, w=f"{round(x - x0 - 3.0, 2)}u", l="1u")
         b.drop(f"{tie}/{name}", x0 + 0.5, base - 1.4)
@@ -844,11 +846,12 @@ def dac(ly):
 def bias(ly):
     b = Block(ly, "kaudet_bias")
     # IBIAS diode and the OTA's and DAC's copies, interleaved
-    # a tie every two elements, as four 20 um elements between ties broke LU.b
+    # a tie beside every 20 um element, so that no part of one is more than 20 um from a
+    # tie (LU.b)
     sd = ["IBIAS", "ib_ota", "ib_dac", "VSS"]
     base = 1.6 + len(sd) * TRACK
     top = rows(b, "m", base, sd, ["IBIAS"], 1.0)
-    interdigit(b, "nmos", 0.0, base, "m", 1, 20, "TACTBCTCBTCATACTBCTCBTCAT",
+    interdigit(b, "nmos", 0.0, base, "m", 1, 20, "TATCTBTCTCTBTCTATATCTBTCTCTBTCTAT",
                {"A": ("IBIAS", "IBIAS", "VSS"), "B": ("ib_ota", "IBIAS", "VSS"),
                 "C": ("ib_dac", "IBIAS", "VSS")}, "VSS")
     # replica copy, ten in series
