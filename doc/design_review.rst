@@ -263,3 +263,8 @@ from the schematic unless a row says extracted. What is still unmet stands in
      - minor
      - Cin, 0.4 pF from INN to VREF in kaudet_cfb (doc/failures.md, 54): 57.6° and 57.4°
      - rows ``integrator_pm_dac``, ``integrator_pm_ff_low_supply``, ``integrator_pm_ff_cold``
+   * - F22
+     - Parts of N+ active outside NWell 22.3 to 26.4 um from a substrate tie in kaudet_bias, kaudet_ota and kaudet_dac (LU.b, 20 um), passed by the kit's per-polygon deck
+     - serious
+     - A tie beside every 20 um element, MN9 in two halves, a tie strip along any section with a device over 30 um long (doc/failures.md, 55): 14.3 um at most
+     - a scratch KLayout reading, not in CI; DRC and LVS of ``signoff/kaudet_core.toml``

@@ -57,7 +57,7 @@ until the pixel is drawn whole.
 | kaudet_cfb | 0 | 79.4 × 13.7 | 1.6 | top edge, 76.4 |
 | kaudet_ota | 84.4 | 302.1 × 186.0 | 105.2 | top edge, 99.8 |
 | kaudet_dac | 391.5 | 795.8 × 400.8 | 392.3 | |
-| kaudet_bias | 1192.3 | 381.3 × 18.6 | | |
+| kaudet_bias | 1192.3 | 402.1 × 18.6 | | |
 
 INN runs as one Metal3 bus 1 um below the row, with a VSS track on each side, from the
 detector's drain to the DAC's INN pin, and rises 1 um to each cell's pin on its bottom edge.
@@ -173,7 +173,7 @@ mixed netlist; its title names the cells that were extracted.
 ![The drawn core: Cf and switch, OTA, DAC, bias](doc/figures/layout_core.png)
 
 `doc/figures/layout_core.png` is drawn by `layout/kaudet_core.py` (`make layout
-PNG=doc/figures/layout_core.png`, at 57c235b's layout; a picture of the layout, not of a simulation): one tile a cell,
+PNG=doc/figures/layout_core.png`, at 2bd6584's layout; a picture of the layout, not of a simulation): one tile a cell,
 each at its own scale, kaudet_cfb, kaudet_ota, kaudet_dac and kaudet_bias as drawn from the kit's PCells.
 
 ## Set-up and the two commands

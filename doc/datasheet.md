@@ -189,7 +189,7 @@ end-point INL bows to about −0.22 LSB at the sign change while the DNL stays n
 ![The drawn core: Cf and switch, OTA, DAC, bias](figures/layout_core.png)
 
 The drawn core from `layout/kaudet_core.py` (`make layout PNG=doc/figures/layout_core.png`),
-at 57c235b's layout as the README says. It is a picture of the layout, not of a simulation.
+at 2bd6584's layout as the README says. It is a picture of the layout, not of a simulation.
 
 ![Code after DONE and residual dark step against VDET − VREF, from the model](figures/residual_tt.png)
 

@@ -140,7 +140,8 @@ corner named, in the block's own bench under `benches/`.
      its gate strap and contact below.
    - MNH drawn as one device of eight 0.15 um fingers broke M1.b and M2.b between the
      dogbone contacts. Fix: eight separate devices.
-   - The bias row with four 20 um elements between ties broke LU.b. Fix: a tie every two.
+   - The bias row with four 20 um elements between ties broke LU.b. Fix: a tie every two
+     (now a tie beside every element, note 55).
    - MPC3 as eight 40 um fingers made its section 330 um wide, into the gate diodes' column,
      and the diodes' rows, grown to 80 elements, rose into the sections' height: their tracks
      shorted ib_dac to sp1 and sp2. Fix: MPC3 among the gate diodes, the diodes' nets linked
@@ -485,3 +486,13 @@ corner named, in the block's own bench under `benches/`.
    for cbad112. `make pixel` in fresh clones of 57c235b and 22bb262, side by side, took
    21 min 42 s and 21 min 59 s, where cbad112's had taken 14 min 9 s, so most of that is the
    machine's speed on the day. Not mended in this issue.
+55. **N+ active more than 20 um from a substrate tie** (issue 21, on e157545: a per-point
+   reading of LU.b, which signoff's DRC does not make). The kit's LU.b deck flags an
+   N+ active polygon only if no part of it lies within 20 um of a tie, so long elements
+   passed with their far parts 22.3 um (kaudet_bias mirror, two 20 um elements between
+   ties), 23.3 um (kaudet_ota MN9, two 20 um fingers, ties at its ends), 22.4 um (MN1/MN2
+   row, two elements between ties) and 26.4 um (kaudet_dac MNGT, eight 10 um fingers, one
+   tie at its end) from a tie. Fix: a tie beside every 20 um element in the bias mirror and
+   the MN1/MN2 row, MN9 in two halves with a tie between, and the tie strip along a
+   section whenever a device is over 30 um long. The largest distance, read with a scratch
+   KLayout script outside the project, is now 14.3 um; that reading is not a CI check.
