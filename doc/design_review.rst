@@ -91,7 +91,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - R15
      - ss_cold, R_on 2 kohm, C_INN 1.5 pF: the reset loop crosses at 21 MHz with 34 to 46°
      - serious
-     - 1.5 pF of extra Miller capacitance (Cx) joins the compensation node through a transmission gate while PHI_R is high; released, Cx is held at a replica of that node, so the release moves the frame's start by under 0.31 mV. Reset loop 58.3 to 70.4°, integrating loop 57.4 to 61.6° at the corners and crossings, extracted with the drawn DAC on INN (F21)
+     - 1.5 pF of extra Miller capacitance (Cx) joins the compensation node through a transmission gate while PHI_R is high; released, Cx is held at a replica of that node, so the release moves the frame's start by under 0.31 mV. Reset loop 58.2 to 70.3°, integrating loop 57.3 to 61.5° at the corners and crossings, extracted with the drawn DAC on INN (F21)
      - ``pm`` bench (both loops, and at ss devices with bcs passives at 0 C in the crossings); ``ota_release`` deck
    * - R16
      - A 2 kohm switch raises the pedestal to 2.3 mV and the INN current past 50 pA; a quarter-size input pair gives a noise ratio of 0.73
@@ -261,7 +261,7 @@ from the schematic unless a row says extracted. What is still unmet stands in
    * - F21
      - pm with the drawn DAC, not 0.3 pF, on INN: 53.4° at ff_hot, 53.2° at ff 1.08 V 70 C
      - minor
-     - Cin, 0.4 pF from INN to VREF in kaudet_cfb (doc/failures.md, 54): 57.6° and 57.4°
+     - Cin, 0.4 pF from INN to VREF in kaudet_cfb (doc/failures.md, 54): 57.5° and 57.3° (CI run of 0a0b4c7)
      - rows ``integrator_pm_dac``, ``integrator_pm_ff_low_supply``, ``integrator_pm_ff_cold``
    * - F22
      - Parts of N+ active outside NWell 22.3 to 26.4 um from a substrate tie in kaudet_bias, kaudet_ota and kaudet_dac (LU.b, 20 um), passed by the kit's per-polygon deck

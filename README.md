@@ -85,7 +85,7 @@ neighbour of these nets is a VSS track.
 
 Corners: tt (1.2 V, 27 °C), ss_cold (ss, 1.08 V, 0 °C, resistors and capacitors worst
 case), ff_hot (ff, 1.32 V, 70 °C, best case). Every figure below is from the `.ci/run` run on
-a clean clone of commit 57c235b with an empty HOME (`signoff run signoff/kaudet.toml` and
+a clean clone of commit 0a0b4c7 with an empty HOME (`signoff run signoff/kaudet.toml` and
 `signoff run signoff/kaudet_core.toml`, side by side), unless its row names another run.
 "Netlist" says where each figure comes from. *Extracted* means the drawn cells (OTA, Cf and
 switch, DAC, bias) were simulated from their layout's extraction. *Mixed* means the drawn
@@ -98,8 +98,8 @@ the row does not name.
 | figure | limit | tt | ss_cold | ff_hot | run | netlist | status |
 |---|---|---|---|---|---|---|---|
 | residual dark step after calibration, worst of three calibrations | ≤ 40 mV | 11.3 mV | 8.4 mV | 14.3 mV | pixel | mixed | met |
-| the model's residual dark step, each of 20 mismatch seeds (worst) | ≤ 40 mV | 16.7 mV | 12.2 mV | 15.3 mV | model, 20 seeds a corner | model on block decks, mixed | met |
-| model against transistors: larger difference of the residuals at ±1.5 mV, codes within one | ≤ 10 mV | 0.132 mV | 0.148 mV | 0.309 mV | model | model and mixed | met |
+| the model's residual dark step, each of 20 mismatch seeds (worst) | ≤ 40 mV | 15.7 mV | 17.8 mV | 20.4 mV | model, 20 seeds a corner | model on block decks, mixed | met |
+| model against transistors: larger difference of the residuals at ±1.5 mV, codes within one | ≤ 10 mV | 0.144 mV | 0.130 mV | 0.309 mV | model | model and mixed | met |
 | the model's DAC LSB and R_det from its own block decks | 23 to 28 pA, 3 to 6 Mohm | 25.6 pA, 4.12 Mohm | | | model, short run | model on block decks, mixed | met |
 | OUT − VREF 20 ns before each falling PHI_R edge (R19) | −0.5 to 0.5 mV | −0.005 mV | +0.086 mV | −0.088 mV | pixel | mixed | met |
 | dark current before trim, worst of three, and input-referred | | −396 pA, −1.63 mV | −405 pA, −1.50 mV | −429 pA, −1.82 mV | pixel | mixed | |
@@ -110,21 +110,21 @@ the row does not name.
 | VDDA power, dark frame | ≤ 60 uW | 25.4 uW | | | pixel | mixed | met |
 | VREF's static current after DONE (R20) | ≤ 1 nA | 0.39 nA | 0.44 nA | 0.43 nA | pixel | mixed | met |
 | VDET's static current (replica and detector) | | 25.4 nA | 25.1 nA | 25.7 nA | pixel | mixed | |
-| integrator phase margin, lowest of seven loops: integrating with every unit at the dump or either half cell alone on INN, each at OUT = VREF and VREF + 0.45 V, and reset at the source array's full scale; comparator on OUT (R23) | ≥ 55° | 59.4° | 61.6° | 57.6° | pm | extracted | met |
-| the same, ff devices and bcs passives at 1.08 V 70 °C and at 1.32 V 0 °C | ≥ 55° | | | 57.4° and 57.7° | pm | extracted | met |
+| integrator phase margin, lowest of seven loops: integrating with every unit at the dump or either half cell alone on INN, each at OUT = VREF and VREF + 0.45 V, and reset at the source array's full scale; comparator on OUT (R23) | ≥ 55° | 59.4° | 61.5° | 57.5° | pm | extracted | met |
+| the same, ff devices and bcs passives at 1.08 V 70 °C and at 1.32 V 0 °C | ≥ 55° | | | 57.3° and 57.6° | pm | extracted | met |
 | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 35.6 MHz | 34.7 MHz | 34.9 MHz | pm | extracted | met |
 | OTA DC gain | ≥ 90 dB | 95.8 dB | 97.3 dB | 93.3 dB | pm | extracted | met |
 | readout noise / detector noise, 100 Hz to 5.6 kHz (estimate from .noise) | ≤ 0.5 | 0.468 | | | noise | mixed | met |
 | largest DAC step between adjacent levels | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | dac | extracted | met |
-| the same, each of 20 seeds | ≤ 44 pA | 25.8 to 27.2 pA | | | dac, 20 seeds | extracted | met |
+| the same, each of 20 seeds | ≤ 44 pA | 25.7 to 29.3 pA | | | dac, 20 seeds | extracted | met |
 | DAC LSB (mean step) | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.5 pA | dac | extracted | met |
 | half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.538 | dac | extracted | met |
 | code-dependent current other than the units (R12) | ≤ 2 pA | 0.025 pA | 0.006 pA | 0.090 pA | dac | schematic variant without units, with the extraction's wire loads | met |
 | DAC noise at the worse full scale | ≤ 20 fA/√Hz | 21.6 fA/√Hz | | | dac_noise | extracted | unmet (pending) |
 | DAC source servos, lower phase margin | ≥ 45° | 54.9° | 55.5° | 55.1° | dacloop | schematic variant with the extraction's wire loads | met |
 | DAC full scale and OUT settled 50 us after a 1 ms and a 1 us ramp (full scale's time after the 1 us ramp) | 1 | 1 (36.6 us) | 1 (37.2 us) | 1 (37.8 us) | startup | mixed | met |
-| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.26 to 0.29 | | | span, 20 seeds | mixed | met |
-| OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.30 mV | | | span, 20 seeds | mixed | met |
+| dark current / DAC full scale, mean ± 3σ over 20 seeds | −1 to 1 | −0.37 to 0.31 | | | span, 20 seeds | mixed | met |
+| OTA offset σ over 20 seeds | ≤ 0.6 mV | 0.35 mV | | | span, 20 seeds | mixed | met |
 | detector channel resistance | 3.0 to 6.0 Mohm | 4.12 | 3.71 | 4.25 | det | schematic | met |
 | comparator decides 1 mV applied before the edge, both signs | 1 | 1 | 1 | 1 | cmp | schematic | met |
 | comparator offset σ over 20 seeds | ≤ 1.5 mV | 1.03 mV | | | cmp, 20 seeds | schematic | met |
@@ -132,7 +132,7 @@ the row does not name.
 | logic bench failures, reset test's unknown outputs | 0, 0 | 0, 0 | | | logic (Icarus) | RTL | met |
 | stock flow: routing and antenna violations, worst slack at slow and fast with 5% derate | 0, ≥ 0 ns | 0, 0.081 ns | | | flow (OpenROAD) | routed | met |
 | drawn core: DRC errors, LVS | 0, match | 0, match | | | kaudet_core | layout | met |
-| core: integrator phase margin | ≥ 55° | 59.4° | 61.6° | 57.6° | pm | extracted | met |
+| core: integrator phase margin | ≥ 55° | 59.4° | 61.5° | 57.5° | pm | extracted | met |
 | core: largest DAC step | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | dac | extracted | met |
 | core: reset pedestal on OUT, OTA in the loop (the architecture's budget for Cf and switch) | −1 to 1 mV | −0.21 mV | −0.27 mV | +0.13 mV | cfb_sw | extracted | met |
 
@@ -142,16 +142,10 @@ seed's dark current, and `dac_span` holds it seed by seed, each seed's dark curr
 own full scale. No row holds R_det over seeds.
 
 In that run `signoff run signoff/kaudet.toml` ended SIGNOFF OPEN and `signoff run
-signoff/kaudet_core.toml`, beside it, SIGNOFF PASS; the two took 44 min 15 s and 7 min 22 s,
-and CI 44 min 56 s in all on 8 cores (337 core minutes in kaudet.toml: the model bench 109,
-the pixel bench 86, the dac bench 81, the pm bench 6), and exited 0. That is over the
-30 minutes that CI aims at. Every bench ran slower than in the CI run of cbad112 (21 min 52 s,
-170 core minutes): `make pixel` in fresh clones of 57c235b and of 22bb262 (before Cin and the
-pm bench's DAC), run side by side on the same machine with an empty HOME, took 21 min 42 s
-and 21 min 59 s, where cbad112's took 14 min 9 s. The pm bench, now with the drawn DAC, adds
-about 6 core minutes to each configuration (`doc/failures.md`, 54). A second run, on a
-clean clone of 347ff77 (these docs, and the pm bench's guard against a margin that is not a
-number), gave the same figures and verdicts in 48 min 15 s. Only SIGNOFF PASS is signed
+signoff/kaudet_core.toml`, beside it, SIGNOFF PASS; the two took 29 min 18 s and 4 min 39 s,
+and CI 29 min 50 s in all on 8 cores, and exited 0. signoff's DRC reads the kit's LU.b per N+ active polygon; read per point with a scratch
+KLayout script outside CI, no part of the drawn core's N+ active outside NWell is more than
+14.3 um from a substrate tie (limit 20, `doc/failures.md`, 55). Only SIGNOFF PASS is signed
 off. The one row open in `signoff/pending` is dac_noise (21.6 fA/√Hz against 20, three
 recorded attempts). The model bench (`model/`) runs in CI: its 60 seeded runs give
 dark_step_seeds, and its three unseeded runs each simulate the whole pixel once per polarity
@@ -188,7 +182,7 @@ with read_slang and OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, else
     make test     # the measurement scripts' tests (what CI runs after signoff)
 
 `make pixel` builds the logic, the pixel bench's step limits and the drawn core's GDS
-(`make layout`), runs the pixel bench at tt (21 min 42 s on the extracted core in a fresh clone of 57c235b with an empty HOME, beside another run, exit 0, the same figures as CI's run of 57c235b), draws
+(`make layout`), runs the pixel bench at tt (17 min 7 s on the extracted core in a fresh clone of 0a0b4c7 with an empty HOME, exit 0, the same figures as CI's run of 0a0b4c7), draws
 its figure, and then names the rows that missed and exits with signoff's status.
 
 CI (`.ci/run`) installs what it uses, builds the logic and the layout from source, runs

@@ -24,10 +24,10 @@ there.
 | block, bench, figure (limit) | netlist, commit | ss_hot | ff_cold | ff_low_hot | tt_low | tt_high | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|---|
 | detector, det, R_det in Mohm (3.0 to 6.0) | schematic, ed45524 | 4.31 | 3.83 | 4.27 | 4.14 | 4.10 | 3.71 | 4.25 |
-| OTA, pm, f_u in MHz (≥ 25) | extracted OTA, Cf and switch, DAC and bias, 57c235b | 27.4 | 44.7 | 33.8 | 34.9 | 36.3 | 41.9 | 28.9 |
-| OTA, pm, A0 in dB (≥ 90) | extracted OTA, Cf and switch, DAC and bias, 57c235b | 93.6 | 97.2 | 93.1 | 95.7 | 95.9 | 97.3 | 93.3 |
-| OTA, pm, integrating loop margin in degrees, lowest of the DAC's states and OUT's levels (≥ 55) | extracted OTA, Cf and switch, DAC and bias, 57c235b | 60.6 | 57.7 | 57.4 | 59.4 | 59.4 | 57.9 | 61.1 |
-| OTA, pm, reset loop margin in degrees, source array at full scale (≥ 55) | extracted OTA, Cf and switch, DAC and bias, 57c235b | 70.4 | 59.8 | 58.8 | 68.9 | 63.7 | 61.4 | 64.3 |
+| OTA, pm, f_u in MHz (≥ 25) | extracted OTA, Cf and switch, DAC and bias, 0a0b4c7 | 27.4 | 44.7 | 33.8 | 34.9 | 36.3 | 41.9 | 28.9 |
+| OTA, pm, A0 in dB (≥ 90) | extracted OTA, Cf and switch, DAC and bias, 0a0b4c7 | 93.6 | 97.2 | 93.1 | 95.7 | 95.9 | 97.3 | 93.3 |
+| OTA, pm, integrating loop margin in degrees, lowest of the DAC's states and OUT's levels (≥ 55) | extracted OTA, Cf and switch, DAC and bias, 0a0b4c7 | 60.5 | 57.6 | 57.3 | 59.4 | 59.4 | 57.8 | 61.0 |
+| OTA, pm, reset loop margin in degrees, source array at full scale (≥ 55) | extracted OTA, Cf and switch, DAC and bias, 0a0b4c7 | 70.3 | 59.7 | 58.7 | 68.8 | 63.6 | 61.3 | 64.2 |
 | OTA, ota_swing, highest output in V (≥ VREF + 0.5 = 0.875) | schematic, 1e3f625 | 1.005 | 1.272 | 1.007 | 1.025 | 1.268 | 1.034 | 1.248 |
 | Cf and switch, cfb_sw, pedestal in mV (budget 1) | schematic, 1e3f625 | −0.21 | −0.32 | −0.26 | −0.23 | −0.30 | −0.29 | −0.22 |
 | Cf and switch, cfb_sw, R_on in kohm (R8: ≤ 10) | schematic, 1e3f625 | 7.13 | 1.59 | 3.60 | 5.28 | 1.87 | 8.50 | 1.70 |

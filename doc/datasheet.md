@@ -85,7 +85,7 @@ or beyond the DAC's span, and the residual step is not bounded.
 
 ## Results
 
-Every figure below is from the `.ci/run` run on a clean clone of commit 57c235b with an empty
+Every figure below is from the `.ci/run` run on a clean clone of commit 0a0b4c7 with an empty
 HOME (`signoff run` on `signoff/kaudet.toml` and `signoff/kaudet_core.toml`). A blank cell is
 a corner that the row does not name. The rows come from the locked limits
 (`signoff/kaudet.limits.toml`,
@@ -105,22 +105,22 @@ drawn core's GDS.
 | dark_step_tt | residual dark step, 90 us, worst of the bench's calibrations | ≤ 40 mV | 11.3 mV | | | extracted, schematic | pixel |
 | dark_step | the same, every corner | ≤ 40 mV | 11.3 mV | 8.4 mV | 14.3 mV | extracted, schematic | pixel |
 | dark_step_stretch | the same, stretch | ≤ 20 mV | 11.3 mV | 8.4 mV | 14.3 mV | extracted, schematic | pixel |
-| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | 16.7 mV, worst of 20 | 12.2 mV, worst of 20 | 15.3 mV, worst of 20 | model on extracted and schematic block decks | model |
+| dark_step_seeds | residual dark step, each of 20 seeds | ≤ 40 mV | 15.7 mV, worst of 20 | 17.8 mV, worst of 20 | 20.4 mV, worst of 20 | model on extracted and schematic block decks | model |
 | cal_time | DONE after RST_N release | ≤ 1000 us | 698.6 us | 698.8 us | 698.4 us | extracted, schematic | pixel |
 | signal_step | output step for 500 pA after calibration | 0.3825 to 0.5175 V | 0.440 V | 0.400 V | 0.488 V | extracted, schematic | pixel |
-| integrator_pm | phase margin, lowest of the integrator's loops, with the drawn DAC on INN | ≥ 55° | 59.4° | 61.6° | 57.6° | extracted, schematic | pm |
+| integrator_pm | phase margin, lowest of the integrator's loops, with the drawn DAC on INN | ≥ 55° | 59.4° | 61.5° | 57.5° | extracted, schematic | pm |
 | readout_noise | readout over detector noise, 100 Hz to 5.6 kHz, estimate from .noise | ≤ 0.5 | 0.468 | | | extracted, schematic | noise |
 | readout_noise_stretch | the same, stretch | ≤ 0.3333 | 0.468 | | | extracted, schematic | noise |
 | analog_power | VDDA power after calibration | ≤ 60 uW | 25.4 uW | | | extracted, schematic | pixel |
 | dac_step | largest step between adjacent DAC codes | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | extracted | dac |
-| dac_span | dark current over the DAC's full scale, mean ± 3σ of 20 seeds | −1 to 1 | −0.26 to 0.29 (mean ± 3σ) | | | extracted, schematic | span |
-| model_agreement | model against transistors, residual dark step | ≤ 10 mV | 0.132 mV | 0.148 mV | 0.309 mV | model, extracted, schematic | model |
+| dac_span | dark current over the DAC's full scale, mean ± 3σ of 20 seeds | −1 to 1 | −0.37 to 0.31 (mean ± 3σ) | | | extracted, schematic | span |
+| model_agreement | model against transistors, residual dark step | ≤ 10 mV | 0.144 mV | 0.130 mV | 0.309 mV | model, extracted, schematic | model |
 | logic_bench | failed checks of the logic's self-checking bench | 0 | 0 | | | RTL | logic |
 | logic_reset | unknown outputs after reset | 0 | 0 | | | RTL | logic |
 | flow_routed | routing and DRC violations | 0 | 0 | | | routed | flow |
 | flow_slack | worst slack at the flow's slow and fast corners, 5% derate | ≥ 0 ns | 0.081 ns | | | routed | flow |
 | DRC, LVS | drawn core | 0, match | 0, match | | | layout | kaudet_core |
-| core_pm | phase margin on the extracted OTA, Cf and switch, DAC and bias | ≥ 55° | 59.4° | 61.6° | 57.6° | extracted, schematic | pm |
+| core_pm | phase margin on the extracted OTA, Cf and switch, DAC and bias | ≥ 55° | 59.4° | 61.5° | 57.5° | extracted, schematic | pm |
 | core_dac_step | largest DAC step on the extracted DAC | ≤ 44 pA | 25.6 pA | 25.3 pA | 29.1 pA | extracted | dac |
 
 ### Project rows
@@ -132,14 +132,14 @@ drawn core's GDS.
 | cmp_offset_temps | the same at 0 and 70 °C | ≤ 1.5 mV | | 0.94 mV at 0 °C, 0.97 mV at 70 °C | 1.10 mV at 0 °C, 1.14 mV at 70 °C | schematic | cmp_trip |
 | det_resistance | detector channel resistance at V_DS = 0 | 3.0 to 6.0 Mohm | 4.12 Mohm | 3.71 Mohm | 4.25 Mohm | extracted, schematic | det |
 | ota_fu | OTA f_u = gm1/(2π Cc) while integrating | ≥ 25 MHz | 35.6 MHz | 34.7 MHz | 34.9 MHz | extracted, schematic | pm |
-| integrator_pm_dac | integrating loop's margin, lowest of the DAC's states on INN and OUT's two levels | ≥ 55° | 59.4° | 61.6° | 57.6° | extracted, schematic | pm |
-| integrator_pm_ff_low_supply | phase margin, lowest loop, ff devices and bcs passives at 1.08 V 70 °C | ≥ 55° | | | 57.4° | extracted, schematic | pm |
-| integrator_pm_ff_cold | phase margin, lowest loop, ff devices and bcs passives at 1.32 V 0 °C | ≥ 55° | | | 57.7° | extracted, schematic | pm |
+| integrator_pm_dac | integrating loop's margin, lowest of the DAC's states on INN and OUT's two levels | ≥ 55° | 59.4° | 61.5° | 57.5° | extracted, schematic | pm |
+| integrator_pm_ff_low_supply | phase margin, lowest loop, ff devices and bcs passives at 1.08 V 70 °C | ≥ 55° | | | 57.3° | extracted, schematic | pm |
+| integrator_pm_ff_cold | phase margin, lowest loop, ff devices and bcs passives at 1.32 V 0 °C | ≥ 55° | | | 57.6° | extracted, schematic | pm |
 | ota_gain | OTA DC gain while integrating | ≥ 90 dB | 95.8 dB | 97.3 dB | 93.3 dB | extracted, schematic | pm |
-| ota_offset | OTA offset σ in the reset loop, 20 seeds | ≤ 0.6 mV | 0.30 mV | | | extracted, schematic | span |
+| ota_offset | OTA offset σ in the reset loop, 20 seeds | ≤ 0.6 mV | 0.35 mV | | | extracted, schematic | span |
 | dac_lsb | DAC LSB, mean step | 23 to 28 pA | 25.4 pA | 24.5 pA | 27.5 pA | extracted | dac |
 | dac_half | half cell over the LSB | 0.4 to 0.6 | 0.491 | 0.481 | 0.538 | extracted | dac |
-| dac_step_seeds | largest DAC step, each of 20 seeds | ≤ 44 pA | 25.8 to 27.2 pA | | | extracted | dac |
+| dac_step_seeds | largest DAC step, each of 20 seeds | ≤ 44 pA | 25.7 to 29.3 pA | | | extracted | dac |
 | dac_code_leak | code-dependent current other than the units, from a copy of the DAC without units | ≤ 2 pA | 0.025 pA | 0.006 pA | 0.090 pA | extracted, schematic | dac |
 | dac_noise | DAC noise at the worse full scale, estimate from .noise | ≤ 20 fA/√Hz | 21.6 fA/√Hz | | | extracted | dac_noise |
 | dacloop_pm | DAC source servos, lower phase margin | ≥ 45° | 54.9° | 55.5° | 55.1° | extracted, schematic | dacloop |
@@ -151,6 +151,11 @@ drawn core's GDS.
 | model_rdet | the model's R_det from its own detector deck | 3 to 6 Mohm | 4.12 Mohm | | | schematic | model (short run) |
 
 ## Curves
+
+The curves below, all but the layout picture, come from runs on 57c235b's layout, before the
+substrate ties of 2bd6584. In the CI run of 0a0b4c7 the pixel bench gave the README's pixel
+figures to the same digits at the three corners, and the pm bench's margins were within
+0.1° of 57c235b's.
 
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](figures/pixel_tt.png)
 
