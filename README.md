@@ -146,7 +146,8 @@ signoff/kaudet_core.toml`, beside it, SIGNOFF PASS; the two took 29 min 18 s and
 and CI 29 min 50 s in all on 8 cores, and exited 0. The DRC of `signoff` reads the kit's
 LU.b per N+ active polygon. Read per point, with a scratch KLayout script outside CI, no part
 of the drawn core's N+ active outside NWell is more than 14.3 um from a substrate tie (limit
-20 um, `doc/failures.md`, 55). Only SIGNOFF PASS is signed off. The one row open in `signoff/pending` is dac_noise (21.6 fA/√Hz against 20, three
+20 um, `doc/failures.md`, 55). Only SIGNOFF PASS is signed off. The one row open in
+`signoff/pending` is dac_noise (21.6 fA/√Hz against 20, three
 recorded attempts). The model bench (`model/`) runs in CI: its 60 seeded runs give
 dark_step_seeds, and its three unseeded runs each simulate the whole pixel once per polarity
 for model_agreement. The planted faults were caught: `tests/faults/cmp_clock_level.patch`
