@@ -49,8 +49,9 @@ XMCM VDDA pm VDDA VDDA sg13_lv_pmos w=80u l=6u ng=8 as=17p ad=13.6p ps=103.4u pd
 XMN8 VDDA o1 o1s VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * follower sink, 4:1 of MNB1 by width
 * Its 8.4 um fingers carry more per um than MNB1's 4.2 um, so it sinks 2.5 uA rather than
-* 2.0 uA (ota_op at tt, and a .op of the two finger widths).
-XMN9 o1s nb VSS VSS sg13_lv_nmos w=16.8u l=20u ng=2 as=5.71p ad=2.86p ps=34.96u pd=17.48u
+* 2.0 uA (ota_op at tt, and a .op of the two finger widths). Drawn as two single-finger
+* halves with a tie between (LU.b), so o1s has two drains: ad and pd as drawn.
+XMN9 o1s nb VSS VSS sg13_lv_nmos w=16.8u l=20u ng=2 as=5.71p ad=5.71p ps=34.96u pd=34.96u
 * common source, 7 uA, narrow to lift o1 above fb + Vdsat at ff_hot
 XMN6 out o1s VSS VSS sg13_lv_nmos w=10u l=1u ng=4 as=2.55p ad=1.7p ps=17.04u pd=11.36u
 * load, 7:1 of MPB
