@@ -154,8 +154,8 @@ drawn core's GDS.
 
 The curves below, all but the layout picture, come from runs on 57c235b's layout, before the
 substrate ties of 2bd6584. In the CI run of 0a0b4c7 the pixel bench gave the README's pixel
-figures to the same digits at the three corners, and the pm bench's margins were within
-0.1° of 57c235b's.
+figures to the same digits at the three corners, and the pm bench's margins, read to one
+decimal, moved by 0.1° or less from 57c235b's.
 
 ![OUT, RST_N, DONE, the radiation gate and the DAC code over the pixel bench](figures/pixel_tt.png)
 
